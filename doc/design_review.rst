@@ -1,0 +1,135 @@
+Design review
+=============
+
+This is our own table of the design review held on the plan of the Locwell LNA. It was one round, in which three
+reviewers each hunted one kind of fault (ordinary operation, limits and mode changes, budgets). Their numbers come from
+short ngspice 45 runs with the kit's models on schematics of the planning point, and nothing was extracted. The
+architecture now carries each fix, and no requirement was eased.
+
+At this stage only the layout primitives (RF transistor and guard ring) are built. The LNA schematic, the sizing code,
+the benches, the faults and the views do not exist yet. Each finding therefore stays open on a pending row until the
+test or run that covers it is in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Sizing search settles below S21
+     - The search maximised the figure of merit, which rewards lower power, and held only current, S11 and NF. On a stand-in the figure of merit rose from 1.48 at 5.97 mA (S21 11.9 dB)
+       to 1.60 at 3.71 mA (S21 9.85 dB).
+     - high
+     - Each binding row is a constraint with its design margin at tt and ss_hot, with the current held at ff_hot, and the figure of merit ranks only passing candidates. The fast check
+       adds 1 GHz to the two band edges (the architecture, section Sizing method).
+     - A unit test that rejects a candidate at 11.99 dB, and the full sweep of the final point at every corner. Neither exists yet. Held open by ``locwell:lna:sizing`` and
+       ``lna:spec:s21_1g``.
+   * - 2
+     - Planted patches miss their rows
+     - With little cancellation (r about 0.2), halving M2 moved NF only from 2.35 to 2.50 dB against a 4 dB limit, while S21 fell from 13.1 to 11.2 dB. Doubling Rf left S11 at -8.3 dB
+       (-7.8 dB at ff_cold) but pulled the -3 dB frequency to 1.5 GHz, and opening one via of a multi-via cut leaves the net closed.
+     - high
+     - Each patch keeps its named entry, gains a second one on the row it does break (s21_1g, bw) and is shown at nominal first. A named entry that does not cross stays pending with its
+       measured figure instead of the design being weakened, and the via patch removes all vias of one cut level in the Rf path (the architecture, section Faults).
+     - The nominal run of each patch in the LNA design notes and the faults check of ``signoff``. None of the patches exists yet. Held open by ``locwell:fault:rf_length_doubled``,
+       ``locwell:fault:m2_width_halved`` and ``locwell:fault:opened_feedback_via``.
+   * - 3
+     - Supply current held at the wrong corner
+     - A constant-gm bias on rppd needs the most current where rppd is low and the die is hot. Relative to tt it is 0.93 at ss_hot, 1.06 at ff_cold and 1.27 to 1.29 at 85 C with rppd
+       bcs, which turns the planned 10.5 mA at ss_hot into 14.4 mA against the 12 mA limit.
+     - high
+     - A fourth locked corner, ff_hot (ff, 85 C, rppd and cap_cmim bcs, 1.2 V), holds every row, and the sizing search holds the current there and S21 at ss_hot. If an rppd-referenced
+       bias cannot hold both, the bias scheme changes before layout with the reason recorded (the architecture, section Bias).
+     - The ff_hot corner of each ``signoff run``. ff_hot is already a locked corner of the specification, but the rf bench does not exist yet, so ``lna:spec:idd`` stays unmet and holds
+       the finding open.
+   * - 4
+     - Dead start-up branch passes every bench
+     - A constant-gm core without a start-up branch, with the planned cap_cmim gate filter, stayed at 72 pA after a 0 to 1.08 V ramp at ss and -40 C. The operating point found the
+       running state at 688 uA, and each planned bench started from ``op``.
+     - high
+     - A startup bench ramps VDD from 0 V without ``uic`` (1 us and 100 us) on the extracted netlist at each corner, at -40 C and 85 C and at 1.08 V and 1.32 V. Two locked rows hold the
+       settled current within 2 % of ``op`` and the branch below 1 % of the core current, and a fault patch removes the start-up device.
+     - The startup rows and the start-up fault, shown first at ss, -40 C and 1.08 V. None of them exists yet. Held open by ``lna:spec:startup_settle``, ``lna:spec:startup_branch`` and
+       ``locwell:fault:startup_removed``.
+   * - 5
+     - NF source resistor not at 290 K
+     - ngspice 45 takes an instance ``temp=16.85`` as an offset and simulates the source resistor at 317 K, which reads NF 0.18 to 0.23 dB high. The 3.01 dB series-resistor reference
+       was wrong too, because that resistor sits at the circuit temperature.
+     - medium
+     - Source and load are ``noisy=0`` and NF = 10 log10(1 + inoise^2/(4 k T0 Rs)) with T0 = 290 K. The reference is a 50 ohm series resistor that must read 10 log10(1 + T/290 K), which
+       is 3.09 dB at 27 C and 3.49 dB at 85 C.
+     - The second-method test of NF, with a ``temp=16.85`` case that must fail it. It does not exist yet. Held open by ``locwell:bench:second_methods``.
+   * - 6
+     - View checks read figures before sign-off writes them
+     - ``make check`` ran pytest before ``signoff run``, which alone writes the extracted figures, so the datasheet and model checks compared committed copies with each other. A change
+       that moved extracted S21 by 1.5 dB stayed green, and a failing ``signoff run`` stopped make before the pending list was printed.
+     - medium
+     - The order becomes build, ``signoff run``, then the checks that read the sign-off report, which fail when it is missing or older than the build. The model comparison is a
+       ``command`` bench on ``$SIGNOFF_NETLIST`` at each corner, and the pending list is printed whatever the outcome.
+     - A test that runs the datasheet check without a report and expects a failure, and the model bench of the Verilog-A view. Neither view exists yet. Held open by
+       ``locwell:view:datasheet`` and ``locwell:view:verilog_a``.
+   * - 7
+     - Bandwidth has no budget
+     - Real PMOS loads took the -3 dB frequency from 2.36 GHz to 2.1 to 2.2 GHz, and allowances of 120, 60 and 60 fF on IN, X and OUT took it to 2.00 GHz at ss_hot. Each 100 fF on X or
+       G3 costs about 0.15 GHz, and a weak Cc of 0.2 pF passed the corner rule while S21 fell to 10.6 dB.
+     - medium
+     - The budget gains a bandwidth line, and each sizing candidate carries the node allowances and the real bias and loads. M3 and Cc sit beside M1, the Cc and Rb3 corner is at most 10
+       MHz, and Cc is at least ten times the G3 capacitance.
+     - The sizing search constraint and the bw row after extraction. Neither the sizing code nor the rf bench exists yet. Held open by ``locwell:lna:sizing`` and ``lna:spec:bw``.
+   * - 8
+     - CI time budget counts the wrong items
+     - On a stand-in with one device per finger and about 2,500 parasitics the rf bench took 1.4 s, but a two-tone transient took about 95 s per tone level at a 10 ps step. The plan had
+       allowed under a minute per run and blamed the yield samples for most of it.
+     - medium
+     - Each bench is timed on the first extracted netlist and the times go in the budget table. The transient stretch rows run at tt in CI and at each corner in the datasheet run, each
+       fault has a narrow rebuild, and no binding corner or row is dropped.
+     - The timing table in the LNA design notes and the CI wall time printed at the end of the CI run. Neither exists yet, as there is no extracted netlist to time. Held open by
+       ``locwell:bench:timing``.
+   * - 9
+     - Follower bias cannot hold OUT at 1.08 V
+     - With body effect the gate-source voltage of M3 is 0.67 to 0.72 V, so an output window of 0.35 to 0.6 V would need a gate bias of 1.02 to 1.3 V, above the 1.08 V rail.
+     - medium
+     - Rb3 ties G3 to VDD, which places OUT one gate-source voltage below VDD, about 0.4 V at 1.08 V and 0.5 V at 1.2 V. The gain budget carries the 0.4 dB of S21 that this costs.
+     - The headroom table of the LNA design notes at each corner and at 1.08 V, with the yield row. The table does not exist yet. Held open by ``locwell:lna:headroom``.
+   * - 10
+     - Yield flag counts a garbled sample as a pass
+     - In the ngspice control language a NaN NF makes ``nf gt 4.5`` false, so a flag built from the failing comparison printed pass = 1 for a garbled sample.
+     - medium
+     - The flag is built only from positive comparisons, pass = (s21 ge 10) times (nf le 4.5), and each sample prints its S21 and NF as figures too.
+     - Tests at 9.99 dB and 4.51 dB in both orders, a NaN and a missing NF, each giving 0 or a void run. Neither the yield bench nor these tests exist yet. Held open by
+       ``lna:spec:yield_1v08`` and ``locwell:bench:second_methods``.
+
+Second review of the plan
+-------------------------
+
+A later reading of the plan found two more cases. Nothing was simulated for them. Both held for the plan, which now
+carries a fix for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 32 25
+
+   * - No.
+     - Case
+     - What the plan now carries
+     - Covered by
+   * - 1
+     - Each bench feeds VDD from an ideal source, which hides signal feedback through the supply lead, and no decoupling was planned. At the planning point (Rf 400 ohm, r about 0.2, S21
+       12.3 dB) gm3 is about 17 mS and X moves 7 V and OUT 4.1 V per volt at IN, so M3 draws about 50 mA of signal current from VDD. A 5 nH probe lead is 63 ohm at 2 GHz and would move
+       VDD by about 3 V, which returns to X through the output conductance and drain capacitance of P1, and through the full gm of P1 when the gate filters return to VSS. The loop can
+       then oscillate.
+     - On-chip VDD-to-VSS decoupling in cap_cmim and the P1 and P2 gate filters returned to VDD, written into the LNA design notes. The datasheet states the largest supply-lead
+       inductance, and the rf bench and a transient run include that inductance.
+     - The rf bench and the transient run with the stated lead inductance. Neither exists yet. Held open by ``locwell:bench:supply_lead``.
+   * - 2
+     - Slow, cold silicon at 1.08 V is checked for neither gain nor headroom. The headroom targets apply at the worst corner at 1.08 V, but no bench prints them. The crossings run ss at
+       -40 C without 1.08 V and 1.08 V only with ff at 85 C, and the yield row runs at tt. The startup rows only compare the ramped current with the ``op`` current, so a bias starved in
+       both reads 1.00 and passes.
+     - The crossings gain ss with wcs at 1.08 V, at -40 C and at 85 C. The Vds minus Vdsat of each device is printed there and held to the headroom table (the architecture, section
+       Bias).
+     - The crossings run with these cases and the printed margins. Neither exists yet. Held open by ``locwell:study:crossings`` and ``locwell:lna:headroom``.

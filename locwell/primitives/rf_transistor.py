@@ -1,0 +1,181 @@
+"""Multi-finger RF MOS transistor: gate bars at both finger ends, source and drain buses in Metal2."""
+
+from dataclasses import dataclass
+
+from locwell import tech
+from locwell.magic import Cell, LayoutError
+
+CONT = tech.rule("cont_size")
+ENCLOSE = tech.rule("active_enclose_cont")
+CONT_GATE = tech.rule("diffcont_space_gate")
+ENDCAP = tech.rule("poly_endcap")
+POLY_ENC = tech.rule("poly_enclose_cont")
+M1_SPACE = tech.rule("m1_space")
+VIA = tech.rule("via1_drawn")
+
+COLUMN = 240          # Metal1 and Metal2 width over each source or drain column
+BAR = CONT + 2 * POLY_ENC
+STRAP = 240           # Metal1 gate strap at each side
+STRAP_GAP = 240
+BUS_GAP = 300         # Metal2 bus clear of the gate bar below it
+TAP_GAP = 400
+MIN_FINGER = 350      # contact and via column need this much active
+MIN_BUS = 300         # a dummy's via sits inside the source bus with its endcap
+DUMMY_PAD = 300
+DUMMY_PC = -850       # dummy poly contact, clear of the bottom gate bar's Metal1
+
+
+@dataclass(frozen=True)
+class RfTransistor:
+    polarity: str     # "n" or "p"
+    width: int        # per finger, nm
+    fingers: int
+    length: int = tech.rule("gate_length")
+    dummies: bool = False
+    tap: bool = True
+    bus: int = 500    # source and drain bus width, nm
+
+    @property
+    def name(self):
+        return f"rf_{self.polarity}mos_w{_size(self.width)}_nf{self.fingers}"
+
+    @property
+    def device(self):
+        return f"sg13_lv_{self.polarity}mos"
+
+    @property
+    def ports(self):
+        return ["D", "G", "S", "B"]
+
+    @property
+    def pitch(self):
+        return self.length + 2 * CONT_GATE + CONT
+
+    def check(self):
+        if self.polarity not in ("n", "p"):
+            raise LayoutError(f"polarity must be 'n' or 'p', not {self.polarity!r}")
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise LayoutError(f"finger count must be a positive integer, not {self.fingers!r}")
+        check_finger(self.width)
+        if self.width < MIN_FINGER:
+            raise LayoutError(f"finger width {self.width} nm is under {MIN_FINGER} nm, too narrow for the via column")
+        if self.length < tech.rule("gate_length") or self.length % 10:
+            raise LayoutError(f"gate length {self.length} nm must be at least 130 nm and a multiple of 10 nm (Gat.a1)")
+        if self.bus < MIN_BUS or self.bus % (2 * tech.GRID):
+            raise LayoutError(f"bus width {self.bus} nm must be at least {MIN_BUS} nm and a multiple of 10 nm")
+
+    def draw(self):
+        self.check()
+        cell = Cell(self.name)
+        n = self.fingers
+        w = self.width
+        length = self.length
+        end = CONT_GATE + CONT + ENCLOSE
+        diff = "ndiff" if self.polarity == "n" else "pdiff"
+        diffc = "ndc" if self.polarity == "n" else "pdc"
+        gates = [end + i * self.pitch for i in range(n)]
+        columns = [end - CONT_GATE - CONT // 2 + j * self.pitch for j in range(n + 1)]
+        active_right = gates[-1] + length + end
+
+        # ACTIVE AND FINGERS
+        cell.paint(diff, 0, 0, active_right, w)
+        for x in gates:
+            cell.paint("poly", x, -ENDCAP - BAR, x + length, w + ENDCAP + BAR)
+
+        # GATE BARS
+        pc_left = gates[0] + length // 2 - CONT // 2
+        pc_right = gates[-1] + length // 2 + CONT // 2
+        strap_left = columns[0] - COLUMN // 2 - STRAP_GAP - STRAP
+        strap_right = columns[-1] + COLUMN // 2 + STRAP_GAP + STRAP
+        bars = []
+        for y0 in (w + ENDCAP, -ENDCAP - BAR):
+            cell.paint("poly", pc_left - POLY_ENC, y0, pc_right + POLY_ENC, y0 + BAR)
+            cell.paint("pc", pc_left, y0 + POLY_ENC, pc_right, y0 + POLY_ENC + CONT)
+            bar = (y0 + POLY_ENC - 20, y0 + POLY_ENC + CONT + 20)
+            cell.paint("m1", strap_left, bar[0], strap_right, bar[1])
+            bars.append(bar)
+        top_bar, bottom_bar = bars
+        for x in (strap_left, strap_right - STRAP):
+            cell.paint("m1", x, bottom_bar[0], x + STRAP, top_bar[1])
+
+        # SOURCE AND DRAIN COLUMNS
+        drain_bus = (w + ENDCAP + BAR + BUS_GAP, w + ENDCAP + BAR + BUS_GAP + self.bus)
+        source_bus = (-ENDCAP - BAR - BUS_GAP - self.bus, -ENDCAP - BAR - BUS_GAP)
+        half = COLUMN // 2
+        for j, x in enumerate(columns):
+            cell.paint(diffc, x - CONT // 2, ENCLOSE, x + CONT // 2, w - ENCLOSE)
+            cell.paint("m1", x - half, ENCLOSE - 50, x + half, w - ENCLOSE + 50)
+            cell.paint("via1", x - VIA // 2, ENCLOSE, x + VIA // 2, w - ENCLOSE)
+            if j % 2 == 0:
+                cell.paint("m2", x - half, source_bus[0], x + half, w - ENCLOSE + 50)
+            else:
+                cell.paint("m2", x - half, ENCLOSE - 50, x + half, drain_bus[1])
+
+        bus_left = columns[0] - half
+        bus_right = columns[-1] + half
+
+        # DUMMY POLY, TIED TO THE SOURCE BUS
+        if self.dummies:
+            gap = tech.rule("poly_space_active")
+            middle = (source_bus[0] + source_bus[1]) // 2
+            for x in (-gap - length, active_right + gap):
+                centre = x + length // 2
+                cell.paint("poly", x, DUMMY_PC - POLY_ENC, x + length, w + ENDCAP)
+                cell.paint("poly", centre - DUMMY_PAD // 2, DUMMY_PC - POLY_ENC,
+                           centre + DUMMY_PAD // 2, DUMMY_PC + CONT + POLY_ENC)
+                cell.paint("pc", centre - CONT // 2, DUMMY_PC, centre + CONT // 2, DUMMY_PC + CONT)
+                cell.paint("m1", centre - DUMMY_PAD // 2, middle - VIA // 2 - 50,
+                           centre + DUMMY_PAD // 2, DUMMY_PC + CONT + 50)
+                cell.paint("via1", centre - VIA // 2, middle - VIA // 2, centre + VIA // 2, middle + VIA // 2)
+                bus_left = min(bus_left, centre - DUMMY_PAD // 2)
+                bus_right = max(bus_right, centre + DUMMY_PAD // 2)
+
+        cell.paint("m2", bus_left, source_bus[0], bus_right, source_bus[1])
+        cell.paint("m2", columns[0] - half, drain_bus[0], columns[-1] + half, drain_bus[1])
+
+        # BULK TIE
+        tie = None
+        if self.tap:
+            tie = self._draw_tap(cell, bus_left, bus_right, source_bus[0])
+        elif self.polarity == "p":
+            self._draw_well(cell)
+
+        # PORTS
+        cell.label("D", "m2", columns[0] - half, drain_bus[0], columns[-1] + half, drain_bus[1])
+        cell.label("G", "m1", strap_left, bottom_bar[0], strap_left + STRAP, top_bar[1])
+        cell.label("S", "m2", bus_left, source_bus[0], bus_right, source_bus[1])
+        if tie:
+            cell.label("B", "m1", *tie)
+        return cell
+
+    def _draw_tap(self, cell, left, right, bus_bottom):
+        left = min(left, -STRAP - STRAP_GAP - 200)
+        height = 300 if self.polarity == "n" else tech.rule("ntap_width")
+        top = bus_bottom - TAP_GAP
+        tap = "ptap" if self.polarity == "n" else "ntap"
+        cont = "ptapc" if self.polarity == "n" else "ntapc"
+        cell.paint(tap, left, top - height, right, top)
+        middle = top - height // 2
+        cell.paint(cont, left + ENCLOSE, middle - CONT // 2, right - ENCLOSE, middle + CONT // 2)
+        metal = (left + ENCLOSE - 50, middle - CONT // 2 - 20, right - ENCLOSE + 50, middle + CONT // 2 + 20)
+        cell.paint("m1", *metal)
+        if self.polarity == "p":
+            self._draw_well(cell)
+        return metal
+
+    def _draw_well(self, cell):
+        x1, y1, x2, y2 = cell.bbox(["pdiff", "poly", "ntap"])
+        margin = tech.rule("nwell_enclose_pdiff")
+        cell.paint("nwell", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def check_finger(width):
+    if not isinstance(width, int) or width <= 0:
+        raise LayoutError(f"finger width must be a positive whole number of nm, not {width!r}")
+    if not tech.finger_width_ok(width):
+        raise LayoutError(f"finger width {width} nm is under 300 nm and not a multiple of 10 nm")
+
+
+def _size(nm):
+    text = f"{nm / 1000:g}"
+    return text.replace(".", "p")

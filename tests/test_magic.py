@@ -1,0 +1,126 @@
+import os
+import stat
+
+import pytest
+
+from locwell import magic
+from locwell.magic import Cell, LayoutError, MagicError
+
+
+def small_cell(name="unit"):
+    cell = Cell(name)
+    cell.paint("m1", 0, 0, 1000, 400)
+    cell.label("A", "m1", 0, 0, 1000, 400)
+    return cell
+
+
+# GEOMETRY
+
+def test_grid_step_passes():
+    Cell("c").paint("m1", 0, 0, 1005, 400)
+
+
+def test_just_off_grid_fails():
+    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+        Cell("c").paint("m1", 0, 0, 1002, 400)
+
+
+@pytest.mark.parametrize("box", [(0, 0, 0, 400), (0, 0, 1000, 0), (0, 0, -5, 400), (10, 10, 5, 400)])
+def test_zero_or_negative_size_fails(box):
+    with pytest.raises(LayoutError, match="zero or negative"):
+        Cell("c").paint("m1", *box)
+
+
+def test_float_coordinate_fails():
+    with pytest.raises(LayoutError, match="whole number"):
+        Cell("c").paint("m1", 0, 0, 0.5, 400)
+
+
+def test_unknown_layer_fails():
+    with pytest.raises(LayoutError, match="unknown layer"):
+        Cell("c").paint("metal9", 0, 0, 100, 100)
+
+
+def test_label_off_metal_fails():
+    cell = Cell("c")
+    cell.paint("poly", 0, 0, 500, 500)
+    with pytest.raises(LayoutError, match="must sit on metal"):
+        cell.label("G", "poly", 0, 0, 500, 500)
+
+
+def test_label_outside_drawn_metal_fails():
+    cell = small_cell()
+    with pytest.raises(LayoutError, match="not on drawn m2"):
+        cell.label("B", "m2", 0, 0, 100, 100)
+    with pytest.raises(LayoutError, match="not on drawn m1"):
+        cell.label("B", "m1", 900, 0, 1005, 400)
+
+
+def test_port_labelled_twice_fails():
+    cell = small_cell()
+    with pytest.raises(LayoutError, match="labelled twice"):
+        cell.label("A", "m1", 0, 0, 100, 100)
+
+
+def test_ports_are_numbered_in_label_order():
+    cell = small_cell()
+    cell.paint("m2", 0, 0, 1000, 400)
+    cell.label("Z", "m2", 0, 0, 1000, 400)
+    script = cell.script("out", "out.gds")
+    assert script.index("label A c m1") < script.index("port make 1") < script.index("label Z c m2")
+    assert "port make 2" in script
+    assert script.index("gds write") < script.index("save")
+
+
+# RUNNING MAGIC
+
+def fake_magic(folder, body):
+    path = folder / "magic"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+def test_missing_magic_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MagicError, match="not on PATH"):
+        small_cell().build(tmp_path / "build")
+
+
+def test_magic_that_writes_no_gds_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_magic(tmp_path, "exit 0")) + os.pathsep + os.environ["PATH"])
+    with pytest.raises(MagicError, match="wrote no GDS"):
+        small_cell().build(tmp_path / "build")
+
+
+def test_magic_that_exits_non_zero_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_magic(tmp_path, "exit 3")) + os.pathsep + os.environ["PATH"])
+    with pytest.raises(MagicError, match="exited 3"):
+        small_cell().build(tmp_path / "build")
+
+
+def test_wrong_kit_fails(tmp_path):
+    with pytest.raises(MagicError, match="nokit"):
+        small_cell().build(tmp_path / "build", kit="nokit")
+
+
+def test_empty_cell_fails(tmp_path):
+    with pytest.raises(LayoutError, match="nothing drawn"):
+        Cell("empty").build(tmp_path / "build")
+
+
+def test_real_magic_writes_gds_and_mag(tmp_path):
+    import klayout.db as db
+
+    gds = small_cell("writer_probe").build(tmp_path)
+    assert (tmp_path / "mag" / "writer_probe.mag").is_file()
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    assert top.name == "writer_probe"
+    metal1 = layout.layer(8, 0)
+    assert top.bbox_per_layer(metal1) == db.Box(0, 0, 1000, 400)
+
+
+def test_rc_file_of_the_kit():
+    assert magic.magic_rc().name == "ihp-sg13g2.magicrc"

@@ -1,0 +1,134 @@
+import pytest
+
+from locwell import tech
+from locwell.magic import LayoutError
+from locwell.primitives.rf_transistor import RfTransistor, check_finger
+
+
+def boxes(cell, layer):
+    return sorted((b for b in cell.boxes if b.layer == layer), key=lambda b: (b.x1, b.y1))
+
+
+# PARAMETERS
+
+@pytest.mark.parametrize("width", [290, 300, 305, 1000])
+def test_finger_widths_that_draw(width):
+    check_finger(width)
+
+
+@pytest.mark.parametrize("width", [295, 155, 0, -300, 2000.0])
+def test_finger_widths_that_fail(width):
+    with pytest.raises(LayoutError):
+        check_finger(width)
+
+
+def test_finger_just_under_the_via_column_fails():
+    RfTransistor("n", 350, 2).check()
+    with pytest.raises(LayoutError, match="too narrow"):
+        RfTransistor("n", 345, 2).check()
+
+
+@pytest.mark.parametrize("length,ok", [(130, True), (120, False), (135, False), (140, True)])
+def test_gate_length(length, ok):
+    device = RfTransistor("n", 1000, 2, length=length)
+    if ok:
+        device.check()
+    else:
+        with pytest.raises(LayoutError, match="Gat.a1"):
+            device.check()
+
+
+@pytest.mark.parametrize("bus,ok", [(300, True), (290, False), (305, False), (310, True)])
+def test_bus_width(bus, ok):
+    device = RfTransistor("n", 1000, 2, bus=bus)
+    if ok:
+        device.check()
+    else:
+        with pytest.raises(LayoutError, match="bus width"):
+            device.check()
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 2.0])
+def test_bad_finger_count(fingers):
+    with pytest.raises(LayoutError, match="finger count"):
+        RfTransistor("n", 1000, fingers).check()
+
+
+def test_bad_polarity():
+    with pytest.raises(LayoutError, match="polarity"):
+        RfTransistor("x", 1000, 2).check()
+
+
+def test_bad_device_writes_nothing(tmp_path):
+    with pytest.raises(LayoutError):
+        RfTransistor("n", 295, 2).draw().build(tmp_path)
+    assert not (tmp_path / "gds").exists()
+
+
+# NAMES AND PORTS
+
+def test_names():
+    assert RfTransistor("n", 2000, 8).name == "rf_nmos_w2_nf8"
+    assert RfTransistor("p", 500, 4).name == "rf_pmos_w0p5_nf4"
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_ports_in_label_order(polarity):
+    device = RfTransistor(polarity, 1000, 4, dummies=True)
+    assert device.draw().ports() == device.ports == ["D", "G", "S", "B"]
+
+
+def test_no_bulk_port_without_tap():
+    assert RfTransistor("n", 1000, 4, tap=False).draw().ports() == ["D", "G", "S"]
+
+
+# DRAWN RULE VALUES
+
+def test_contact_to_gate_and_active_enclosure():
+    cell = RfTransistor("n", 1000, 2).draw()
+    gate = [b for b in boxes(cell, "poly") if b.x2 - b.x1 == 130][0]
+    contacts = boxes(cell, "ndc")
+    active = boxes(cell, "ndiff")[0]
+    assert gate.x1 - contacts[0].x2 == tech.rule("diffcont_space_gate")
+    assert contacts[1].x1 - (gate.x1 + 130) == tech.rule("diffcont_space_gate")
+    assert contacts[0].x1 - active.x1 == tech.rule("active_enclose_cont")
+    assert contacts[0].y1 - active.y1 == tech.rule("active_enclose_cont")
+    assert len(contacts) == 3
+
+
+def test_poly_endcap_and_gate_contact_clearance():
+    cell = RfTransistor("n", 1000, 2).draw()
+    active = boxes(cell, "ndiff")[0]
+    bars = [b for b in boxes(cell, "poly") if b.x2 - b.x1 > 130]
+    assert min(b.y1 for b in bars if b.y1 > 0) - active.y2 == tech.rule("poly_endcap")
+    gate_contacts = boxes(cell, "pc")
+    assert min(abs(b.y1 - active.y2) for b in gate_contacts if b.y1 > 0) >= tech.rule("polycont_space_active")
+
+
+def test_metal1_columns_keep_their_spacing():
+    cell = RfTransistor("n", 1000, 4, length=130).draw()
+    columns = [b for b in boxes(cell, "m1") if b.y1 == 20]
+    assert len(columns) == 5
+    gaps = [right.x1 - left.x2 for left, right in zip(columns, columns[1:])]
+    assert min(gaps) >= tech.rule("m1_space")
+
+
+def test_pmos_well_and_tap():
+    cell = RfTransistor("p", 1000, 4).draw()
+    tap = boxes(cell, "ntap")[0]
+    well = boxes(cell, "nwell")[0]
+    diff = boxes(cell, "pdiff")[0]
+    assert tap.y2 - tap.y1 == tech.rule("ntap_width")
+    assert diff.x1 - well.x1 >= tech.rule("nwell_enclose_pdiff")
+    assert well.y2 - diff.y2 >= tech.rule("nwell_enclose_pdiff")
+    assert tap.y1 - well.y1 >= tech.rule("nwell_enclose_ntap")
+
+
+def test_every_finger_is_contacted_at_both_ends():
+    cell = RfTransistor("n", 1000, 6).draw()
+    fingers = [b for b in boxes(cell, "poly") if b.x2 - b.x1 == 130 and b.y1 < 0 < 1000 < b.y2]
+    bars = boxes(cell, "pc")
+    assert len(fingers) == 6
+    for finger in fingers:
+        touching = [b for b in bars if b.x1 <= finger.x1 and b.x2 >= finger.x2]
+        assert sorted(b.y1 > 0 for b in touching) == [False, True]

@@ -1,0 +1,33 @@
+# Locwell
+
+Locwell is a Python library of layout primitives for the IHP SG13G2 1.2 V devices, and the analog blocks built from it. The first block will be an inductorless noise-cancelling LNA for a wideband receive input. The generators write Magic Tcl, Magic writes the `.mag` and GDS, and the schematics come from Jinja2 SPICE templates.
+
+## Set-up
+
+```
+make          # builds every primitive (GDS, .mag and SPICE schematic) into build/
+make check    # builds, runs pytest, runs signoff on both configurations, prints signoff/pending
+```
+
+`.ci/run` makes a virtual environment inside the clone, installs the Python packages (numpy, scipy, jinja2, spicelib, pytest, klayout) and calls `make check`.
+
+## Tools
+
+The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit under `PDK_ROOT` (the Makefile sets `PDK=ihp-sg13g2`). It also needs the `signoff` command, which judges DRC, LVS, extraction and the specification table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make check` prints.
+
+## Cells
+
+| cell | content |
+|---|---|
+| `rf_nmos_w1_nf4`, `rf_nmos_w2_nf8`, `rf_nmos_w5_nf50` | sg13_lv_nmos, fingers of 1, 2 and 5 um at L = 0.13 um, ptap bulk strip |
+| `rf_pmos_w1_nf4`, `rf_pmos_w2_nf8`, `rf_pmos_w4_nf24` | sg13_lv_pmos in its own n-well with a 1 um ntap strip |
+| `ring_rf_nmos_w1_nf4`, `ring_rf_nmos_w5_nf50` | ptap ring on VSS around an NMOS |
+| `ring_rf_pmos_w2_nf8` | ntap ring on VDD in an n-well around a PMOS |
+
+Every RF transistor has its gate contacted at both ends of every finger, with Metal1 gate bars joined by a strap on each side. Source and drain columns rise to Metal2 and join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
+
+The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD.
+
+## Sign-off
+
+`signoff/primitives.toml` holds the nine cells with RC extraction and one bench, `benches/rfmos.sp`, which measures fT of `rf_nmos_w5_nf50` at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. The LNA is not drawn yet, so its rows stand in `signoff/pending` with everything else that the specification names and that is not built yet.
