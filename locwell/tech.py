@@ -33,34 +33,23 @@ class Rule:
 RULES = {
     # 5.1 NWell
     "nwell_enclose_pdiff": Rule(310, "NW.c", "5.1 NWell"),
-    "nwell_space_ndiff": Rule(310, "NW.d", "5.1 NWell"),
     "nwell_enclose_ntap": Rule(240, "NW.e", "5.1 NWell"),
-    "nwell_space_ptap": Rule(240, "NW.f", "5.1 NWell"),
-    "ntap_width": Rule(1000, "NBL.a", "5.4 nBuLay"),
+    "ntap_width": Rule(1000, "NBL.a", "5.3 nBuLay"),
     # 5.5 Activ
-    "active_width": Rule(150, "Act.a", "5.5 Activ"),
     "active_space": Rule(210, "Act.b", "5.5 Activ"),
     # 5.8 GatPoly
     "gate_length": Rule(130, "Gat.a1", "5.8 GatPoly"),
-    "poly_space": Rule(180, "Gat.b", "5.8 GatPoly"),
     "poly_endcap": Rule(180, "Gat.c", "5.8 GatPoly"),
     "poly_space_active": Rule(70, "Gat.d", "5.8 GatPoly"),
     # 5.14 Cont
     "cont_size": Rule(160, "Cnt.a", "5.14 Cont"),
-    "cont_space": Rule(180, "Cnt.b", "5.14 Cont"),
     "active_enclose_cont": Rule(70, "Cnt.c", "5.14 Cont"),
     "poly_enclose_cont": Rule(70, "Cnt.d", "5.14 Cont"),
     "polycont_space_active": Rule(140, "Cnt.e", "5.14 Cont"),
     "diffcont_space_gate": Rule(110, "Cnt.f", "5.14 Cont"),
     # 5.16 Metal1
-    "m1_width": Rule(160, "M1.a", "5.16 Metal1"),
     "m1_space": Rule(180, "M1.b", "5.16 Metal1"),
     "m1_endcap_cont": Rule(50, "M1.c1", "5.16 Metal1"),
-    "m1_wide_space": Rule(220, "M1.e", "5.16 Metal1"),
-    # 5.17 Metal(n=2-5)
-    "mn_width": Rule(200, "Mn.a", "5.17 Metal(n=2-5)"),
-    "mn_space": Rule(210, "Mn.b", "5.17 Metal(n=2-5)"),
-    "mn_wide_space": Rule(240, "Mn.e", "5.17 Metal(n=2-5)"),
     # 5.19 Via1, drawn in Magic as the cut plus 5 nm each side
     "via1_drawn": Rule(200, "V1.a", "5.19 Via1"),
     "via1_endcap": Rule(50, "V1.c1", "5.19 Via1"),

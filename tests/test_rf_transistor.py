@@ -132,3 +132,14 @@ def test_every_finger_is_contacted_at_both_ends():
     for finger in fingers:
         touching = [b for b in bars if b.x1 <= finger.x1 and b.x2 >= finger.x2]
         assert sorted(b.y1 > 0 for b in touching) == [False, True]
+
+
+def test_metal_endcaps_over_contact_and_via_columns():
+    cell = RfTransistor("n", 1000, 2).draw()
+    contact = boxes(cell, "ndc")[0]
+    via = boxes(cell, "via1")[0]
+    column = [b for b in boxes(cell, "m1") if b.x1 <= contact.x1 and b.x2 >= contact.x2 and 0 < b.y1 < contact.y1][0]
+    assert contact.y1 - column.y1 == tech.rule("m1_endcap_cont")
+    assert column.y2 - contact.y2 == tech.rule("m1_endcap_cont")
+    assert via.y1 - column.y1 == tech.rule("via1_endcap")
+    assert via.x2 - via.x1 == tech.rule("via1_drawn")

@@ -10,7 +10,8 @@ ENCLOSE = tech.rule("active_enclose_cont")
 CONT_GATE = tech.rule("diffcont_space_gate")
 ENDCAP = tech.rule("poly_endcap")
 POLY_ENC = tech.rule("poly_enclose_cont")
-M1_SPACE = tech.rule("m1_space")
+M1_ENDCAP = tech.rule("m1_endcap_cont")
+VIA_ENDCAP = tech.rule("via1_endcap")
 VIA = tech.rule("via1_drawn")
 
 COLUMN = 240          # Metal1 and Metal2 width over each source or drain column
@@ -19,6 +20,7 @@ STRAP = 240           # Metal1 gate strap at each side
 STRAP_GAP = 240
 BUS_GAP = 300         # Metal2 bus clear of the gate bar below it
 TAP_GAP = 400
+SIDE = 20             # Metal1 past a row of contacts across its width
 MIN_FINGER = 350      # contact and via column need this much active
 MIN_BUS = 300         # a dummy's via sits inside the source bus with its endcap
 DUMMY_PAD = 300
@@ -91,7 +93,7 @@ class RfTransistor:
         for y0 in (w + ENDCAP, -ENDCAP - BAR):
             cell.paint("poly", pc_left - POLY_ENC, y0, pc_right + POLY_ENC, y0 + BAR)
             cell.paint("pc", pc_left, y0 + POLY_ENC, pc_right, y0 + POLY_ENC + CONT)
-            bar = (y0 + POLY_ENC - 20, y0 + POLY_ENC + CONT + 20)
+            bar = (y0 + POLY_ENC - SIDE, y0 + POLY_ENC + CONT + SIDE)
             cell.paint("m1", strap_left, bar[0], strap_right, bar[1])
             bars.append(bar)
         top_bar, bottom_bar = bars
@@ -104,12 +106,12 @@ class RfTransistor:
         half = COLUMN // 2
         for j, x in enumerate(columns):
             cell.paint(diffc, x - CONT // 2, ENCLOSE, x + CONT // 2, w - ENCLOSE)
-            cell.paint("m1", x - half, ENCLOSE - 50, x + half, w - ENCLOSE + 50)
+            cell.paint("m1", x - half, ENCLOSE - M1_ENDCAP, x + half, w - ENCLOSE + M1_ENDCAP)
             cell.paint("via1", x - VIA // 2, ENCLOSE, x + VIA // 2, w - ENCLOSE)
             if j % 2 == 0:
-                cell.paint("m2", x - half, source_bus[0], x + half, w - ENCLOSE + 50)
+                cell.paint("m2", x - half, source_bus[0], x + half, w - ENCLOSE + VIA_ENDCAP)
             else:
-                cell.paint("m2", x - half, ENCLOSE - 50, x + half, drain_bus[1])
+                cell.paint("m2", x - half, ENCLOSE - VIA_ENDCAP, x + half, drain_bus[1])
 
         bus_left = columns[0] - half
         bus_right = columns[-1] + half
@@ -124,8 +126,8 @@ class RfTransistor:
                 cell.paint("poly", centre - DUMMY_PAD // 2, DUMMY_PC - POLY_ENC,
                            centre + DUMMY_PAD // 2, DUMMY_PC + CONT + POLY_ENC)
                 cell.paint("pc", centre - CONT // 2, DUMMY_PC, centre + CONT // 2, DUMMY_PC + CONT)
-                cell.paint("m1", centre - DUMMY_PAD // 2, middle - VIA // 2 - 50,
-                           centre + DUMMY_PAD // 2, DUMMY_PC + CONT + 50)
+                cell.paint("m1", centre - DUMMY_PAD // 2, middle - VIA // 2 - VIA_ENDCAP,
+                           centre + DUMMY_PAD // 2, DUMMY_PC + CONT + M1_ENDCAP)
                 cell.paint("via1", centre - VIA // 2, middle - VIA // 2, centre + VIA // 2, middle + VIA // 2)
                 bus_left = min(bus_left, centre - DUMMY_PAD // 2)
                 bus_right = max(bus_right, centre + DUMMY_PAD // 2)
@@ -157,7 +159,7 @@ class RfTransistor:
         cell.paint(tap, left, top - height, right, top)
         middle = top - height // 2
         cell.paint(cont, left + ENCLOSE, middle - CONT // 2, right - ENCLOSE, middle + CONT // 2)
-        metal = (left + ENCLOSE - 50, middle - CONT // 2 - 20, right - ENCLOSE + 50, middle + CONT // 2 + 20)
+        metal = (left + ENCLOSE - M1_ENDCAP, middle - CONT // 2 - SIDE, right - ENCLOSE + M1_ENDCAP, middle + CONT // 2 + SIDE)
         cell.paint("m1", *metal)
         if self.polarity == "p":
             self._draw_well(cell)
