@@ -28,23 +28,18 @@ def test_finger_just_under_the_via_column_fails():
         RfTransistor("n", 345, 2).check()
 
 
-@pytest.mark.parametrize("length,ok", [(130, True), (120, False), (135, False), (140, True)])
-def test_gate_length(length, ok):
-    device = RfTransistor("n", 1000, 2, length=length)
+@pytest.mark.parametrize("field,value,ok,message", [
+    ("length", 130, True, ""), ("length", 120, False, "Gat.a1"),
+    ("length", 135, False, "Gat.a1"), ("length", 140, True, ""),
+    ("bus", 300, True, ""), ("bus", 290, False, "bus width"),
+    ("bus", 305, False, "bus width"), ("bus", 310, True, ""),
+])
+def test_gate_length_and_bus_width(field, value, ok, message):
+    device = RfTransistor("n", 1000, 2, **{field: value})
     if ok:
         device.check()
     else:
-        with pytest.raises(LayoutError, match="Gat.a1"):
-            device.check()
-
-
-@pytest.mark.parametrize("bus,ok", [(300, True), (290, False), (305, False), (310, True)])
-def test_bus_width(bus, ok):
-    device = RfTransistor("n", 1000, 2, bus=bus)
-    if ok:
-        device.check()
-    else:
-        with pytest.raises(LayoutError, match="bus width"):
+        with pytest.raises(LayoutError, match=message):
             device.check()
 
 
