@@ -21,7 +21,9 @@ class MagicError(RuntimeError):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise MagicError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
 
 
 def magic_rc(kit=tech.KIT):

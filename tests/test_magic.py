@@ -124,3 +124,9 @@ def test_real_magic_writes_gds_and_mag(tmp_path):
 
 def test_rc_file_of_the_kit():
     assert magic.magic_rc().name == "ihp-sg13g2.magicrc"
+
+
+def test_unset_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MagicError, match="PDK_ROOT"):
+        small_cell().build(tmp_path / "build")
