@@ -13,7 +13,7 @@ lower gate bar and the drain columns run up to a drain bus above the upper one. 
 gate bar beside it to hold the gate-to-drain coupling low.
 
 The contacts sit at exactly the minimum distance to the gate (Cnt.f), so the finger pitch is the gate length plus
-0.38 um. A finger must be at least 0.35 um wide to fit its via column. With dummies, a poly line is drawn 0.07 um
+0.38 um. A finger must be at least 0.42 um wide, so that its Metal1 column meets the area rule (M1.d). With dummies, a poly line is drawn 0.07 um
 beyond each end of the active area (Gat.d) and tied through its own contact and via to the source bus. The NMOS has a
 ptap strip below the source bus. The PMOS sits in its own n-well with a 1 um ntap strip, because a narrower ntap fails
 NBL.a in the kit's deck.

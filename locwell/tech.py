@@ -50,6 +50,7 @@ RULES = {
     # 5.16 Metal1
     "m1_space": Rule(180, "M1.b", "5.16 Metal1"),
     "m1_endcap_cont": Rule(50, "M1.c1", "5.16 Metal1"),
+    "m1_area": Rule(90000, "M1.d", "5.16 Metal1"),  # nm2
     # 5.19 Via1, drawn in Magic as the cut plus 5 nm each side
     "via1_drawn": Rule(200, "V1.a", "5.19 Via1"),
     "via1_endcap": Rule(50, "V1.c1", "5.19 Via1"),

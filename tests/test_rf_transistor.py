@@ -22,10 +22,10 @@ def test_finger_widths_that_fail(width):
         check_finger(width)
 
 
-def test_finger_just_under_the_via_column_fails():
-    RfTransistor("n", 350, 2).check()
+def test_finger_just_under_the_metal1_area_fails():
+    RfTransistor("n", 420, 2).check()
     with pytest.raises(LayoutError, match="too narrow"):
-        RfTransistor("n", 345, 2).check()
+        RfTransistor("n", 415, 2).check()
 
 
 @pytest.mark.parametrize("field,value,ok,message", [

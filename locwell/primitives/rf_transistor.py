@@ -21,10 +21,13 @@ STRAP_GAP = 240
 BUS_GAP = 300         # Metal2 bus clear of the gate bar below it
 TAP_GAP = 400
 SIDE = 20             # Metal1 past a row of contacts across its width
-MIN_FINGER = 350      # contact and via column need this much active
 MIN_BUS = 300         # a dummy's via sits inside the source bus with its endcap
 DUMMY_PAD = 300
 DUMMY_PC = -850       # dummy poly contact, clear of the bottom gate bar's Metal1
+
+# A finger must hold its via column, and its Metal1 column must meet the Metal1 area rule.
+_column = -(-tech.rule("m1_area") // COLUMN) - 2 * M1_ENDCAP + 2 * ENCLOSE
+MIN_FINGER = max(VIA + 2 * ENCLOSE, -(-_column // 10) * 10)
 
 
 @dataclass(frozen=True)
@@ -60,7 +63,7 @@ class RfTransistor:
             raise LayoutError(f"finger count must be a positive integer, not {self.fingers!r}")
         check_finger(self.width)
         if self.width < MIN_FINGER:
-            raise LayoutError(f"finger width {self.width} nm is under {MIN_FINGER} nm, too narrow for the via column")
+            raise LayoutError(f"finger width {self.width} nm is under {MIN_FINGER} nm, too narrow for its via column and Metal1 area")
         if self.length < tech.rule("gate_length") or self.length % 10:
             raise LayoutError(f"gate length {self.length} nm must be at least 130 nm and a multiple of 10 nm (Gat.a1)")
         if self.bus < MIN_BUS or self.bus % (2 * tech.GRID):
@@ -138,7 +141,7 @@ class RfTransistor:
         # BULK TIE
         tie = None
         if self.tap:
-            tie = self._draw_tap(cell, bus_left, bus_right, source_bus[0])
+            tie = self._draw_tap(cell, min(bus_left, strap_left), max(bus_right, strap_right), source_bus[0])
         elif self.polarity == "p":
             self._draw_well(cell)
 
@@ -151,7 +154,6 @@ class RfTransistor:
         return cell
 
     def _draw_tap(self, cell, left, right, bus_bottom):
-        left = min(left, -STRAP - STRAP_GAP - 200)
         height = 300 if self.polarity == "n" else tech.rule("ntap_width")
         top = bus_bottom - TAP_GAP
         tap = "ptap" if self.polarity == "n" else "ntap"
