@@ -40,22 +40,22 @@ adds this note.
      - area (um2)
      - wiring capacitance (fF)
    * - ``rf_nmos_w1_nf4``
-     - 15.0
+     - 14.2
      - 3.8
    * - ``rf_nmos_w2_nf8``
-     - 29.3
+     - 28.2
      - 10.6
    * - ``rf_nmos_w5_nf50``
-     - 223.5
+     - 221.8
      - 106.1
    * - ``rf_pmos_w1_nf4``
-     - 19.9
+     - 20.3
      - 3.8
    * - ``rf_pmos_w2_nf8``
-     - 37.4
+     - 37.0
      - 10.7
    * - ``rf_pmos_w4_nf24``
-     - 116.8
+     - 116.3
      - 44.6
    * - ``ring_rf_nmos_w1_nf4``
      - 27.6
