@@ -9,9 +9,10 @@ one open.
 Supply lead and decoupling
 --------------------------
 
-The follower M3 draws its signal current from VDD. At the planning point that current is about 50 mA per volt at IN,
-so a 5 nH supply lead (63 ohm at 2 GHz) would move VDD nearly as much as OUT, and VDD returns to X through P1. We
-therefore build the LNA with these rules.
+The follower M3 draws its signal current from VDD. The second review of the plan estimated from the sizing
+relations, without a simulation, that at the planning point this current is about 50 mA per volt at IN, so a 5 nH
+supply lead (63 ohm at 2 GHz) would move VDD nearly as much as OUT, and VDD returns to X through P1. We therefore build
+the LNA with these rules.
 
 - The tile carries its own VDD-to-VSS decoupling in cap_cmim, placed between the supply pins and M3.
 - The gate filter capacitors of P1 and P2 return to VDD, never to VSS, so a moving supply does not reach X through

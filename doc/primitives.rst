@@ -62,7 +62,7 @@ adds this note.
      - 3.9
    * - ``ring_rf_nmos_w5_nf50``
      - 269.0
-     - 106.6
+     - 106.7
    * - ``ring_rf_pmos_w2_nf8``
      - 76.2
      - 11.1

@@ -138,3 +138,12 @@ def test_metal_endcaps_over_contact_and_via_columns():
     assert column.y2 - contact.y2 == tech.rule("m1_endcap_cont")
     assert via.y1 - column.y1 == tech.rule("via1_endcap")
     assert via.x2 - via.x1 == tech.rule("via1_drawn")
+
+
+def test_dummy_pad_keeps_metal1_space_to_the_gate_bar():
+    cell = RfTransistor("n", 2000, 8, dummies=True).draw()
+    metal = boxes(cell, "m1")
+    bar = [b for b in metal if b.x2 - b.x1 > 3000 and b.y2 < 0][0]
+    pads = [b for b in metal if b.x2 - b.x1 == 300]
+    assert len(pads) == 2
+    assert min(bar.y1 - pad.y2 for pad in pads) == tech.rule("m1_space")

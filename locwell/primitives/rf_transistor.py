@@ -1,5 +1,6 @@
 """Multi-finger RF MOS transistor: gate bars at both finger ends, source and drain buses in Metal2."""
 
+import math
 from dataclasses import dataclass
 
 from locwell import tech
@@ -13,6 +14,7 @@ POLY_ENC = tech.rule("poly_enclose_cont")
 M1_ENDCAP = tech.rule("m1_endcap_cont")
 VIA_ENDCAP = tech.rule("via1_endcap")
 VIA = tech.rule("via1_drawn")
+M1_SPACE = tech.rule("m1_space")
 
 COLUMN = 240          # Metal1 and Metal2 width over each source or drain column
 BAR = CONT + 2 * POLY_ENC
@@ -23,11 +25,13 @@ TAP_GAP = 400
 SIDE = 20             # Metal1 past a row of contacts across its width
 MIN_BUS = 300         # a dummy's via sits inside the source bus with its endcap
 DUMMY_PAD = 300
-DUMMY_PC = -850       # dummy poly contact, clear of the bottom gate bar's Metal1
+
+# The dummy's poly contact sits so that its Metal1 pad keeps M1.b to the bottom gate bar.
+DUMMY_PC = -ENDCAP - BAR + POLY_ENC - SIDE - M1_SPACE - M1_ENDCAP - CONT
 
 # A finger must hold its via column, and its Metal1 column must meet the Metal1 area rule.
-_column = -(-tech.rule("m1_area") // COLUMN) - 2 * M1_ENDCAP + 2 * ENCLOSE
-MIN_FINGER = max(VIA + 2 * ENCLOSE, -(-_column // 10) * 10)
+_column = math.ceil(tech.rule("m1_area") / COLUMN) - 2 * M1_ENDCAP + 2 * ENCLOSE
+MIN_FINGER = max(VIA + 2 * ENCLOSE, math.ceil(_column / 10) * 10)
 
 
 @dataclass(frozen=True)
