@@ -3,17 +3,26 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
 .PHONY: all primitives test check clean
 
 all: primitives
 
-primitives:
+# SET-UP
+# Remade only when the environment is missing or older than the package's requirements.
+$(SETUP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e .
+	touch $@
+
+primitives: $(SETUP)
 	$(PYTHON) -m locwell.build
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q
 
 # Sign-off runs side by side; the pending list is printed whatever they say.
