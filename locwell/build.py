@@ -1,5 +1,3 @@
-"""Builds every primitive: its SPICE schematic from a template and its layout through Magic."""
-
 import argparse
 import os
 import sys
@@ -10,9 +8,12 @@ import jinja2
 
 from locwell.magic import BUILD
 from locwell.primitives import catalog
-from locwell.primitives.guard_ring import GuardRing
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
+class SchematicError(RuntimeError):
+    pass
 
 
 def environment():
@@ -21,20 +22,16 @@ def environment():
 
 
 def schematic(cell):
-    transistor = cell.inner if isinstance(cell, GuardRing) else cell
-    template = "guard_ring.spice.j2" if isinstance(cell, GuardRing) else "rf_transistor.spice.j2"
-    values = dict(
-        name=cell.name,
-        ports=cell.ports,
-        bulk=cell.ports[3],
-        device=cell.device,
-        fingers=transistor.fingers,
-        finger_um=f"{transistor.width / 1000:g}",
-        width_um=f"{transistor.width * transistor.fingers / 1000:g}",
-        length_um=f"{transistor.length / 1000:g}",
-        supply=getattr(cell, "supply", ""),
-    )
-    return environment().get_template(template).render(**values)
+    name = getattr(cell, "name", repr(cell))
+    template = getattr(cell, "template", None)
+    if not template or not hasattr(cell, "schematic_values"):
+        raise SchematicError(f"{name}: the primitive gives no schematic template and values")
+    try:
+        return environment().get_template(template).render(**cell.schematic_values())
+    except jinja2.TemplateNotFound:
+        raise SchematicError(f"{name}: no schematic template {template!r} in {TEMPLATES}") from None
+    except jinja2.UndefinedError as error:
+        raise SchematicError(f"{name}: template {template!r} needs a value the primitive does not give ({error})") from None
 
 
 def build_one(cell, build=BUILD):
@@ -50,7 +47,7 @@ def workers():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Builds the SPICE schematic and the layout of each primitive cell.")
     parser.add_argument("--build", default=str(BUILD))
     parser.add_argument("cells", nargs="*", help="cell names (default: all)")
     args = parser.parse_args(argv)

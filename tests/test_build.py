@@ -1,4 +1,5 @@
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -32,6 +33,42 @@ def test_schematic_ports_follow_the_layout_labels(cell):
 def test_schematic_sizes():
     text = build.schematic(catalog.RF_TRANSISTORS[1])
     assert "XM1 D G S B sg13_lv_nmos w=16u l=0.13u ng=8" in text
+
+
+@dataclass(frozen=True)
+class Bare:
+    name: str = "bare_cell"
+    ports: tuple = ("A", "B")
+
+
+class NoValues(Bare):
+    template = "rf_transistor.spice.j2"
+
+
+class MissingTemplate(Bare):
+    template = "no_such_primitive.spice.j2"
+
+    def schematic_values(self):
+        return {}
+
+
+class ShortValues(Bare):
+    template = "rf_transistor.spice.j2"
+
+    def schematic_values(self):
+        return dict(name=self.name, ports=self.ports)
+
+
+@pytest.mark.parametrize("cell,reason", [
+    (Bare(), "no schematic template"),
+    (NoValues(), "no schematic template"),
+    (MissingTemplate(), "no schematic template 'no_such_primitive.spice.j2'"),
+    (ShortValues(), "needs a value"),
+], ids=["no_template", "no_values", "template_file_missing", "value_missing"])
+def test_primitive_without_a_usable_template_is_refused(cell, reason):
+    with pytest.raises(build.SchematicError, match=reason) as caught:
+        build.schematic(cell)
+    assert str(caught.value).startswith("bare_cell: ")
 
 
 def test_unknown_cell_is_refused(capsys):

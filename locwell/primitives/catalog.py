@@ -1,5 +1,3 @@
-"""The primitive cells that the project builds, three sizes of each kind."""
-
 from locwell.primitives.guard_ring import GuardRing
 from locwell.primitives.rf_transistor import RfTransistor
 

@@ -1,5 +1,3 @@
-"""Closed substrate or well tie ring around a device group."""
-
 from dataclasses import dataclass, replace
 
 from locwell import tech
@@ -15,6 +13,8 @@ M1_RING = 260       # 50 nm past the contacts on every side, so no corner needs 
 class GuardRing:
     inner: RfTransistor
     clearance: int = CLEARANCE
+
+    template = "guard_ring.spice.j2"
 
     @property
     def tap(self):
@@ -40,6 +40,10 @@ class GuardRing:
     @property
     def device(self):
         return self.inner.device
+
+    def schematic_values(self):
+        return self.inner.schematic_values() | dict(name=self.name, ports=self.ports, bulk=self.supply,
+                                                    supply=self.supply)
 
     def check(self):
         if self.clearance < tech.rule("active_space") + tech.rule("m1_space"):

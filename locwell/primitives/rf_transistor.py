@@ -1,5 +1,3 @@
-"""Multi-finger RF MOS transistor: gate bars at both finger ends, source and drain buses in Metal2."""
-
 import math
 from dataclasses import dataclass
 
@@ -44,6 +42,8 @@ class RfTransistor:
     tap: bool = True
     bus: int = 500    # source and drain bus width, nm
 
+    template = "rf_transistor.spice.j2"
+
     @property
     def name(self):
         return f"rf_{self.polarity}mos_w{_size(self.width)}_nf{self.fingers}"
@@ -55,6 +55,18 @@ class RfTransistor:
     @property
     def ports(self):
         return ["D", "G", "S", "B"]
+
+    def schematic_values(self):
+        return dict(
+            name=self.name,
+            ports=self.ports,
+            bulk=self.ports[3],
+            device=self.device,
+            fingers=self.fingers,
+            finger_um=f"{self.width / 1000:g}",
+            width_um=f"{self.width * self.fingers / 1000:g}",
+            length_um=f"{self.length / 1000:g}",
+        )
 
     @property
     def pitch(self):
