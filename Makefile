@@ -13,7 +13,6 @@ CONFIGS := primitives lna
 all: primitives
 
 # SET-UP
-# Remade only when the environment is missing or older than the package's requirements.
 $(SETUP): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e .

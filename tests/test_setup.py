@@ -20,7 +20,10 @@ def project(tmp_path):
 
 
 def make(project, *arguments):
-    return subprocess.run(["make", "-C", str(project), *arguments], capture_output=True, text=True, timeout=60)
+    # Under `make check` the outer make passes its flags and command-line variables down, which would change the plan.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "-C", str(project), *arguments], capture_output=True, text=True, timeout=60,
+                          env=environment)
 
 
 def stamp(project, seconds):
