@@ -27,11 +27,50 @@ the way round. The Metal1 of the ring extends 50 nm past the contacts on every s
 contact at a Metal1 corner as an endcap (M1.c1). The device inside a ring is drawn without its own bulk strip, and
 the ring's label (VSS or VDD) is its bulk port.
 
+rppd array
+----------
+
+The array is a row of equal rppd units, each a straight body of unsalicided p+ poly with a contacted poly head at
+each end, and one more unit at each end of the row as a dummy. The units sit 0.6 um apart. Magic draws the SalBlock
+flush with the body ends, so each head's row of contacts sits exactly 0.2 um beyond the body (Rppd.c, a minimum and
+a maximum at once). Metal1 over the heads joins the units in series, alternating between top and bottom heads, or
+in parallel, with a bar across all top heads and one across all bottom heads. Both heads of each dummy are tied by
+Metal1 to a ptap strip below the row, whose label VSS is also the bulk port of every unit. Magic does not write
+EXTBlock (111/0) for rppd, so the builder adds one rectangle over all poly of the row, 0.18 um outside it (Rppd.d),
+to the GDS after Magic. The ptap strip is kept 1 um from the heads so that its pSD stays clear of that EXTBlock
+(EXTB.c).
+
+The schematic lists each unit as its own ``rppd`` instance and each dummy as an instance with all three terminals
+on VSS. The hand value of a unit is 260 ohm per square of body plus 35 ohm um per head divided by the width, the
+sheet and head figures of the kit's rppd model at tt.
+
+cap_cmim array
+--------------
+
+The array is a grid of equal cap_cmim units on one Metal5 bottom plate, 1.2 um apart. The plate encloses every unit
+by 0.6 um (MIM.c) and runs 1.5 um further below the grid, where the bottom-plate port MINUS is labelled. Each unit
+is covered by its own MIM contact area, so Magic places the TopVia1 cuts 0.36 um inside the MIM edge (MIM.d), and
+one TopMetal1 plate over the whole grid joins the top plates and carries the port PLUS. The units are drawn without
+Magic's ``guard`` option, which would turn them into cap_rfcmim. The schematic lists each unit as its own
+``cap_cmim`` instance, top plate first.
+
+Current mirror
+--------------
+
+The mirror is an RF transistor row in which pairs of fingers around a shared drain column belong either to the
+reference or to the output device, so the ratio is set by finger count and both devices see the same finger width,
+length and surroundings. The reference pairs are spread evenly over the row and placed mirror-symmetric about its
+middle wherever the counts allow it. The output drains run up to the Metal2 drain bus (OUT). Each reference drain
+column stops short of that bus and lands through Via1 on the upper Metal1 gate bar, which makes the reference
+diode-connected. The gate straps carry the port REF. Dummy poly lines at both ends are tied to the source bus, as in
+the RF transistor. A reference finger count must be even, and the ratio must give an even whole number of output
+fingers.
+
 Figures
 -------
 
 Area and wiring capacitance come from ``signoff run signoff/primitives.toml`` with RC extraction, on the commit that
-adds this note.
+adds the passive arrays and the mirror.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +105,71 @@ adds this note.
    * - ``ring_rf_pmos_w2_nf8``
      - 76.2
      - 11.1
+   * - ``rppd_w2_l6_p2``
+     - 85.4
+     - 9.6
+   * - ``rppd_w1_l19_s2``
+     - 132.5
+     - 16.6
+   * - ``rppd_w1_l20_s4``
+     - 210.3
+     - 24.5
+   * - ``cmim_w6_l6_1x2``
+     - 125.3
+     - 4.9
+   * - ``cmim_w10_l10_2x2``
+     - 535.4
+     - 13.6
+   * - ``cmim_w18_l18_2x2``
+     - 1532.2
+     - 28.0
+   * - ``mirror_nmos_w1_l1_nf4_x1``
+     - 57.8
+     - 9.8
+   * - ``mirror_pmos_w2_l1_nf2_x2``
+     - 71.1
+     - 10.3
+   * - ``mirror_pmos_w4_l0p3_nf2_x16``
+     - 206.3
+     - 51.6
+
+The values of the passive arrays are compared with the hand values in the tests. The simulated figures below come
+from the schematic of each cell in ngspice with the kit's typical models, using the decks of the tests (a DC current
+at 1 V for the resistors, the admittance at 1 MHz for the capacitors), on the commit that adds this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - use in the LNA
+     - hand value
+     - simulated
+   * - ``rppd_w2_l6_p2``
+     - Rf
+     - 407.5 ohm
+     - 405.2 ohm
+   * - ``rppd_w1_l19_s2``
+     - Rb3
+     - 10.02 kohm
+     - 9.90 kohm
+   * - ``rppd_w1_l20_s4``
+     - bias resistor
+     - 21.08 kohm
+     - 20.83 kohm
+   * - ``cmim_w6_l6_1x2``
+     -
+     - 109.9 fF
+     - 109.9 fF
+   * - ``cmim_w10_l10_2x2``
+     - gate filter
+     - 606.4 fF
+     - 606.4 fF
+   * - ``cmim_w18_l18_2x2``
+     - Cc
+     - 1956 fF
+     - 1956 fF
+
+The resistors simulate 0.6 to 1.2 % under the hand value. Part of that is the 6 nm by which the model widens the body.
 
 The fT bench forces 4 mA into the drain of ``rf_nmos_w5_nf50`` with the gate tied to the drain for DC, as M1 is
 biased under its feedback resistor, and finds the frequency where the short-circuit current gain falls to one. The

@@ -1,5 +1,3 @@
-"""Cells drawn as Magic Tcl and written to .mag and GDS by Magic in batch."""
-
 import os
 import shutil
 import subprocess
@@ -65,6 +63,7 @@ class Cell:
     name: str
     boxes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    gds_boxes: list = field(default_factory=list)
 
     # DRAWING
 
@@ -81,6 +80,18 @@ class Cell:
         self.boxes.append(Box(layer, x1, y1, x2, y2))
         return self.boxes[-1]
 
+    def gds_paint(self, layer, x1, y1, x2, y2):
+        """A box on a GDS layer that Magic does not write, added to the GDS after Magic."""
+        if layer not in tech.GDS_EXTRA:
+            raise LayoutError(f"{self.name}: {layer!r} is not a layer added after Magic")
+        for value in (x1, y1, x2, y2):
+            if not isinstance(value, int) or isinstance(value, bool) or value % tech.GRID:
+                raise LayoutError(f"{self.name}: coordinate {value!r} on {layer} is off the {tech.GRID} nm grid")
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"{self.name}: box on {layer} has zero or negative size ({x1},{y1})-({x2},{y2})")
+        self.gds_boxes.append(Box(layer, x1, y1, x2, y2))
+        return self.gds_boxes[-1]
+
     def label(self, text, layer, x1, y1, x2, y2, port=True):
         if layer not in tech.METALS:
             raise LayoutError(f"{self.name}: label {text!r} must sit on metal, not {layer!r}")
@@ -95,6 +106,8 @@ class Cell:
         """Copies another cell's shapes, flat, moved by (dx, dy)."""
         for box in other.boxes:
             self.paint(box.layer, box.x1 + dx, box.y1 + dy, box.x2 + dx, box.y2 + dy)
+        for box in other.gds_boxes:
+            self.gds_paint(box.layer, box.x1 + dx, box.y1 + dy, box.x2 + dx, box.y2 + dy)
         if ports:
             for lab in other.labels:
                 self.label(lab.text, lab.layer, lab.x1 + dx, lab.y1 + dy, lab.x2 + dx, lab.y2 + dy, lab.port)
@@ -159,4 +172,22 @@ class Cell:
             raise MagicError(f"{self.name}: magic wrote no GDS, see {run / 'magic.out'}")
         if not mag.is_file():
             raise MagicError(f"{self.name}: magic wrote no .mag, see {run / 'magic.out'}")
+        if self.gds_boxes:
+            self.add_gds_boxes(gds)
         return gds
+
+    def add_gds_boxes(self, gds):
+        import klayout.db as db
+
+        layout = db.Layout()
+        layout.read(str(gds))
+        top = layout.cell(self.name)
+        if top is None:
+            raise MagicError(f"{self.name}: the GDS from magic has no cell {self.name!r}")
+        scale = round(0.001 / layout.dbu)
+        if scale < 1 or abs(scale * layout.dbu - 0.001) > 1e-12:
+            raise MagicError(f"{self.name}: the GDS unit {layout.dbu} um is not a whole part of 1 nm")
+        for box in self.gds_boxes:
+            index = layout.layer(*tech.GDS_EXTRA[box.layer])
+            top.shapes(index).insert(db.Box(box.x1 * scale, box.y1 * scale, box.x2 * scale, box.y2 * scale))
+        layout.write(str(gds))

@@ -1,14 +1,10 @@
-"""SG13G2 layers and the rule values that the generators draw to.
-
-Every value is in nanometres and names its rule in the SG13G2 layout rules
-(the open-source layout rules document of the kit). Only the rules that the
-generators size shapes from are here; the kit's DRC deck judges the rest.
-"""
-
 from dataclasses import dataclass
 
 KIT = "ihp-sg13g2"
 GRID = 5  # 3.1 Grid Rules, 0.005 um
+
+# Every rule value is in nm and names its rule in the SG13G2 layout rules. Only the rules that the generators size
+# shapes from are here. The kit's DRC deck judges the rest.
 
 # Magic layer names of the ihp-sg13g2 technology file
 LAYERS = {
@@ -18,6 +14,9 @@ LAYERS = {
     "via1", "via2", "via3", "via4", "via5", "via6",
     "rppd", "mimcap", "mimcc",
 }
+
+# GDS layers that Magic does not write and the generators add after it
+GDS_EXTRA = {"EXTBlock": (111, 0)}
 
 # Metal layers that may carry a port label
 METALS = ("m1", "m2", "m3", "m4", "m5", "m6", "m7")
@@ -39,6 +38,7 @@ RULES = {
     "active_space": Rule(210, "Act.b", "5.5 Activ"),
     # 5.8 GatPoly
     "gate_length": Rule(130, "Gat.a1", "5.8 GatPoly"),
+    "poly_space": Rule(180, "Gat.b", "5.8 GatPoly"),
     "poly_endcap": Rule(180, "Gat.c", "5.8 GatPoly"),
     "poly_space_active": Rule(70, "Gat.d", "5.8 GatPoly"),
     # 5.14 Cont
@@ -54,7 +54,31 @@ RULES = {
     # 5.19 Via1, drawn in Magic as the cut plus 5 nm each side
     "via1_drawn": Rule(200, "V1.a", "5.19 Via1"),
     "via1_endcap": Rule(50, "V1.c1", "5.19 Via1"),
+    # EXTBlock and Rppd
+    "extblock_space_psd": Rule(310, "EXTB.c", "EXTBlock"),
+    "rppd_width": Rule(500, "Rppd.a", "Rppd"),
+    "rppd_salblock_cont": Rule(200, "Rppd.c", "Rppd"),  # exact, not a minimum
+    "rppd_extblock_enclose": Rule(180, "Rppd.d", "Rppd"),
+    "rppd_length": Rule(500, "Rppd.e", "Rppd"),
+    # 5.17 Metaln
+    "m2_space": Rule(210, "M2.b", "5.17 Metaln"),
+    # 5.22 TopMetal1
+    "topmetal1_width": Rule(1640, "TM1.a", "5.22 TopMetal1"),
+    # 6.11 MIM
+    "mim_width": Rule(1140, "MIM.a", "6.11 MIM"),
+    "mim_space": Rule(600, "MIM.b", "6.11 MIM"),
+    "mim_metal5_enclose": Rule(600, "MIM.c", "6.11 MIM"),
+    "mim_area_min": Rule(1_300_000, "MIM.f", "6.11 MIM"),  # nm2
+    "mim_area_max": Rule(5_625_000_000, "MIM.g", "6.11 MIM"),  # nm2
 }
+
+# Kit figures at tt, from the rppd model card: sheet resistance in ohm per square, head resistance in ohm um per end
+RPPD_SHEET = 260.0
+RPPD_HEAD = 35.0
+
+# Kit figures at tt, from the cap_cmim model card: fF per um2 of MIM and fF per um of its edge
+CMIM_AREA = 1.5
+CMIM_PERIMETER = 0.04
 
 
 def rule(key):
@@ -64,3 +88,8 @@ def rule(key):
 def finger_width_ok(width):
     """A finger under 0.3 um must be a multiple of 10 nm (the kit draws it without contacts otherwise)."""
     return width >= 300 or width % 10 == 0
+
+
+def size_text(nm):
+    """A size in nm as cell names write it in um: 2000 is '2', 500 is '0p5'."""
+    return f"{nm / 1000:g}".replace(".", "p")

@@ -19,6 +19,10 @@ def test_three_sizes_of_each_kind():
     assert len({c.name for c in catalog.RF_TRANSISTORS if c.polarity == "n"}) == 3
     assert len({c.name for c in catalog.RF_TRANSISTORS if c.polarity == "p"}) == 3
     assert len({c.name for c in catalog.GUARD_RINGS}) == 3
+    assert len({c.name for c in catalog.RPPD_ARRAYS}) == 3
+    assert len({c.name for c in catalog.CAP_CMIM_ARRAYS}) == 3
+    assert len({c.name for c in catalog.CURRENT_MIRRORS}) == 3
+    assert {c.polarity for c in catalog.CURRENT_MIRRORS} == {"n", "p"}
 
 
 @pytest.mark.parametrize("cell", catalog.cells(), ids=lambda c: c.name)

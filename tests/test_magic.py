@@ -62,6 +62,25 @@ def test_port_labelled_twice_fails():
         cell.label("A", "m1", 0, 0, 100, 100)
 
 
+def test_layer_added_after_magic_must_be_known():
+    with pytest.raises(LayoutError, match="not a layer added after Magic"):
+        Cell("c").gds_paint("SalBlock", 0, 0, 500, 500)
+
+
+@pytest.mark.parametrize("box,message", [((0, 0, 502, 500), "off the 5 nm grid"), ((0, 0, 0, 500), "zero or negative")])
+def test_bad_box_added_after_magic(box, message):
+    with pytest.raises(LayoutError, match=message):
+        Cell("c").gds_paint("EXTBlock", *box)
+
+
+def test_placed_cell_keeps_its_added_boxes():
+    inner = small_cell("inner")
+    inner.gds_paint("EXTBlock", 0, 0, 500, 500)
+    outer = Cell("outer")
+    outer.place(inner, 1000, 0, ports=False)
+    assert [(b.layer, b.x1, b.x2) for b in outer.gds_boxes] == [("EXTBlock", 1000, 1500)]
+
+
 def test_ports_are_numbered_in_label_order():
     cell = small_cell()
     cell.paint("m2", 0, 0, 1000, 400)
@@ -120,6 +139,42 @@ def test_real_magic_writes_gds_and_mag(tmp_path):
     assert top.name == "writer_probe"
     metal1 = layout.layer(8, 0)
     assert top.bbox_per_layer(metal1) == db.Box(0, 0, 1000, 400)
+
+
+def test_real_magic_output_gains_the_added_layer(tmp_path):
+    import klayout.db as db
+
+    cell = small_cell("added_probe")
+    cell.gds_paint("EXTBlock", 100, 100, 600, 300)
+    gds = cell.build(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert layout.top_cell().bbox_per_layer(layout.layer(111, 0)) == db.Box(100, 100, 600, 300)
+    assert layout.top_cell().bbox_per_layer(layout.layer(8, 0)) == db.Box(0, 0, 1000, 400)
+
+
+def written_gds(path, name, dbu=0.001):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = dbu
+    layout.create_cell(name)
+    layout.write(str(path))
+    return path
+
+
+def test_added_layer_needs_the_cell_in_the_gds(tmp_path):
+    cell = small_cell("wanted")
+    cell.gds_paint("EXTBlock", 0, 0, 500, 500)
+    with pytest.raises(MagicError, match="no cell 'wanted'"):
+        cell.add_gds_boxes(written_gds(tmp_path / "other.gds", "other"))
+
+
+def test_added_layer_needs_a_whole_nm_unit(tmp_path):
+    cell = small_cell("coarse")
+    cell.gds_paint("EXTBlock", 0, 0, 500, 500)
+    with pytest.raises(MagicError, match="not a whole part of 1 nm"):
+        cell.add_gds_boxes(written_gds(tmp_path / "coarse.gds", "coarse", dbu=0.003))
 
 
 def test_rc_file_of_the_kit():

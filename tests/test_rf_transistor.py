@@ -54,6 +54,12 @@ def test_bad_polarity():
         RfTransistor("x", 1000, 2).check()
 
 
+@pytest.mark.parametrize("roles", [["S", "D", "S"], ["S", "D", "S", "X", "S"], []])
+def test_column_roles_must_fit_the_grid(roles):
+    with pytest.raises(LayoutError, match="column roles"):
+        RfTransistor("n", 1000, 4).draw_grid("grid", roles)
+
+
 def test_bad_device_writes_nothing(tmp_path):
     with pytest.raises(LayoutError):
         RfTransistor("n", 295, 2).draw().build(tmp_path)

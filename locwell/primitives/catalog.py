@@ -1,5 +1,8 @@
+from locwell.primitives.cap_cmim_array import CapCmimArray
+from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.guard_ring import GuardRing
 from locwell.primitives.rf_transistor import RfTransistor
+from locwell.primitives.rppd_array import RppdArray
 
 RF_TRANSISTORS = [
     RfTransistor("n", 1000, 4),
@@ -16,6 +19,24 @@ GUARD_RINGS = [
     GuardRing(RfTransistor("p", 2000, 8, dummies=True)),
 ]
 
+RPPD_ARRAYS = [
+    RppdArray(2000, 6000, 2, "parallel"),   # about 400 ohm, the LNA's Rf
+    RppdArray(1000, 19000, 2, "series"),    # about 10 kohm, the scale of Rb3
+    RppdArray(1000, 20000, 4, "series"),    # about 21 kohm, a bias resistor
+]
+
+CAP_CMIM_ARRAYS = [
+    CapCmimArray(6000, 6000, 1, 2),         # about 0.11 pF
+    CapCmimArray(10000, 10000, 2, 2),       # about 0.6 pF, a gate filter
+    CapCmimArray(18000, 18000, 2, 2),       # about 2 pF, the scale of Cc
+]
+
+CURRENT_MIRRORS = [
+    CurrentMirror("n", 1000, 1000, 4, 1),
+    CurrentMirror("p", 2000, 1000, 2, 2),
+    CurrentMirror("p", 4000, 300, 2, 16),   # the scale of the P1 mirror
+]
+
 
 def cells():
-    return RF_TRANSISTORS + GUARD_RINGS
+    return RF_TRANSISTORS + GUARD_RINGS + RPPD_ARRAYS + CAP_CMIM_ARRAYS + CURRENT_MIRRORS

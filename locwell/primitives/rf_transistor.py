@@ -31,6 +31,8 @@ DUMMY_PC = -ENDCAP - BAR + POLY_ENC - SIDE - M1_SPACE - M1_ENDCAP - CONT
 _column = math.ceil(tech.rule("m1_area") / COLUMN) - 2 * M1_ENDCAP + 2 * ENCLOSE
 MIN_FINGER = max(VIA + 2 * ENCLOSE, math.ceil(_column / 10) * 10)
 
+PORT_NAMES = {"D": "D", "G": "G", "S": "S", "B": "B"}
+
 
 @dataclass(frozen=True)
 class RfTransistor:
@@ -46,7 +48,7 @@ class RfTransistor:
 
     @property
     def name(self):
-        return f"rf_{self.polarity}mos_w{_size(self.width)}_nf{self.fingers}"
+        return f"rf_{self.polarity}mos_w{tech.size_text(self.width)}_nf{self.fingers}"
 
     @property
     def device(self):
@@ -86,8 +88,15 @@ class RfTransistor:
             raise LayoutError(f"bus width {self.bus} nm must be at least {MIN_BUS} nm and a multiple of 10 nm")
 
     def draw(self):
+        return self.draw_grid(self.name, ["S" if j % 2 == 0 else "D" for j in range(self.fingers + 1)])
+
+    def draw_grid(self, name, roles, names=PORT_NAMES):
+        """Draws the finger row. roles gives each source or drain column its net: S runs down to the source bus,
+        D up to the drain bus and G up onto the upper gate bar."""
         self.check()
-        cell = Cell(self.name)
+        if len(roles) != self.fingers + 1 or set(roles) - {"S", "D", "G"}:
+            raise LayoutError(f"{name}: {self.fingers} fingers need {self.fingers + 1} column roles of S, D or G, not {roles!r}")
+        cell = Cell(name)
         n = self.fingers
         w = self.width
         length = self.length
@@ -127,10 +136,17 @@ class RfTransistor:
             cell.paint(diffc, x - CONT // 2, ENCLOSE, x + CONT // 2, w - ENCLOSE)
             cell.paint("m1", x - half, ENCLOSE - M1_ENDCAP, x + half, w - ENCLOSE + M1_ENDCAP)
             cell.paint("via1", x - VIA // 2, ENCLOSE, x + VIA // 2, w - ENCLOSE)
-            if j % 2 == 0:
+            if roles[j] == "S":
                 cell.paint("m2", x - half, source_bus[0], x + half, w - ENCLOSE + VIA_ENDCAP)
-            else:
+            elif roles[j] == "D":
                 cell.paint("m2", x - half, ENCLOSE - VIA_ENDCAP, x + half, drain_bus[1])
+            else:
+                # The bar is exactly one via high, so a pad gives the cut its endcap. The pad is wider than the
+                # via too, because a notch at a cut corner breaks V1.c.
+                cell.paint("m1", x - VIA // 2 - VIA_ENDCAP, top_bar[0] - VIA_ENDCAP,
+                           x + VIA // 2 + VIA_ENDCAP, top_bar[1] + VIA_ENDCAP)
+                cell.paint("via1", x - VIA // 2, top_bar[0], x + VIA // 2, top_bar[1])
+                cell.paint("m2", x - half, ENCLOSE - VIA_ENDCAP, x + half, top_bar[1] + VIA_ENDCAP)
 
         bus_left = columns[0] - half
         bus_right = columns[-1] + half
@@ -162,11 +178,12 @@ class RfTransistor:
             self._draw_well(cell)
 
         # PORTS
-        cell.label("D", "m2", columns[0] - half, drain_bus[0], columns[-1] + half, drain_bus[1])
-        cell.label("G", "m1", strap_left, bottom_bar[0], strap_left + STRAP, top_bar[1])
-        cell.label("S", "m2", bus_left, source_bus[0], bus_right, source_bus[1])
+        if "D" in roles:
+            cell.label(names["D"], "m2", columns[0] - half, drain_bus[0], columns[-1] + half, drain_bus[1])
+        cell.label(names["G"], "m1", strap_left, bottom_bar[0], strap_left + STRAP, top_bar[1])
+        cell.label(names["S"], "m2", bus_left, source_bus[0], bus_right, source_bus[1])
         if tie:
-            cell.label("B", "m1", *tie)
+            cell.label(names["B"], "m1", *tie)
         return cell
 
     def _draw_tap(self, cell, left, right, bus_bottom):
@@ -194,8 +211,3 @@ def check_finger(width):
         raise LayoutError(f"finger width must be a positive whole number of nm, not {width!r}")
     if not tech.finger_width_ok(width):
         raise LayoutError(f"finger width {width} nm is under 300 nm and not a multiple of 10 nm")
-
-
-def _size(nm):
-    text = f"{nm / 1000:g}"
-    return text.replace(".", "p")

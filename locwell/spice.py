@@ -1,0 +1,73 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from locwell import tech
+from locwell.magic import pdk_root
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# Model sections of the kit at its typical corner
+TYPICAL = {"cornerMOSlv.lib": "mos_tt", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def model_lines(sections=TYPICAL, kit=tech.KIT):
+    folder = pdk_root() / kit / "libs.tech" / "ngspice" / "models"
+    lines = []
+    for library, section in sections.items():
+        if not (folder / library).is_file():
+            raise SpiceError(f"no model library {library} for kit {kit!r} in {folder}")
+        lines.append(f".lib {folder / library} {section}")
+    return "\n".join(lines)
+
+
+def read_printed(text, names):
+    """The values that ngspice printed as 'name = number' for each of names; a name not printed, printed twice
+    or printed as something other than a finite number fails."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise SpiceError(f"{name} was printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise SpiceError(f"{name} = {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} = {word} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+def run(deck, folder, names, kit=tech.KIT, timeout=300):
+    """Runs deck in batch ngspice in its own folder with the kit's .spiceinit and one thread."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    spiceinit = pdk_root() / kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SpiceError(f"no .spiceinit for kit {kit!r} at {spiceinit}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=timeout)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode}, see {folder / 'ngspice.out'}")
+    return read_printed(result.stdout, names)

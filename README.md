@@ -23,11 +23,14 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 | `rf_pmos_w1_nf4`, `rf_pmos_w2_nf8`, `rf_pmos_w4_nf24` | sg13_lv_pmos in its own n-well with a 1 um ntap strip |
 | `ring_rf_nmos_w1_nf4`, `ring_rf_nmos_w5_nf50` | ptap ring on VSS around an NMOS |
 | `ring_rf_pmos_w2_nf8` | ntap ring on VDD in an n-well around a PMOS |
+| `rppd_w2_l6_p2`, `rppd_w1_l19_s2`, `rppd_w1_l20_s4` | rppd units in parallel or series with a shorted dummy at each end, about 0.4, 10 and 21 kohm |
+| `cmim_w6_l6_1x2`, `cmim_w10_l10_2x2`, `cmim_w18_l18_2x2` | cap_cmim units on one Metal5 plate under one TopMetal1 plate, about 0.11, 0.6 and 2 pF |
+| `mirror_nmos_w1_l1_nf4_x1`, `mirror_pmos_w2_l1_nf2_x2`, `mirror_pmos_w4_l0p3_nf2_x16` | current mirrors on one finger grid, ratio 1, 2 and 16 by finger count |
 
 Every RF transistor has its gate contacted at both ends of every finger, with Metal1 gate bars joined by a strap on each side. Source and drain columns rise to Metal2 and join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
 
-The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD.
+The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), and a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. `doc/primitives.rst` describes each cell and gives its figures.
 
 ## Sign-off
 
-`signoff/primitives.toml` holds the nine cells with RC extraction and one bench, `benches/rfmos.sp`, which measures fT of `rf_nmos_w5_nf50` at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. The LNA is not drawn yet, so its rows stand in `signoff/pending` with everything else that the specification names and that is not built yet.
+`signoff/primitives.toml` holds the eighteen cells with RC extraction and one bench, `benches/rfmos.sp`, which measures fT of `rf_nmos_w5_nf50` at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. The LNA is not drawn yet, so its rows stand in `signoff/pending` with everything else that the specification names and that is not built yet.
