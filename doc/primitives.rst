@@ -51,8 +51,9 @@ The array is a grid of equal cap_cmim units on one Metal5 bottom plate, 1.2 um a
 by 0.6 um (MIM.c) and runs 1.5 um further below the grid, where the bottom-plate port MINUS is labelled. Each unit
 is covered by its own MIM contact area, so Magic places the TopVia1 cuts 0.36 um inside the MIM edge (MIM.d), and
 one TopMetal1 plate over the whole grid joins the top plates and carries the port PLUS. The units are drawn without
-Magic's ``guard`` option, which would turn them into cap_rfcmim. The schematic lists each unit as its own
-``cap_cmim`` instance, top plate first.
+Magic's ``guard`` option, which would turn them into cap_rfcmim. A grid narrower than 1.64 um in either direction is
+refused, because its TopMetal1 plate would break TM1.a. The schematic lists each unit as its own ``cap_cmim``
+instance, top plate first.
 
 Current mirror
 --------------

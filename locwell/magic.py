@@ -70,6 +70,17 @@ class Cell:
     def paint(self, layer, x1, y1, x2, y2):
         if layer not in tech.LAYERS:
             raise LayoutError(f"{self.name}: unknown layer {layer!r}")
+        self.boxes.append(self._box(layer, x1, y1, x2, y2))
+        return self.boxes[-1]
+
+    def gds_paint(self, layer, x1, y1, x2, y2):
+        """A box on a GDS layer that Magic does not write, added to the GDS after Magic."""
+        if layer not in tech.GDS_EXTRA:
+            raise LayoutError(f"{self.name}: {layer!r} is not a layer added after Magic")
+        self.gds_boxes.append(self._box(layer, x1, y1, x2, y2))
+        return self.gds_boxes[-1]
+
+    def _box(self, layer, x1, y1, x2, y2):
         for value in (x1, y1, x2, y2):
             if not isinstance(value, int) or isinstance(value, bool):
                 raise LayoutError(f"{self.name}: coordinate {value!r} on {layer} is not a whole number of nm")
@@ -77,20 +88,7 @@ class Cell:
                 raise LayoutError(f"{self.name}: coordinate {value} nm on {layer} is off the {tech.GRID} nm grid")
         if x2 <= x1 or y2 <= y1:
             raise LayoutError(f"{self.name}: box on {layer} has zero or negative size ({x1},{y1})-({x2},{y2})")
-        self.boxes.append(Box(layer, x1, y1, x2, y2))
-        return self.boxes[-1]
-
-    def gds_paint(self, layer, x1, y1, x2, y2):
-        """A box on a GDS layer that Magic does not write, added to the GDS after Magic."""
-        if layer not in tech.GDS_EXTRA:
-            raise LayoutError(f"{self.name}: {layer!r} is not a layer added after Magic")
-        for value in (x1, y1, x2, y2):
-            if not isinstance(value, int) or isinstance(value, bool) or value % tech.GRID:
-                raise LayoutError(f"{self.name}: coordinate {value!r} on {layer} is off the {tech.GRID} nm grid")
-        if x2 <= x1 or y2 <= y1:
-            raise LayoutError(f"{self.name}: box on {layer} has zero or negative size ({x1},{y1})-({x2},{y2})")
-        self.gds_boxes.append(Box(layer, x1, y1, x2, y2))
-        return self.gds_boxes[-1]
+        return Box(layer, x1, y1, x2, y2)
 
     def label(self, text, layer, x1, y1, x2, y2, port=True):
         if layer not in tech.METALS:

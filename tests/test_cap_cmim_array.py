@@ -19,11 +19,24 @@ def boxes(cell, layer):
     (75000, 75000, True, ""), (75000, 75005, False, "MIM.g"),
 ])
 def test_unit_size_rules(width, length, ok, message):
-    array = CapCmimArray(width, length, 1, 1)
+    array = CapCmimArray(width, length, 2, 2)
     if ok:
         array.check()
     else:
         with pytest.raises(LayoutError, match=message):
+            array.check()
+
+
+@pytest.mark.parametrize("width,length,rows,columns,ok", [
+    (1640, 1640, 1, 1, True), (1635, 2000, 1, 1, False), (2000, 1635, 1, 1, False),
+    (1140, 1145, 2, 2, True), (1140, 1145, 1, 2, False),
+])
+def test_topmetal1_plate_width(width, length, rows, columns, ok):
+    array = CapCmimArray(width, length, rows, columns)
+    if ok:
+        array.check()
+    else:
+        with pytest.raises(LayoutError, match="TM1.a"):
             array.check()
 
 

@@ -48,6 +48,15 @@ class CapCmimArray:
             raise LayoutError(f"MIM unit area {area / 1e6:g} um2 is over {tech.rule('mim_area_max') / 1e6:g} um2 (MIM.g)")
         if self.space < tech.rule("mim_space"):
             raise LayoutError(f"MIM space {self.space} nm is under {tech.rule('mim_space')} nm (MIM.b)")
+        plate = min(self.extent())
+        if plate < tech.rule("topmetal1_width"):
+            raise LayoutError(f"the TopMetal1 plate over the grid is {plate} nm wide, under "
+                              f"{tech.rule('topmetal1_width')} nm (TM1.a)")
+
+    def extent(self):
+        """Width and height of the grid of units."""
+        return (self.columns * self.width + (self.columns - 1) * self.space,
+                self.rows * self.length + (self.rows - 1) * self.space)
 
     # VALUES
 
@@ -73,8 +82,7 @@ class CapCmimArray:
         cell = Cell(self.name)
         pitch_x = self.width + self.space
         pitch_y = self.length + self.space
-        right = (self.columns - 1) * pitch_x + self.width
-        top = (self.rows - 1) * pitch_y + self.length
+        right, top = self.extent()
         enclose = tech.rule("mim_metal5_enclose")
 
         # BOTTOM PLATE
