@@ -4,6 +4,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from locwell import tech
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +31,18 @@ def magic_rc(kit=tech.KIT):
     if not rc.is_file():
         raise MagicError(f"no Magic rc file for kit {kit!r} at {rc}")
     return rc
+
+
+def check_count(what, value):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise LayoutError(f"{what} must be a positive integer, not {value!r}")
+
+
+def check_nm(what, value):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise LayoutError(f"{what} {value!r} is not a whole number of nm")
+    if value % tech.GRID:
+        raise LayoutError(f"{what} {value} nm is off the {tech.GRID} nm grid")
 
 
 def um(value):
@@ -175,8 +189,6 @@ class Cell:
         return gds
 
     def add_gds_boxes(self, gds):
-        import klayout.db as db
-
         layout = db.Layout()
         layout.read(str(gds))
         top = layout.cell(self.name)

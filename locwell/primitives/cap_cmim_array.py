@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from locwell import tech
-from locwell.magic import Cell, LayoutError
+from locwell.magic import Cell, LayoutError, check_count, check_nm
 
 SPACE = 1200          # MIM to MIM
 TAB = 1500            # Metal5 below the plate for the bottom-plate port
@@ -31,14 +31,10 @@ class CapCmimArray:
         return self.rows * self.columns
 
     def check(self):
-        for what, value in (("row count", self.rows), ("column count", self.columns)):
-            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise LayoutError(f"{what} must be a positive integer, not {value!r}")
+        check_count("row count", self.rows)
+        check_count("column count", self.columns)
         for what, value in (("width", self.width), ("length", self.length), ("space", self.space)):
-            if not isinstance(value, int) or isinstance(value, bool):
-                raise LayoutError(f"capacitor {what} {value!r} is not a whole number of nm")
-            if value % tech.GRID:
-                raise LayoutError(f"capacitor {what} {value} nm is off the {tech.GRID} nm grid")
+            check_nm(f"capacitor {what}", value)
         if min(self.width, self.length) < tech.rule("mim_width"):
             raise LayoutError(f"MIM unit {self.width} by {self.length} nm is narrower than {tech.rule('mim_width')} nm (MIM.a)")
         area = self.width * self.length

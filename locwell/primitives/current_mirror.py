@@ -92,6 +92,5 @@ class CurrentMirror:
     # DRAWING
 
     def draw(self):
-        self.check()
         names = {"D": "OUT", "G": "REF", "S": "S", "B": "B"}
         return self.grid.draw_grid(self.name, self.roles(), names)

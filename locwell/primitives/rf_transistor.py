@@ -189,13 +189,7 @@ class RfTransistor:
     def _draw_tap(self, cell, left, right, bus_bottom):
         height = 300 if self.polarity == "n" else tech.rule("ntap_width")
         top = bus_bottom - TAP_GAP
-        tap = "ptap" if self.polarity == "n" else "ntap"
-        cont = "ptapc" if self.polarity == "n" else "ntapc"
-        cell.paint(tap, left, top - height, right, top)
-        middle = top - height // 2
-        cell.paint(cont, left + ENCLOSE, middle - CONT // 2, right - ENCLOSE, middle + CONT // 2)
-        metal = (left + ENCLOSE - M1_ENDCAP, middle - CONT // 2 - SIDE, right - ENCLOSE + M1_ENDCAP, middle + CONT // 2 + SIDE)
-        cell.paint("m1", *metal)
+        metal = draw_tap_strip(cell, "ptap" if self.polarity == "n" else "ntap", left, right, top, height)
         if self.polarity == "p":
             self._draw_well(cell)
         return metal
@@ -204,6 +198,16 @@ class RfTransistor:
         x1, y1, x2, y2 = cell.bbox(["pdiff", "poly", "ntap"])
         margin = tech.rule("nwell_enclose_pdiff")
         cell.paint("nwell", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def draw_tap_strip(cell, tap, left, right, top, height):
+    """A ptap or ntap strip with one row of contacts under Metal1; returns the Metal1 box."""
+    cell.paint(tap, left, top - height, right, top)
+    middle = top - height // 2
+    cell.paint(tap + "c", left + ENCLOSE, middle - CONT // 2, right - ENCLOSE, middle + CONT // 2)
+    metal = (left + ENCLOSE - M1_ENDCAP, middle - CONT // 2 - SIDE, right - ENCLOSE + M1_ENDCAP, middle + CONT // 2 + SIDE)
+    cell.paint("m1", *metal)
+    return metal
 
 
 def check_finger(width):

@@ -1,11 +1,11 @@
 from dataclasses import dataclass
 
 from locwell import tech
-from locwell.magic import Cell, LayoutError
+from locwell.magic import Cell, LayoutError, check_count, check_nm
+from locwell.primitives.rf_transistor import draw_tap_strip
 
 CONT = tech.rule("cont_size")
 POLY_ENC = tech.rule("poly_enclose_cont")
-ENCLOSE = tech.rule("active_enclose_cont")
 M1_ENDCAP = tech.rule("m1_endcap_cont")
 EXT_ENC = tech.rule("rppd_extblock_enclose")
 
@@ -15,7 +15,6 @@ HEAD = CONT_FROM_BODY + CONT + POLY_ENC
 GAP = 600             # body to body
 TAP = 300             # ptap strip height
 TAP_SPACE = 1000      # head poly to the ptap strip, clear of EXTB.c with the tap's own pSD
-SIDE = 20             # Metal1 past a row of contacts across its width
 
 CONNECTIONS = ("series", "parallel")
 
@@ -45,13 +44,9 @@ class RppdArray:
     def check(self):
         if self.connection not in CONNECTIONS:
             raise LayoutError(f"connection must be 'series' or 'parallel', not {self.connection!r}")
-        if not isinstance(self.units, int) or isinstance(self.units, bool) or self.units < 1:
-            raise LayoutError(f"unit count must be a positive integer, not {self.units!r}")
+        check_count("unit count", self.units)
         for what, value in (("width", self.width), ("length", self.length), ("gap", self.gap)):
-            if not isinstance(value, int) or isinstance(value, bool):
-                raise LayoutError(f"resistor {what} {value!r} is not a whole number of nm")
-            if value % tech.GRID:
-                raise LayoutError(f"resistor {what} {value} nm is off the {tech.GRID} nm grid")
+            check_nm(f"resistor {what}", value)
         if self.width < tech.rule("rppd_width"):
             raise LayoutError(f"resistor width {self.width} nm is under {tech.rule('rppd_width')} nm (Rppd.a)")
         # Magic's deck holds the body itself to Rppd.e, which is stricter than the SalBlock length of the rule
@@ -113,12 +108,7 @@ class RppdArray:
 
         # SUBSTRATE TIE
         tap_top = -HEAD - TAP_SPACE
-        left, right = xs[0], xs[-1] + w
-        cell.paint("ptap", left, tap_top - TAP, right, tap_top)
-        middle = tap_top - TAP // 2
-        cell.paint("ptapc", left + ENCLOSE, middle - CONT // 2, right - ENCLOSE, middle + CONT // 2)
-        tie = (left + ENCLOSE - M1_ENDCAP, middle - CONT // 2 - SIDE, right - ENCLOSE + M1_ENDCAP, middle + CONT // 2 + SIDE)
-        cell.paint("m1", *tie)
+        tie = draw_tap_strip(cell, "ptap", xs[0], xs[-1] + w, tap_top, TAP)
 
         # DUMMIES, BOTH HEADS ON THE TIE
         for x in dummies:
