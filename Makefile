@@ -8,9 +8,9 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives test check clean
+.PHONY: all primitives lna sizing test check clean
 
-all: primitives
+all: primitives lna
 
 # SET-UP
 $(SETUP): pyproject.toml
@@ -20,6 +20,13 @@ $(SETUP): pyproject.toml
 
 primitives: $(SETUP)
 	$(PYTHON) -m locwell.build
+
+lna: $(SETUP)
+	$(PYTHON) -m locwell.lna.design
+
+# Rewrites design/lna.toml; a test reruns it and compares.
+sizing: $(SETUP)
+	$(PYTHON) -m locwell.lna.sizing
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q

@@ -48,7 +48,8 @@ class RfTransistor:
 
     @property
     def name(self):
-        return f"rf_{self.polarity}mos_w{tech.size_text(self.width)}_nf{self.fingers}"
+        length = "" if self.length == tech.rule("gate_length") else f"_l{tech.size_text(self.length)}"
+        return f"rf_{self.polarity}mos_w{tech.size_text(self.width)}{length}_nf{self.fingers}"
 
     @property
     def device(self):

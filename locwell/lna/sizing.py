@@ -1,0 +1,771 @@
+import argparse
+import math
+import os
+import shutil
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from multiprocessing import Value
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from locwell import tech
+from locwell.build import environment
+from locwell.lna.design import DESIGN, ROLES, Placement, fields, primitive_name, render
+from locwell.magic import BUILD, ROOT, pdk_root
+from locwell.primitives.cap_cmim_array import CapCmimArray
+from locwell.primitives.current_mirror import CurrentMirror
+from locwell.primitives.rf_transistor import RfTransistor
+from locwell.primitives.rppd_array import RppdArray
+
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+RUNS = BUILD / "runs" / "sizing"
+COMMAND = "python -m locwell.lna.sizing"
+
+RS = 50.0
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+FREQUENCIES = (0.2e9, 1e9, 2e9)
+ALLOWANCES = {"IN": 120e-15, "X": 60e-15, "G3": 60e-15, "OUT": 60e-15}
+
+# TARGETS
+# The design margins of the budget: S21 and bandwidth at ss_hot with the allowances, NF worst case and the supply
+# current at the fast corners. The budget gives S11 no margin, so its target is the specification's limit.
+S21_MIN = 12.8        # dB at 1 GHz
+BW_MIN = 2.3          # GHz
+S11_MAX = -8.0        # dB
+NF_MAX = 3.5          # dB
+IDD_MAX = 11.4        # mA
+LOW_VDD = 1.08        # the low end of the operating range, where headroom is least
+HEADROOM = {"m1": 0.08, "m2": 0.08, "m3": 0.08, "p1": 0.08, "p2": 0.08,
+            "core_p_ref": 0.05, "core_p_out": 0.05, "core_n": 0.05, "core_k": 0.05, "bias_n": 0.05, "bias_p": 0.05}
+COUPLING_CORNER_MAX = 10e6
+CC_OVER_G3_MIN = 10.0
+BRANCH_MAX = 0.01     # the start-up branch over the core current, the specification's own row
+CONSTRAINED = ("tt", "ss_hot")
+CURRENT_CORNERS = ("ff_hot", "ff_cold")
+
+# SEARCH
+SEED = 20261223
+# The first round draws its count wide around the start point. Each later round draws locally around the best so
+# far, within its spread.
+ROUNDS = ((192, 2.5),) + tuple((48, spread) for spread in (1.5, 1.35, 1.25, 1.18, 1.12, 1.08))
+MOVE = 0.3                  # chance that a local draw moves each size
+PATH_RATIO_START = 0.2      # the planning point's ratio, where gain and not noise binds
+
+# The start point turns transconductance into fingers with the figures of one 2 um finger at L = 0.13 um near
+# 10 uA/um at tt (gm/Id about 13.7), and current into P1 and P2 fingers at an assumed 54 uA a finger.
+GM_PER_FINGER = 0.27e-3
+GM_OVER_ID = 13.7
+CORE_PER_FINGER = 54e-6
+
+# FIXED PART OF THE DESIGN
+NMOS_FINGER = 2000
+PMOS_FINGER = 2000
+RF_WIDTH = 2000
+RF_UNITS = 2
+CC_UNIT = 12000
+CC_ROWS = 2
+CORE_RESISTOR_WIDTH = 1000
+CORE_P_LENGTH = 500
+FIXED = {
+    "rb3": Placement(RppdArray(1000, 20000, 4)),
+    "rg1": Placement(RppdArray(1000, 20000, 4)),
+    "rg2": Placement(RppdArray(1000, 20000, 4)),
+    "cg2": Placement(CapCmimArray(10000, 10000, 2, 2)),
+    "su": Placement(RfTransistor("n", 1000, 2)),
+    "sense": Placement(RfTransistor("n", 2000, 4)),
+    "pullup": Placement(RfTransistor("p", 500, 1, 20000)),
+}
+
+# SEARCHED SIZES
+# Fingers of M1, M2, M3, P1 and P2, the Rf unit length and the core resistor length in nm, the columns of Cc and of
+# P1's gate filter, which must hold P1's gate against the signal that its Cgd couples from X, the gate
+# length, fingers and count of degenerated cells of the bias core's NMOS, the reference fingers of its PMOS mirror,
+# the fingers of the output branch's PMOS, and the gate length of P1, P2 and that PMOS. A "log" size stays between
+# the start point times its two factors; a "choice" takes an entry of its list.
+VARIABLES = {
+    "m1": ("log", (0.5, 2.5)),
+    "m2": ("log", (0.5, 2.5)),
+    "m3": ("log", (0.5, 2.5)),
+    "p1": ("log", (0.5, 2.5)),
+    "p2": ("log", (0.3, 2.5)),
+    "rf": ("log", (0.7, 2.4)),
+    "cc": ("choice", (3, 4, 5, 6, 7, 8)),
+    "cg1": ("choice", (2, 3, 4, 6, 8)),
+    "core_length": ("choice", (130, 200, 300, 400, 500)),
+    "core_ratio": ("choice", (2, 3, 4, 6, 8)),
+    "core_fingers": ("choice", (4, 8, 16, 32)),
+    "core_p_fingers": ("choice", (2, 4, 6, 8)),
+    "bias_p_fingers": ("choice", (2, 4, 6, 8, 12, 16)),
+    "p_length": ("choice", (200, 300, 400, 500)),
+    "rb": ("log", (0.3, 4.0)),
+}
+SIZES = tuple(VARIABLES)
+STEPS = {"rf": 100, "rb": 100}      # nm
+
+# The start point's bias core and Cc, which the relations do not give
+START_CHOICES = {"cc": 4, "cg1": 4, "core_length": 300, "core_ratio": 4, "core_fingers": 4, "core_p_fingers": 4,
+                 "bias_p_fingers": 4, "p_length": 300, "rb": 2200}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# RELATIONS
+# The wideband LNA thesis, Sections 2.1 and 2.2 (equations 2.1 to 2.4), in MOS form, and its figure of merit
+# (Section 1.5).
+
+def input_impedance(rf, r1, gm1):
+    return (rf + r1) / (1 + gm1 * r1)
+
+
+def first_stage_gain(rf, r1, gm1):
+    return (1 - gm1 * rf) * r1 / (r1 + rf)
+
+
+def cancelling_gm2(gm3, rf, rs=RS):
+    return gm3 * (1 + rf / rs)
+
+
+def path_ratio(gm2, gm3, rf, rs=RS):
+    return gm2 * rs / ((rs + rf) * gm3)
+
+
+def output_gain(gm2, gm3, av1, gl):
+    """|S21| into the load, which is the output voltage over the input voltage when the input is matched."""
+    return (gm3 * abs(av1) + gm2) / (gm3 + gl)
+
+
+def figure_of_merit(s21_db, bw_ghz, nf_db, pdc_mw):
+    """S21 (dB) times bandwidth (GHz) over NF (dB) times PDC (mW)."""
+    return s21_db * bw_ghz / (nf_db * pdc_mw)
+
+
+def relations(figures, chosen, ghz=0.2):
+    """The relations at one operating point. R1 holds M1, P1 and Rb3 (through Cc, a short in the band); GL holds
+    the load and the output conductances of M2, P2 and the follower's body and drain. Above the gate filters'
+    corner, Cgd of P1 and P2 moves their gates with X and OUT, and that share of the swing (from the AC run at
+    ghz) times their gm loads the node as a conductance."""
+    device = figures["devices"]
+    rf = chosen["rf"].cell.nominal_ohms()
+    gm1, gm2, gm3 = (device[name]["gm"] for name in ("m1", "m2", "m3"))
+    p1_feedback = device["p1"]["gm"] * figures["p1_gate"][ghz][0]
+    p2_feedback = device["p2"]["gm"] * figures["p2_gate"][ghz][0]
+    r1 = 1 / (device["m1"]["gds"] + device["p1"]["gds"] + p1_feedback + 1 / chosen["rb3"].cell.nominal_ohms())
+    gl = (1 / RS + device["m2"]["gds"] + device["p2"]["gds"] + p2_feedback + device["m3"]["gmb"]
+          + device["m3"]["gds"])
+    av1 = first_stage_gain(rf, r1, gm1)
+    return {
+        "gm1_ms": gm1 * 1e3, "gm2_ms": gm2 * 1e3, "gm3_ms": gm3 * 1e3, "r1_ohm": r1, "rf_ohm": rf,
+        "gl_ms": gl * 1e3, "zin_ohm": input_impedance(rf, r1, gm1), "first_stage_gain": av1,
+        "gain": output_gain(gm2, gm3, av1, gl), "path_ratio": path_ratio(gm2, gm3, rf),
+        "cancelling_gm2_ms": cancelling_gm2(gm3, rf) * 1e3,
+        "p1_feedback_ms": p1_feedback * 1e3, "p2_feedback_ms": p2_feedback * 1e3,
+    }
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def models(self, kit=tech.KIT):
+        folder = pdk_root() / kit / "libs.tech" / "ngspice" / "models"
+        sections = {"cornerMOSlv.lib": f"mos_{self.process}", "cornerRES.lib": f"res_{self.res}",
+                    "cornerCAP.lib": f"cap_{self.cap}"}
+        for library in sections:
+            if not (folder / library).is_file():
+                raise SizingError(f"no model library {library} for kit {kit!r} in {folder}")
+        return [f".lib {folder / library} {section}" for library, section in sections.items()]
+
+
+def corners(path=LIMITS):
+    data = tomllib.loads(Path(path).read_text())
+    found = {}
+    for entry in data.get("corner", []):
+        found[entry["name"]] = Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
+                                      entry.get("res", "typ"), entry.get("cap", "typ"))
+    for name in CONSTRAINED + CURRENT_CORNERS:
+        if name not in found:
+            raise SizingError(f"{path} has no corner {name}")
+    return found
+
+
+# CANDIDATES
+
+def placements(sizes):
+    """Every placement of the LNA for one set of searched sizes."""
+    missing = [name for name in SIZES if name not in sizes]
+    if missing:
+        raise SizingError(f"sizes missing {missing}")
+    core = RfTransistor("n", NMOS_FINGER, sizes["core_fingers"], sizes["core_length"])
+    resistor = RppdArray(CORE_RESISTOR_WIDTH, sizes["rb"], 1)
+    devices = {
+        "m1": Placement(RfTransistor("n", NMOS_FINGER, sizes["m1"], dummies=True)),
+        "rf": Placement(RppdArray(RF_WIDTH, sizes["rf"], RF_UNITS, "parallel")),
+        "p1": Placement(RfTransistor("p", PMOS_FINGER, sizes["p1"], sizes["p_length"], dummies=True)),
+        "m2": Placement(RfTransistor("n", NMOS_FINGER, sizes["m2"], dummies=True)),
+        "cc": Placement(CapCmimArray(CC_UNIT, CC_UNIT, CC_ROWS, sizes["cc"])),
+        "cg1": Placement(CapCmimArray(CC_UNIT, CC_UNIT, CC_ROWS, sizes["cg1"])),
+        "m3": Placement(RfTransistor("n", NMOS_FINGER, sizes["m3"], dummies=True)),
+        "p2": Placement(RfTransistor("p", PMOS_FINGER, sizes["p2"], sizes["p_length"], dummies=True)),
+        "core_p": Placement(CurrentMirror("p", PMOS_FINGER, CORE_P_LENGTH, sizes["core_p_fingers"], 1)),
+        "bias_n": Placement(core),
+        "bias_p": Placement(RfTransistor("p", PMOS_FINGER, sizes["bias_p_fingers"], sizes["p_length"])),
+        "core_n": Placement(core),
+        "core_k": Placement(core, sizes["core_ratio"]),
+        "rb": Placement(resistor),
+        "rs": Placement(resistor),
+    }
+    devices.update(FIXED)
+    return {role: devices[role] for role in ROLES}
+
+
+def sizes_of(chosen):
+    """The searched sizes of a design point, read back from its placements. A design point that placements() would
+    not rebuild exactly is not one that this search wrote."""
+    try:
+        sizes = {
+            "m1": chosen["m1"].cell.fingers, "m2": chosen["m2"].cell.fingers, "m3": chosen["m3"].cell.fingers,
+            "p1": chosen["p1"].cell.fingers, "p2": chosen["p2"].cell.fingers, "rf": chosen["rf"].cell.length,
+            "cc": chosen["cc"].cell.columns, "cg1": chosen["cg1"].cell.columns, "core_length": chosen["core_n"].cell.length,
+            "core_ratio": chosen["core_k"].count, "core_fingers": chosen["core_n"].cell.fingers,
+            "core_p_fingers": chosen["core_p"].cell.ref_fingers, "bias_p_fingers": chosen["bias_p"].cell.fingers,
+            "p_length": chosen["p1"].cell.length, "rb": chosen["rb"].cell.length,
+        }
+    except (KeyError, AttributeError) as error:
+        raise SizingError(f"the design point lacks {error}") from None
+    if placements(sizes) != chosen:
+        raise SizingError("the design point differs from what the search would build from its own sizes")
+    return sizes
+
+
+def rf_length(ohms):
+    """Unit length in nm that gives Rf from RF_UNITS parallel units, rounded to 100 nm."""
+    unit = ohms * RF_UNITS
+    length = (unit - 2 * tech.RPPD_HEAD / (RF_WIDTH / 1000)) * RF_WIDTH / tech.RPPD_SHEET
+    return int(round(length / 100)) * 100
+
+
+def start_point(s21_db=S21_MIN, ratio=PATH_RATIO_START):
+    """Sizes from the relations: gm1 = 1/Rs for the match, gm3 equal to the load conductance, M2 at the path ratio
+    and Rf from the gain target."""
+    gm1 = 1 / RS
+    gm3 = 1 / RS
+    target = 10 ** (s21_db / 20)
+    # S21 = gm3 ((A - 1) + r (1 + A)) / (gm3 + 1/Rs) with A = Rf/Rs, solved for A
+    a = (target * (gm3 + 1 / RS) / gm3 + 1 - ratio) / (1 + ratio)
+    rf = a * RS
+    gm2 = ratio * cancelling_gm2(gm3, rf)
+    current = {name: gm / GM_OVER_ID for name, gm in (("m1", gm1), ("m2", gm2), ("m3", gm3))}
+    sizes = {name: max(2, round(gm / GM_PER_FINGER)) for name, gm in (("m1", gm1), ("m2", gm2), ("m3", gm3))}
+    sizes["p1"] = max(2, round(current["m1"] / CORE_PER_FINGER))
+    sizes["p2"] = max(2, round((current["m2"] - current["m3"]) / CORE_PER_FINGER))
+    sizes["rf"] = rf_length(rf)
+    sizes.update(START_CHOICES)
+    return sizes
+
+
+def draw(rng, centre, spread, wide=False):
+    """One candidate. A wide draw takes every "log" size log-uniform within a factor spread of the centre and every
+    "choice" from its whole list. A local draw moves each size with the chance MOVE, and at least one: a "log" size
+    within the factor spread, a "choice" to a neighbouring entry of its list. Every "log" size stays within its
+    bounds around the start point."""
+    start = start_point()
+    names = list(VARIABLES)
+    moved = {name for name in names if wide or rng.uniform() < MOVE}
+    if not moved:
+        moved = {names[int(rng.integers(len(names)))]}
+    sizes = {}
+    for name, (kind, spec) in VARIABLES.items():
+        if name not in moved:
+            sizes[name] = centre[name]
+        elif kind == "choice":
+            if wide:
+                sizes[name] = int(rng.choice(spec))
+            else:
+                position = min(max(spec.index(centre[name]) + int(rng.choice((-1, 1))), 0), len(spec) - 1)
+                sizes[name] = spec[position]
+        else:
+            low, high = (start[name] * factor for factor in spec)
+            value = centre[name] * math.exp(rng.uniform(-math.log(spread), math.log(spread)))
+            value = min(max(value, low), high)
+            step = STEPS.get(name, 1)
+            sizes[name] = max(step, int(round(value / step)) * step)
+    return sizes
+
+
+# EVALUATION
+
+@dataclass
+class Result:
+    index: int
+    sizes: dict
+    figures: dict = field(default_factory=dict)
+    error: str = ""
+
+
+def device_vectors(placements):
+    """The device of each transistor role, for its saved operating-point vectors. A repeated cell sits on the same
+    nets each time, so its first instance stands for all of them."""
+    vectors = {}
+    for role, placement in placements.items():
+        cell = placement.cell
+        instance = f"x{role}" + ("_1" if placement.count > 1 else "")
+        if isinstance(cell, RfTransistor):
+            inner = {"": "xm1"}
+        elif isinstance(cell, CurrentMirror):
+            inner = {"_ref": "xm1", "_out": "xm2"}
+        else:
+            continue
+        for suffix, sub in inner.items():
+            vectors[role + suffix] = f"@n.xdut.{instance}.{sub}.nsg13_lv_{cell.polarity}mos"
+    return vectors
+
+
+def deck(index, corner, placements, sweep=None):
+    """The candidate's deck at one corner: the three frequencies and an operating point at LOW_VDD, or with sweep
+    (points a decade, start, stop, noise_start, noise_stop) a full sweep instead."""
+    saves = [f"{device}[{name}]" for device in device_vectors(placements).values()
+             for name in ("vds", "vdss", "vsat", "ids", "gm", "gds", "gmb")]
+    return environment().get_template("lna_sizing.sp.j2").render(
+        index=index, corner=corner, models=corner.models(), frequencies=[f"{f:g}" for f in FREQUENCIES],
+        low_vdd=LOW_VDD, sweep=sweep,
+        allowance={node: f"{value:g}" for node, value in ALLOWANCES.items()}, saves=saves)
+
+
+def simulate(folder, timeout=120):
+    """Runs deck.sp in folder through spicelib and returns its raw file. A missing or failed run raises."""
+    NGspiceSimulator.set_compatibility_mode("")
+    os.environ["PDK"] = tech.KIT      # the kit's .spiceinit finds its OSDI models through PDK
+    os.environ["OMP_NUM_THREADS"] = "1"
+    if not NGspiceSimulator.is_available():
+        raise SizingError("ngspice is not on PATH")
+    netlist = folder / "deck.sp"
+    raw = folder / "deck.raw"
+    raw.unlink(missing_ok=True)
+    code = NGspiceSimulator.run(netlist, cwd=folder, timeout=timeout, exe_log=True)
+    if code != 0:
+        raise SizingError(f"ngspice exited {code} in {folder}")
+    if not raw.is_file():
+        raise SizingError(f"ngspice wrote no raw file in {folder}")
+    try:
+        return RawRead(str(raw), verbose=False)
+    except Exception as error:
+        raise SizingError(f"unreadable raw file in {folder}: {error}") from None
+
+
+def finite(value, what):
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise SizingError(f"{what} is not finite")
+    return value
+
+
+def point(plot, name):
+    """The one value of name in a plot of one point. ngspice files a device quantity that it takes for a voltage or
+    a current under v(...) or i(...)."""
+    names = set(plot.get_trace_names())
+    stored = [form for form in (name, f"v({name})", f"i({name})") if form in names]
+    if len(stored) != 1:
+        raise SizingError(f"no {name} in {plot.get_plot_name()}")
+    wave = plot.get_trace(stored[0]).get_wave()
+    if len(wave) != 1:
+        raise SizingError(f"{name} has {len(wave)} points in {plot.get_plot_name()}, not one")
+    return finite(wave[0], name).real
+
+
+def port_figures(port1, port2):
+    """S21 and S11 in dB from the port voltages, with the source at 2 V behind Rs: S21 = V(port2) and
+    S11 = V(port1) - 1."""
+    return 20 * math.log10(abs(port2)), 20 * math.log10(abs(port1 - 1))
+
+
+def noise_figure(inoise, rs=RS):
+    """NF in dB from the input-referred noise density (V/rtHz) of a noiseless source and load, referred to T0."""
+    return 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * rs))
+
+
+def read(raw, placements, corner):
+    """The figures of one corner from the raw file of its deck. A missing plot or vector, a repeated frequency or
+    a value that is not finite raises."""
+    op = [plot for plot in raw.plots if plot.get_plot_name() == "Operating Point"]
+    if len(op) != 1:
+        raise SizingError(f"{len(op)} operating points in the raw file")
+    op = op[0]
+
+    def at_op(name):
+        return point(op, name)
+
+    low = [plot for plot in raw.plots if plot.get_plot_name() == "DC transfer characteristic"]
+    if len(low) != 1:
+        raise SizingError(f"{len(low)} operating points at {LOW_VDD} V in the raw file")
+    figures = {"idd_ma": -at_op("i(vdd)") * 1e3,
+               "idd_low_ma": -point(low[0], "i(vdd)") * 1e3,
+               "headroom_low": {name: point(low[0], f"{device}[vsat]")
+                                for name, device in device_vectors(placements).items()}}
+    for node in ("in", "x", "g3", "out", "xdut.pg", "xdut.pc", "xdut.ng", "xdut.nr", "xdut.sr"):
+        figures[f"v_{node.replace('xdut.', '')}"] = at_op(f"v({node})")
+    figures["devices"] = {name: {key: at_op(f"{device}[{key}]") for key in ("vds", "vdss", "vsat", "ids", "gm", "gds",
+                                                                            "gmb")}
+                          for name, device in device_vectors(placements).items()}
+    cc = placements["cc"].cell.nominal_ff() * 1e-15
+    s21, s11, nf, zin, x_gain, out_gain, g3_cap, p1_gate, p2_gate = {}, {}, {}, {}, {}, {}, {}, {}, {}
+    for plot in raw.plots:
+        name = plot.get_plot_name()
+        if name not in ("AC Analysis", "Noise Spectral Density Curves"):
+            continue
+        try:
+            frequency = finite(plot.get_trace("frequency").get_wave()[0], "frequency").real
+        except (IndexError, KeyError) as error:
+            raise SizingError(f"{name} without a frequency") from error
+        key = min(FREQUENCIES, key=lambda f: abs(f - frequency))
+        if abs(key - frequency) > 1e-6 * key:
+            raise SizingError(f"{name} at {frequency:g} Hz, which the deck does not ask for")
+        ghz = key / 1e9
+        try:
+            if name == "AC Analysis":
+                if ghz in s21:
+                    raise SizingError(f"two AC analyses at {key:g} Hz")
+                wave = {node: finite(plot.get_trace(f"v({node})").get_wave()[0], f"v({node}) at {key:g} Hz")
+                        for node in ("port1", "port2", "in", "x", "g3", "out", "xdut.pg1", "xdut.pg2")}
+                s21[ghz], s11[ghz] = port_figures(wave["port1"], wave["port2"])
+                zin[ghz] = wave["in"] / ((2 - wave["port1"]) / RS)
+                x_gain[ghz] = wave["x"] / wave["in"]
+                out_gain[ghz] = wave["out"] / wave["in"]
+                p1_gate[ghz] = wave["xdut.pg1"] / wave["x"]
+                p2_gate[ghz] = wave["xdut.pg2"] / wave["out"]
+                omega = 2 * math.pi * key
+                g3_cap[ghz] = ((1j * omega * cc * (wave["x"] - wave["g3"])) / wave["g3"]).imag / omega
+            else:
+                if ghz in nf:
+                    raise SizingError(f"two noise analyses at {key:g} Hz")
+                noise = abs(finite(plot.get_trace("inoise_spectrum").get_wave()[0], f"inoise at {key:g} Hz"))
+                nf[ghz] = noise_figure(noise)
+        except KeyError as error:
+            raise SizingError(f"{name} at {key:g} Hz lacks a vector: {error}") from error
+    wanted = {f / 1e9 for f in FREQUENCIES}
+    for what, found in (("AC", s21), ("noise", nf)):
+        if set(found) != wanted:
+            raise SizingError(f"{what} analyses at {sorted(found)} GHz, not {sorted(wanted)}")
+    figures.update(
+        s21_db=s21, s11_db=s11, nf_db=nf,
+        s21_1g_db=s21[1.0], s11_max_db=max(s11.values()), nf_max_db=max(nf.values()),
+        f3db_ghz=bandwidth(s21),
+        zin_ohm={f: [value.real, value.imag] for f, value in zin.items()},
+        x_gain={f: [value.real, value.imag] for f, value in x_gain.items()},
+        out_gain={f: [value.real, value.imag] for f, value in out_gain.items()},
+        p1_gate={f: [value.real, value.imag] for f, value in p1_gate.items()},
+        p2_gate={f: [value.real, value.imag] for f, value in p2_gate.items()},
+        g3_ff=g3_cap[1.0] * 1e15,
+        pdc_mw=figures["idd_ma"] * corner.vdd,
+    )
+    return figures
+
+
+def bandwidth(s21_db, ceiling=10.0):
+    """-3 dB frequency in GHz from S21 at 0.2, 1 and 2 GHz, taking the fall at 2 GHz below the larger of the two
+    lower points as one pole. A fall of 3 dB or more gives 2 GHz or less."""
+    fall = max(s21_db[0.2], s21_db[1.0]) - s21_db[2.0]
+    if fall <= 0:
+        return ceiling
+    return min(ceiling, 2.0 / math.sqrt(10 ** (fall / 10) - 1))
+
+
+_worker_folder = None
+
+
+def _start_worker(counter, runs):
+    global _worker_folder
+    with counter.get_lock():
+        counter.value += 1
+        number = counter.value
+    _worker_folder = Path(runs) / f"worker{number}"
+    os.environ["OMP_NUM_THREADS"] = "1"
+    os.environ["PDK"] = tech.KIT
+
+
+def evaluate(index, sizes, corner_set, folder=None):
+    """Simulates one candidate at each corner of corner_set. Any failure is the candidate's error, never a pass."""
+    folder = Path(folder or _worker_folder or RUNS / "worker0")
+    result = Result(index, dict(sizes))
+    try:
+        chosen = placements(sizes)
+        netlist = render(chosen, ["X", "G3"], source="a sizing candidate")
+        spiceinit = pdk_root() / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+        for corner in corner_set:
+            run = folder / corner.name
+            if run.exists():
+                shutil.rmtree(run)
+            run.mkdir(parents=True)
+            shutil.copy(spiceinit, run / ".spiceinit")
+            (run / "lna.spice").write_text(netlist)
+            (run / "deck.sp").write_text(deck(index, corner, chosen))
+            result.figures[corner.name] = read(simulate(run), chosen, corner)
+    except Exception as error:
+        result.error = f"{type(error).__name__}: {error}"
+    return result
+
+
+def _evaluate(task):
+    return evaluate(*task)
+
+
+# JUDGEMENT
+
+@dataclass(frozen=True)
+class Miss:
+    what: str         # corner.figure, corner.headroom.device or a rule
+    value: object
+    bound: str        # the target missed, as ">= 12.8"
+    hard: bool        # the specification's limit or a rule of the architecture is missed, not only a margin
+    limit: str = ""   # the specification's limit, where it is missed too
+
+
+def limits(path=LIMITS):
+    """The specification's limits on the figures that the search holds, from the locked limits file."""
+    data = tomllib.loads(Path(path).read_text())
+    rows = {entry["name"]: entry for entry in data.get("spec", [])}
+    found = {}
+    for row, figure, side in (("s21_1g", "s21_1g_db", "min"), ("bw", "f3db_ghz", "min"),
+                              ("s11", "s11_max_db", "max"), ("nf", "nf_max_db", "max"), ("idd", "idd_ma", "max")):
+        if row not in rows or side not in rows[row]:
+            raise SizingError(f"{path} gives no {side} for row {row}")
+        found[figure] = (side, float(rows[row][side]))
+    return found
+
+
+TARGETS = {"s21_1g_db": ("min", S21_MIN), "f3db_ghz": ("min", BW_MIN), "s11_max_db": ("max", S11_MAX),
+           "nf_max_db": ("max", NF_MAX), "idd_ma": ("max", IDD_MAX)}
+
+
+def coupling_corner(chosen):
+    """Corner of Cc with Rb3, in Hz, from their nominal values."""
+    ohms = chosen["rb3"].cell.nominal_ohms()
+    farads = chosen["cc"].cell.nominal_ff() * 1e-15
+    return 1 / (2 * math.pi * ohms * farads)
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def holds(value, side, bound):
+    """A comparison that only a finite number can pass."""
+    if not number(value):
+        return False
+    return value >= bound if side == "min" else value <= bound
+
+
+def misses(result, limit_table=None):
+    """Each target that the candidate misses. An error, a missing figure or a value that is not finite is a hard
+    miss, never a pass."""
+    limit_table = limit_table or limits()
+    if result.error:
+        return [Miss("run", result.error, "no error", True)]
+    found = []
+
+    def need(corner, name):
+        side, target = TARGETS[name]
+        value = result.figures.get(corner, {}).get(name)
+        if not holds(value, side, target):
+            sign = ">=" if side == "min" else "<="
+            hard = not holds(value, *limit_table[name])
+            limit = f"{sign} {limit_table[name][1]:g}" if hard else ""
+            found.append(Miss(f"{corner}.{name}", value, f"{sign} {target:g}", hard, limit))
+
+    for corner in CONSTRAINED:
+        for name in ("s21_1g_db", "f3db_ghz", "s11_max_db", "nf_max_db"):
+            need(corner, name)
+    for corner in CURRENT_CORNERS:
+        need(corner, "idd_ma")
+    for corner in CONSTRAINED + CURRENT_CORNERS:
+        figures = result.figures.get(corner, {})
+        branch = figures.get("v_sr", math.nan) / figures["v_nr"] if number(figures.get("v_nr")) else None
+        if not holds(branch, "max", BRANCH_MAX):
+            found.append(Miss(f"{corner}.branch_ratio", branch, f"<= {BRANCH_MAX:g}", True, f"<= {BRANCH_MAX:g}"))
+        at_op = {name: device.get("vsat") for name, device in figures.get("devices", {}).items()}
+        for when, values in (("headroom", at_op), ("headroom_low", figures.get("headroom_low", {}))):
+            held = {name: value for name, value in values.items() if name in HEADROOM}
+            if set(held) != set(HEADROOM):
+                found.append(Miss(f"{corner}.{when}", None, "figures of every device", True))
+            for name, value in held.items():
+                if not holds(value, "min", HEADROOM[name]):
+                    found.append(Miss(f"{corner}.{when}.{name}", value, f">= {HEADROOM[name]:g}", not number(value)))
+    try:
+        chosen = placements(result.sizes)
+    except Exception as error:
+        return found + [Miss("sizes", str(error), "a valid design", True)]
+    corner_hz = coupling_corner(chosen)
+    if not holds(corner_hz, "max", COUPLING_CORNER_MAX):
+        found.append(Miss("cc_rb3_corner_hz", corner_hz, f"<= {COUPLING_CORNER_MAX:g}", True))
+    cc_ff = chosen["cc"].cell.nominal_ff()
+    for corner in CONSTRAINED:
+        g3 = result.figures.get(corner, {}).get("g3_ff")
+        ratio = cc_ff / g3 if number(g3) and g3 > 0 else None
+        if not holds(ratio, "min", CC_OVER_G3_MIN):
+            found.append(Miss(f"{corner}.cc_over_g3", ratio, f">= {CC_OVER_G3_MIN:g}", True))
+    return found
+
+
+# Scale of each kind of shortfall, so that a candidate that misses can be ranked by how far it misses
+SHORTFALL = {"s21_1g_db": 1.0, "f3db_ghz": 0.2, "s11_max_db": 1.0, "nf_max_db": 0.5, "idd_ma": 1.0,
+             "cc_rb3_corner_hz": 1e6, "cc_over_g3": 1.0, "headroom": 0.02, "headroom_low": 0.02,
+             "branch_ratio": 0.01}
+
+
+def shortfall(found, to_limits=False):
+    """How far a candidate misses, each miss over the scale of its kind, from its target or, with to_limits, only
+    the hard misses from the specification's limit. A miss with no figure is infinitely far."""
+    total = 0.0
+    for miss in found:
+        if to_limits and not miss.hard:
+            continue
+        parts = miss.what.split(".")
+        kind = parts[1] if len(parts) > 1 else parts[0]
+        if kind not in SHORTFALL or not number(miss.value):
+            return math.inf
+        bound = float(((miss.limit if to_limits else "") or miss.bound).split()[-1])
+        total += abs(miss.value - bound) / SHORTFALL[kind]
+    return total
+
+
+def merit(result):
+    tt = result.figures.get("tt", {})
+    try:
+        value = figure_of_merit(tt["s21_1g_db"], tt["f3db_ghz"], tt["nf_max_db"], tt["pdc_mw"])
+    except (KeyError, TypeError, ZeroDivisionError):
+        return -math.inf
+    return value if math.isfinite(value) else -math.inf
+
+
+def ranking_key(result, limit_table=None):
+    """Candidates that meet every target come first, by figure of merit. Then those that meet the specification
+    and the rules but miss a margin or a headroom target, by how far they miss the targets, and last the rest, by
+    how far they miss the limits. Equal keys fall back on the sizes themselves, so the order never depends on the
+    order of the input."""
+    found = misses(result, limit_table)
+    sizes = tuple(result.sizes.get(name, 0) for name in SIZES)
+    if not found:
+        return (0, -round(merit(result), 9), sizes)
+    if any(miss.hard for miss in found):
+        return (2, round(shortfall(found, to_limits=True), 9), sizes)
+    return (1, round(shortfall(found), 9), sizes)
+
+
+def rank(results):
+    limit_table = limits()
+    return sorted(results, key=lambda result: ranking_key(result, limit_table))
+
+
+# SEARCH
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def search(rounds=ROUNDS, seed=SEED, runs=RUNS, jobs=None):
+    corner_table = corners()
+    corner_set = [corner_table[name] for name in CONSTRAINED + CURRENT_CORNERS]
+    rng = np.random.default_rng(seed)
+    centre = start_point()
+    results = []
+    counter = Value("i", 0)
+    began = time.monotonic()
+    with ProcessPoolExecutor(max_workers=jobs or workers(), initializer=_start_worker,
+                             initargs=(counter, str(runs))) as pool:
+        for number, (count, spread) in enumerate(rounds):
+            candidates = [draw(rng, centre, spread, wide=number == 0) for _ in range(count)]
+            if number == 0:
+                candidates[0] = dict(centre)
+            tasks = [(len(results) + i, sizes, corner_set) for i, sizes in enumerate(candidates)]
+            results += list(pool.map(_evaluate, tasks))
+            centre = rank(results)[0].sizes
+    return rank(results), time.monotonic() - began
+
+
+# DESIGN POINT FILE
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.6g}" if math.isfinite(value) else "nan"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    raise SizingError(f"cannot write {value!r} to TOML")
+
+
+FIGURES = ("s21_1g_db", "f3db_ghz", "s11_max_db", "nf_max_db", "idd_ma", "idd_low_ma", "g3_ff")
+
+
+def design_text(best, count, seed=SEED):
+    chosen = placements(best.sizes)
+    found = misses(best)
+    lines = [f"# Generated by `{COMMAND}` (make sizing) from locwell/lna/sizing.py. Do not edit; rerun the command,",
+             "# which rewrites this file unchanged.", "",
+             "[search]", f"seed = {seed}", f"candidates = {count}", f"chosen = {best.index}",
+             f"figure_of_merit = {toml_value(round(merit(best), 4))}", "misses = ["]
+    for miss in found:
+        limit = f", the limit {miss.limit} too" if miss.limit else ""
+        value = f"{miss.value:.4g}" if number(miss.value) else str(miss.value)
+        lines.append(f"    {toml_value(f'{miss.what} = {value}, target {miss.bound}{limit}')},")
+    lines += ["]", ""]
+    for role, placement in chosen.items():
+        lines.append(f"[device.{role}]")
+        lines.append(f"primitive = {toml_value(primitive_name(placement.cell))}")
+        for key, value in fields(placement.cell).items():
+            lines.append(f"{key} = {toml_value(value)}")
+        lines.append(f"count = {placement.count}")
+        lines.append("")
+    for corner, figures in best.figures.items():
+        lines.append(f"[figures.{corner}]")
+        for key in FIGURES:
+            lines.append(f"{key} = {toml_value(round(figures[key], 3))}")
+        lines.append("")
+    lines.append("[relations.tt]")
+    for key, value in relations(best.figures["tt"], chosen).items():
+        lines.append(f"{key} = {toml_value(round(value, 4))}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sizes the LNA by a bounded search and writes its design point.")
+    parser.add_argument("--out", default=str(DESIGN))
+    parser.add_argument("--runs", default=str(RUNS), help="folder for the workers' run folders")
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    ranked, seconds = search(runs=Path(args.runs), jobs=args.jobs)
+    best = ranked[0]
+    if best.error:
+        parser.exit(1, f"sizing: no candidate ran: {best.error}\n")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(design_text(best, len(ranked)))
+    rate = len(ranked) / seconds if seconds else 0
+    print(f"sizing: {len(ranked)} candidates in {seconds:.1f} s ({rate:.1f} a second), candidate {best.index} "
+          f"with {len(misses(best))} misses of its targets")
+    for miss in misses(best):
+        print(f"  miss {miss.what} = {miss.value} ({miss.bound}{', the limit too' if miss.hard else ''})")
+    print(f"sizing: {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
