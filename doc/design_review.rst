@@ -6,9 +6,9 @@ reviewers each hunted one kind of fault (ordinary operation, limits and mode cha
 short ngspice 45 runs with the kit's models on schematics of the planning point, and nothing was extracted. The
 architecture now carries each fix, and no requirement was eased.
 
-At this stage only the layout primitives (RF transistor and guard ring) are built. The LNA schematic, the sizing code,
-the benches, the faults and the views do not exist yet. Each finding therefore stays open on a pending row until the
-test or run that covers it is in place.
+At this stage the layout primitives, the sized LNA schematic with its bias core and start-up branch, the sizing
+search and the startup bench are built. The rf and yield benches, the layout and the views do not exist yet. A finding
+whose test or run is not in place stays open on a pending row.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,8 @@ test or run that covers it is in place.
      - high
      - Each binding row is a constraint with its design margin at tt and ss_hot, with the current held at ff_hot, and the figure of merit ranks only passing candidates. The fast check
        adds 1 GHz to the two band edges (the architecture, section Sizing method).
-     - A unit test that rejects a candidate at 11.99 dB, and the full sweep of the final point at every corner. Neither exists yet. Held open by ``locwell:lna:sizing`` and
-       ``lna:spec:s21_1g``.
+     - ``test_candidate_at_11_99_db_is_rejected``, ``test_candidate_at_12_01_ma_is_rejected`` and the ranking tests in ``tests/test_lna_sizing.py``; the full sweep of the
+       design point at the four corners in ``doc/lna_figures.rst`` (``python -m locwell.lna.report``). The S21 row itself waits for the rf bench (``lna:spec:s21_1g``).
    * - 2
      - Planted patches miss their rows
      - With little cancellation (r about 0.2), halving M2 moved NF only from 2.35 to 2.50 dB against a 4 dB limit, while S21 fell from 13.1 to 11.2 dB. Doubling Rf left S11 at -8.3 dB
@@ -45,8 +45,9 @@ test or run that covers it is in place.
      - high
      - A fourth locked corner, ff_hot (ff, 85 C, rppd and cap_cmim bcs, 1.2 V), holds every row, and the sizing search holds the current there and S21 at ss_hot. If an rppd-referenced
        bias cannot hold both, the bias scheme changes before layout with the reason recorded (the architecture, section Bias).
-     - The ff_hot corner of each ``signoff run``. ff_hot is already a locked corner of the specification, but the rf bench does not exist yet, so ``lna:spec:idd`` stays unmet and holds
-       the finding open.
+     - The sizing search holds the current at ff_hot and ff_cold and S21 at ss_hot (``test_candidate_at_12_01_ma_is_rejected``), and the bias decision in the LNA design notes
+       records the run: 12.29 dB at ss_hot and 11.32 mA at ff_hot with the rppd-referenced core, short of the 12.8 dB margin (``locwell:lna:margins``). The ff_hot corner of
+       ``signoff run`` waits for the rf bench (``lna:spec:idd``).
    * - 4
      - Dead start-up branch passes every bench
      - A constant-gm core without a start-up branch, with the planned cap_cmim gate filter, stayed at 72 pA after a 0 to 1.08 V ramp at ss and -40 C. The operating point found the
@@ -54,8 +55,9 @@ test or run that covers it is in place.
      - high
      - A startup bench ramps VDD from 0 V without ``uic`` (1 us and 100 us) on the extracted netlist at each corner, at -40 C and 85 C and at 1.08 V and 1.32 V. Two locked rows hold the
        settled current within 2 % of ``op`` and the branch below 1 % of the core current, and a fault patch removes the start-up device.
-     - The startup rows and the start-up fault, shown first at ss, -40 C and 1.08 V. None of them exists yet. Held open by ``lna:spec:startup_settle``, ``lna:spec:startup_branch`` and
-       ``locwell:fault:startup_removed``.
+     - The startup bench (``benches/startup.sp``), whose rows pass on the schematic at every corner and point, and the fault ``startup_removed``. Run at ss, -40 C and 1.08 V
+       the fault reads ``settle_ratio`` 1.0000 as the clean design does, because this core's zero-current state is unstable and it starts without its start-up branch (LNA design
+       notes, Start-up). The fault is kept and open as ``lna:faults:startup_removed``; the extracted rows wait for the layout.
    * - 5
      - NF source resistor not at 290 K
      - ngspice 45 takes an instance ``temp=16.85`` as an offset and simulates the source resistor at 317 K, which reads NF 0.18 to 0.23 dB high. The 3.01 dB series-resistor reference
@@ -80,7 +82,9 @@ test or run that covers it is in place.
      - medium
      - The budget gains a bandwidth line, and each sizing candidate carries the node allowances and the real bias and loads. M3 and Cc sit beside M1, the Cc and Rb3 corner is at most 10
        MHz, and Cc is at least ten times the G3 capacitance.
-     - The sizing search constraint and the bw row after extraction. Neither the sizing code nor the rf bench exists yet. Held open by ``locwell:lna:sizing`` and ``lna:spec:bw``.
+     - The sizing search's targets (bandwidth 2.3 GHz at tt and ss_hot with the node allowances, the Cc and Rb3 corner, Cc over the G3 capacitance), the tests of its
+       bandwidth estimate (``test_one_pole_bandwidth_is_recovered``) and the full sweep in ``doc/lna_figures.rst``. The design point misses the 2.3 GHz margin at ss_hot
+       (2.25 GHz by the sweep), listed as ``locwell:lna:margins``; the bw row after extraction waits for the rf bench and the layout (``lna:spec:bw``).
    * - 8
      - CI time budget counts the wrong items
      - On a stand-in with one device per finger and about 2,500 parasitics the rf bench took 1.4 s, but a two-tone transient took about 95 s per tone level at a 10 ps step. The plan had
@@ -95,7 +99,8 @@ test or run that covers it is in place.
      - With body effect the gate-source voltage of M3 is 0.67 to 0.72 V, so an output window of 0.35 to 0.6 V would need a gate bias of 1.02 to 1.3 V, above the 1.08 V rail.
      - medium
      - Rb3 ties G3 to VDD, which places OUT one gate-source voltage below VDD, about 0.4 V at 1.08 V and 0.5 V at 1.2 V. The gain budget carries the 0.4 dB of S21 that this costs.
-     - The headroom table of the LNA design notes at each corner and at 1.08 V, with the yield row. The table does not exist yet. Held open by ``locwell:lna:headroom``.
+     - The operating-point table of ``doc/lna_figures.rst`` (``python -m locwell.lna.report``): OUT at 0.379 to 0.415 V at 1.08 V and 0.455 to 0.493 V at 1.2 V, every
+       headroom target met at the four corners at 1.2 V and 1.08 V and at ss, -40 C, 1.08 V. The yield row waits for its bench (``lna:spec:yield_1v08``).
    * - 10
      - Yield flag counts a garbled sample as a pass
      - In the ngspice control language a NaN NF makes ``nf gt 4.5`` false, so a flag built from the failing comparison printed pass = 1 for a garbled sample.

@@ -1,15 +1,16 @@
 # Locwell
 
-Locwell is a Python library of layout primitives for the IHP SG13G2 1.2 V devices, and the analog blocks built from it. The first block will be an inductorless noise-cancelling LNA for a wideband receive input. The generators write Magic Tcl, Magic writes the `.mag` and GDS, and the schematics come from Jinja2 SPICE templates. Each primitive names its own template and gives the values for it, so the builder renders every cell of the catalog the same way.
+Locwell is a Python library of layout primitives for the IHP SG13G2 1.2 V devices, and the analog blocks built from it. The first block is an inductorless noise-cancelling LNA for a wideband receive input, which exists so far as a sized transistor-level schematic. The generators write Magic Tcl, Magic writes the `.mag` and GDS, and the schematics come from Jinja2 SPICE templates. Each primitive names its own template and gives the values for it, so the builder renders every cell of the catalog the same way.
 
 ## Set-up
 
 ```
-make          # builds every primitive (GDS, .mag and SPICE schematic) into build/
+make          # builds every primitive (GDS, .mag and SPICE schematic) and the LNA schematic into build/
 make check    # builds, runs pytest, runs signoff on both configurations, prints signoff/pending
+make sizing   # reruns the LNA sizing search and rewrites design/lna.toml
 ```
 
-These two commands are the whole set-up on a machine that has the tools below and a Python 3.11 with `venv`. The first `make` creates `.venv` in the clone and installs the package with its Python requirements (numpy, scipy, jinja2, spicelib, pytest, klayout) into it. `make` does this again only when `.venv/installed` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages that are missing (make, patch, rsync, and python3-venv where `python3 -m venv` fails in a scratch folder) and calls `make check`, which is also the project's test command.
+The first two commands are the whole set-up on a machine that has the tools below and a Python 3.11 with `venv`. The first `make` creates `.venv` in the clone and installs the package with its Python requirements (numpy, scipy, jinja2, spicelib, pytest, klayout) into it. `make` does this again only when `.venv/installed` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages that are missing (make, patch, rsync, and python3-venv where `python3 -m venv` fails in a scratch folder) and calls `make check`, which is also the project's test command.
 
 ## Tools
 
@@ -31,6 +32,10 @@ Every RF transistor has its gate contacted at both ends of every finger, with Me
 
 The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), and a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. `doc/primitives.rst` describes each cell and gives its figures.
 
+## LNA
+
+`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. It takes about two minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells. `python -m locwell.lna.report` simulates the design point at every corner and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, and the start-up.
+
 ## Sign-off
 
-`signoff/primitives.toml` holds the eighteen cells with RC extraction and one bench, `benches/rfmos.sp`, which measures fT of `rf_nmos_w5_nf50` at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. The LNA is not drawn yet, so its rows stand in `signoff/pending` with everything else that the specification names and that is not built yet.
+`signoff/primitives.toml` holds the eighteen cells with RC extraction and one bench, `benches/rfmos.sp`, which measures fT of `rf_nmos_w5_nf50` at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. It holds the LNA's schematic and one bench, `benches/startup.sp`, which ramps the supply from 0 V and compares the settled current with the operating point. The LNA is not drawn yet, so signoff holds the schematic to the startup rows, and every row stands in `signoff/pending` with everything else that the specification names and that is not built yet.
