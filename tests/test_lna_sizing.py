@@ -345,3 +345,21 @@ def test_design_point_is_reproduced(tmp_path):
     subprocess.run([sys.executable, "-m", "locwell.lna.sizing", "--out", str(out), "--runs", str(tmp_path / "runs")],
                    cwd=ROOT, check=True, capture_output=True, text=True)
     assert out.read_text() == (ROOT / "design" / "lna.toml").read_text()
+
+
+def test_corner_of_a_kit_that_is_not_here_fails():
+    with pytest.raises(sizing.spice.SpiceError, match="nokit"):
+        sizing.corners()["tt"].models(kit="nokit")
+
+
+def test_corners_are_those_of_the_locked_limits():
+    table = sizing.corners()
+    assert (table["ss_hot"].process, table["ss_hot"].temp, table["ss_hot"].res) == ("ss", 85, "wcs")
+    assert (table["ff_cold"].process, table["ff_cold"].temp, table["ff_cold"].cap) == ("ff", -40, "bcs")
+
+
+def test_limits_file_without_a_corner_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(SizingError, match="no corner ss_hot"):
+        sizing.corners(path)

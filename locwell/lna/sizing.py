@@ -14,7 +14,7 @@ import numpy as np
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from locwell import tech
+from locwell import spice, tech
 from locwell.build import environment
 from locwell.lna.design import DESIGN, ROLES, Placement, fields, primitive_name, render
 from locwell.magic import BUILD, ROOT, pdk_root
@@ -183,13 +183,9 @@ class Corner:
     cap: str = "typ"
 
     def models(self, kit=tech.KIT):
-        folder = pdk_root() / kit / "libs.tech" / "ngspice" / "models"
         sections = {"cornerMOSlv.lib": f"mos_{self.process}", "cornerRES.lib": f"res_{self.res}",
                     "cornerCAP.lib": f"cap_{self.cap}"}
-        for library in sections:
-            if not (folder / library).is_file():
-                raise SizingError(f"no model library {library} for kit {kit!r} in {folder}")
-        return [f".lib {folder / library} {section}" for library, section in sections.items()]
+        return spice.model_lines(sections, kit).splitlines()
 
 
 def corners(path=LIMITS):
@@ -318,6 +314,9 @@ class Result:
     error: str = ""
 
 
+DEVICE_VALUES = ("vds", "vdss", "vsat", "ids", "gm", "gds", "gmb")
+
+
 def device_vectors(placements):
     """The device of each transistor role, for its saved operating-point vectors. A repeated cell sits on the same
     nets each time, so its first instance stands for all of them."""
@@ -339,8 +338,7 @@ def device_vectors(placements):
 def deck(index, corner, placements, sweep=None):
     """The candidate's deck at one corner: the three frequencies and an operating point at LOW_VDD, or with sweep
     (points a decade, start, stop, noise_start, noise_stop) a full sweep instead."""
-    saves = [f"{device}[{name}]" for device in device_vectors(placements).values()
-             for name in ("vds", "vdss", "vsat", "ids", "gm", "gds", "gmb")]
+    saves = [f"{device}[{name}]" for device in device_vectors(placements).values() for name in DEVICE_VALUES]
     return environment().get_template("lna_sizing.sp.j2").render(
         index=index, corner=corner, models=corner.models(), frequencies=[f"{f:g}" for f in FREQUENCIES],
         low_vdd=LOW_VDD, sweep=sweep,
@@ -406,21 +404,16 @@ def read(raw, placements, corner):
     if len(op) != 1:
         raise SizingError(f"{len(op)} operating points in the raw file")
     op = op[0]
-
-    def at_op(name):
-        return point(op, name)
-
     low = [plot for plot in raw.plots if plot.get_plot_name() == "DC transfer characteristic"]
     if len(low) != 1:
         raise SizingError(f"{len(low)} operating points at {LOW_VDD} V in the raw file")
-    figures = {"idd_ma": -at_op("i(vdd)") * 1e3,
+    figures = {"idd_ma": -point(op, "i(vdd)") * 1e3,
                "idd_low_ma": -point(low[0], "i(vdd)") * 1e3,
                "headroom_low": {name: point(low[0], f"{device}[vsat]")
                                 for name, device in device_vectors(placements).items()}}
     for node in ("in", "x", "g3", "out", "xdut.pg", "xdut.pc", "xdut.ng", "xdut.nr", "xdut.sr"):
-        figures[f"v_{node.replace('xdut.', '')}"] = at_op(f"v({node})")
-    figures["devices"] = {name: {key: at_op(f"{device}[{key}]") for key in ("vds", "vdss", "vsat", "ids", "gm", "gds",
-                                                                            "gmb")}
+        figures[f"v_{node.replace('xdut.', '')}"] = point(op, f"v({node})")
+    figures["devices"] = {name: {key: point(op, f"{device}[{key}]") for key in DEVICE_VALUES}
                           for name, device in device_vectors(placements).items()}
     cc = placements["cc"].cell.nominal_ff() * 1e-15
     s21, s11, nf, zin, x_gain, out_gain, g3_cap, p1_gate, p2_gate = {}, {}, {}, {}, {}, {}, {}, {}, {}
@@ -455,7 +448,7 @@ def read(raw, placements, corner):
                     raise SizingError(f"two noise analyses at {key:g} Hz")
                 noise = abs(finite(plot.get_trace("inoise_spectrum").get_wave()[0], f"inoise at {key:g} Hz"))
                 nf[ghz] = noise_figure(noise)
-        except KeyError as error:
+        except (KeyError, IndexError) as error:
             raise SizingError(f"{name} at {key:g} Hz lacks a vector: {error}") from error
     wanted = {f / 1e9 for f in FREQUENCIES}
     for what, found in (("AC", s21), ("noise", nf)):
@@ -498,22 +491,26 @@ def _start_worker(counter, runs):
     os.environ["PDK"] = tech.KIT
 
 
+def prepare(folder, chosen, text):
+    """Empties folder and writes into it the kit's .spiceinit, the LNA with X and G3 brought out, and the deck."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(pdk_root() / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "lna.spice").write_text(render(chosen, ["X", "G3"], source="a sizing candidate"))
+    (folder / "deck.sp").write_text(text)
+    return folder
+
+
 def evaluate(index, sizes, corner_set, folder=None):
     """Simulates one candidate at each corner of corner_set. Any failure is the candidate's error, never a pass."""
     folder = Path(folder or _worker_folder or RUNS / "worker0")
     result = Result(index, dict(sizes))
     try:
         chosen = placements(sizes)
-        netlist = render(chosen, ["X", "G3"], source="a sizing candidate")
-        spiceinit = pdk_root() / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit"
         for corner in corner_set:
-            run = folder / corner.name
-            if run.exists():
-                shutil.rmtree(run)
-            run.mkdir(parents=True)
-            shutil.copy(spiceinit, run / ".spiceinit")
-            (run / "lna.spice").write_text(netlist)
-            (run / "deck.sp").write_text(deck(index, corner, chosen))
+            run = prepare(folder / corner.name, chosen, deck(index, corner, chosen))
             result.figures[corner.name] = read(simulate(run), chosen, corner)
     except Exception as error:
         result.error = f"{type(error).__name__}: {error}"
