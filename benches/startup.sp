@@ -19,7 +19,7 @@ set opplot = $curplot
 
 * RAMP IN 1 US
 * Without uic each transient starts from the operating point at 0 V, as a real power-up does.
-* Each run lasts 20 us past its ramp. The current is within 0.1% of its final value 1.3 us after the ramp at every corner.
+* Each run lasts 20 us past its ramp, and drift_fast and drift_slow print how much the current moves over the last 10 us.
 tran 20n 21u 0 20n
 meas tran idd_mid_fast find i(vsup) at=11u
 meas tran idd_end_fast find i(vsup) at=21u
