@@ -70,6 +70,13 @@ def test_bad_entry_fails(role, key, value, message):
         design.parse(data)
 
 
+def test_role_that_is_not_a_table_fails():
+    data = tomllib.loads(TEXT)
+    data["device"]["cc"] = "3 pF"
+    with pytest.raises(DesignError, match="device.cc is not a table"):
+        design.parse(data)
+
+
 def test_missing_key_fails():
     data = tomllib.loads(TEXT)
     del data["device"]["m2"]["fingers"]

@@ -79,6 +79,8 @@ def parse(data, source="the design point"):
         raise DesignError(f"{source}: roles missing {missing}, unknown {unknown}")
     placements = {}
     for role, (kind, polarity) in ROLES.items():
+        if not isinstance(devices[role], dict):
+            raise DesignError(f"{source}: device.{role} is not a table")
         entry = dict(devices[role])
         count = entry.pop("count", None)
         primitive = entry.pop("primitive", None)
