@@ -232,7 +232,8 @@ def fake_raw(chosen, drop=None, nan=None, twice=None):
         plots.append(Plot("AC Analysis", ac))
         plots.append(Plot("Noise Spectral Density Curves", {"frequency": [frequency], "inoise_spectrum": [1e-9]}))
     if drop:
-        plots = [plot for plot in plots if not (plot.name == drop[0] and plot.traces.get("frequency", [0])[0] == drop[1])]
+        plots = [plot for plot in plots
+                 if not (plot.name == drop[0] and plot.traces.get("frequency", [0])[0] == drop[1])]
     if nan:
         for plot in plots:
             if plot.name == nan[0] and nan[1] in plot.traces:

@@ -237,8 +237,9 @@ def sizes_of(chosen):
         sizes = {
             "m1": chosen["m1"].cell.fingers, "m2": chosen["m2"].cell.fingers, "m3": chosen["m3"].cell.fingers,
             "p1": chosen["p1"].cell.fingers, "p2": chosen["p2"].cell.fingers, "rf": chosen["rf"].cell.length,
-            "cc": chosen["cc"].cell.columns, "cg1": chosen["cg1"].cell.columns, "core_length": chosen["core_n"].cell.length,
-            "core_ratio": chosen["core_k"].count, "core_fingers": chosen["core_n"].cell.fingers,
+            "cc": chosen["cc"].cell.columns, "cg1": chosen["cg1"].cell.columns,
+            "core_length": chosen["core_n"].cell.length, "core_ratio": chosen["core_k"].count,
+            "core_fingers": chosen["core_n"].cell.fingers,
             "core_p_fingers": chosen["core_p"].cell.ref_fingers, "bias_p_fingers": chosen["bias_p"].cell.fingers,
             "p_length": chosen["p1"].cell.length, "rb": chosen["rb"].cell.length,
         }
@@ -487,8 +488,6 @@ def _start_worker(counter, runs):
         counter.value += 1
         number = counter.value
     _worker_folder = Path(runs) / f"worker{number}"
-    os.environ["OMP_NUM_THREADS"] = "1"
-    os.environ["PDK"] = tech.KIT
 
 
 def prepare(folder, chosen, text):
@@ -684,9 +683,9 @@ def search(rounds=ROUNDS, seed=SEED, runs=RUNS, jobs=None):
     began = time.monotonic()
     with ProcessPoolExecutor(max_workers=jobs or workers(), initializer=_start_worker,
                              initargs=(counter, str(runs))) as pool:
-        for number, (count, spread) in enumerate(rounds):
-            candidates = [draw(rng, centre, spread, wide=number == 0) for _ in range(count)]
-            if number == 0:
+        for position, (count, spread) in enumerate(rounds):
+            candidates = [draw(rng, centre, spread, wide=position == 0) for _ in range(count)]
+            if position == 0:
                 candidates[0] = dict(centre)
             tasks = [(len(results) + i, sizes, corner_set) for i, sizes in enumerate(candidates)]
             results += list(pool.map(_evaluate, tasks))
