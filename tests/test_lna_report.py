@@ -16,29 +16,6 @@ def one_pole(frequencies, pole, gain_db=12.0):
 
 # SWEEP FIGURES
 
-def test_one_pole_gives_its_own_corner():
-    assert report.upper_3db(FREQUENCIES, one_pole(FREQUENCIES, 2.3e9)) == pytest.approx(2.3e9, rel=0.01)
-
-
-def test_corner_is_taken_above_the_peak_not_from_the_first_point():
-    s21 = one_pole(FREQUENCIES, 2.3e9) - 3 * np.exp(-FREQUENCIES / 0.05e9)
-    assert report.upper_3db(FREQUENCIES, s21) == pytest.approx(2.3e9, rel=0.02)
-
-
-def test_gain_that_never_falls_fails():
-    with pytest.raises(SizingError, match="never falls"):
-        report.upper_3db(FREQUENCIES, np.full(len(FREQUENCIES), 10.0))
-
-
-def test_value_between_points_is_interpolated_in_log_frequency():
-    assert report.at([1e9, 4e9], [0.0, 2.0], 2e9) == pytest.approx(1.0)
-
-
-def test_frequency_outside_the_sweep_fails():
-    with pytest.raises(SizingError, match="outside"):
-        report.at([1e9, 4e9], [0.0, 2.0], 5e9)
-
-
 def sweep_raw(port2, inoise=1e-9, noise_frequencies=None):
     noise_frequencies = np.logspace(math.log10(0.2e9), math.log10(2e9), 21) if noise_frequencies is None \
         else noise_frequencies

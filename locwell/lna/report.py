@@ -2,14 +2,17 @@ import argparse
 import math
 import subprocess
 import sys
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from locwell.lna import design, sizing
+from locwell.lna import benches, design, rf_post, sizing
+from locwell.lna.figures import BAND, NOISE_BAND, FigureError, at, largest, noise_figure, upper_3db
 from locwell.lna.sizing import SizingError
 from locwell.magic import BUILD, ROOT
+from locwell.rst import list_table as table
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.rf_transistor import RfTransistor
@@ -22,37 +25,9 @@ ORDER = ("tt", "ss_hot", "ff_cold", "ff_hot")
 # Slow, cold silicon with slow passives, a crossing the corner table leaves out, where headroom is also least
 SS_COLD = sizing.Corner("ss_cold", "ss", -40, sizing.LOW_VDD, "wcs", "wcs")
 SWEEP = {"points": 20, "start": "10meg", "stop": "10g", "noise_start": "0.2g", "noise_stop": "2g"}
-BAND = (0.1e9, 2e9)
-NOISE_BAND = (0.2e9, 2e9)
 
 
 # SWEEP FIGURES
-
-def at(frequencies, values, frequency):
-    """values at frequency, linear in log frequency between the two nearest points."""
-    frequencies = np.asarray(frequencies)
-    if not frequencies[0] <= frequency <= frequencies[-1]:
-        raise SizingError(f"{frequency:g} Hz lies outside the sweep")
-    return float(np.interp(math.log10(frequency), np.log10(frequencies), values))
-
-
-def upper_3db(frequencies, s21_db, band=BAND):
-    """The first frequency above the largest S21 in band where S21 is 3 dB below that largest value, in Hz."""
-    frequencies = np.asarray(frequencies)
-    s21_db = np.asarray(s21_db)
-    inside = (frequencies >= band[0]) & (frequencies <= band[1])
-    if not inside.any():
-        raise SizingError("no sweep point inside the band")
-    peak_index = int(np.flatnonzero(inside)[np.argmax(s21_db[inside])])
-    level = s21_db[peak_index] - 3
-    for index in range(peak_index + 1, len(frequencies)):
-        if s21_db[index] <= level:
-            low, high = index - 1, index
-            fraction = (s21_db[low] - level) / (s21_db[low] - s21_db[high])
-            logs = np.log10(frequencies[[low, high]])
-            return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
-    raise SizingError("S21 never falls 3 dB below its largest value in the sweep")
-
 
 def sweep_figures(raw):
     """Figures of a full sweep: S21 at 1 GHz, the -3 dB frequency, the largest S11 in the band and the largest NF
@@ -74,14 +49,15 @@ def sweep_figures(raw):
             raise SizingError("the sweep holds a value that is not finite")
     s21 = 20 * np.log10(np.abs(port2))
     s11 = 20 * np.log10(np.abs(port1 - 1))
-    inside = (frequencies >= BAND[0]) & (frequencies <= BAND[1])
-    noisy = (noise_frequencies >= NOISE_BAND[0]) & (noise_frequencies <= NOISE_BAND[1])
-    return {
-        "s21_1g_db": at(frequencies, s21, 1e9),
-        "f3db_ghz": upper_3db(frequencies, s21) / 1e9,
-        "s11_max_db": float(max(s11[inside].max(), at(frequencies, s11, BAND[1]))),
-        "nf_max_db": float(max(sizing.noise_figure(value) for value in inoise[noisy])),
-    }
+    try:
+        return {
+            "s21_1g_db": at(frequencies, s21, 1e9),
+            "f3db_ghz": upper_3db(frequencies, s21, BAND) / 1e9,
+            "s11_max_db": largest(frequencies, s11, BAND),
+            "nf_max_db": largest(noise_frequencies, [noise_figure(value) for value in inoise], NOISE_BAND),
+        }
+    except FigureError as error:
+        raise SizingError(str(error)) from None
 
 
 def sweep(chosen, corner, folder):
@@ -89,15 +65,31 @@ def sweep(chosen, corner, folder):
     return sweep_figures(sizing.simulate(run))
 
 
+def bench(chosen, corner, folder):
+    """The rf bench's figures at one corner, on the schematic without allowances, as signoff runs it while the
+    layout is empty."""
+    benches.run("rf", design.render(chosen), folder, temp=corner.temp, vdd=corner.vdd,
+                models="\n".join(corner.models()))
+    try:
+        return rf_post.figures(folder)
+    except FigureError as error:
+        raise SizingError(f"rf bench at {corner.name}: {error}") from None
+
+
+def bench_limits(path=sizing.LIMITS):
+    """The limit of each figure of the rf bench, in words, from the locked limits file."""
+    words = {}
+    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+        bench_name, _, figure = row["figure"].partition(".")
+        if bench_name != "rf":
+            continue
+        bounds = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+        text = " and ".join(bound for bound in bounds if bound) + (f" {row['unit']}" if "unit" in row else "")
+        words[figure] = text + (", stretch" if row.get("stretch") else "")
+    return words
+
+
 # TABLES
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
-
 
 def describe(cell, count):
     if isinstance(cell, RfTransistor):
@@ -122,7 +114,7 @@ def ngspice_version():
     raise SizingError("ngspice printed no version")
 
 
-def write(chosen, search, sweeps, low):
+def write(chosen, search, sweeps, low, rf):
     allowances = ", ".join(f"{value * 1e15:.0f} fF on {node}" for node, value in sizing.ALLOWANCES.items())
     lines = [f"Generated by ``{COMMAND}`` from ``design/lna.toml``, which it does not change. "
              f"Every figure below comes from that run ({ngspice_version()}, the schematic with the layout allowances "
@@ -149,6 +141,15 @@ def write(chosen, search, sweeps, low):
     rows.append(["start-up branch over core current"] +
                 [f"{search[name]['v_sr'] / search[name]['v_nr']:.4f}" for name in ORDER])
     lines.append(table(header, rows))
+
+    lines += ["Sign-off benches", "~~~~~~~~~~~~~~~~", "",
+              "The rf bench (``benches/rf.sp`` and its post script ``locwell.lna.rf_post``) at each corner, run by "
+              "``locwell.lna.benches`` on the schematic without the layout allowances, as ``signoff run`` runs it "
+              "while the layout is empty.", ""]
+    limits = bench_limits()
+    rows = [[f"``{name}``", limits.get(name, "none")] + [f"{rf[corner][name]:.3f}" for corner in ORDER]
+            for name in rf_post.PRINTED]
+    lines.append(table(["figure", "limit"] + list(ORDER), rows))
 
     lines += ["Relations at tt", "~~~~~~~~~~~~~~~", "",
               "The relations of the sizing code, from the simulated transconductances and output conductances at "
@@ -223,8 +224,9 @@ def main(argv=None):
         parser.exit(1, f"report: {low_result.error}\n")
     low = {name: low_result.figures[f"{name}_low"] for name in ORDER + ("ss_cold",)}
     sweeps = {corner.name: sweep(chosen, corner, runs / "sweep" / corner.name) for corner in corners}
+    rf = {corner.name: bench(chosen, corner, runs / "rf" / corner.name) for corner in corners}
     out = Path(args.out)
-    out.write_text(write(chosen, result.figures, sweeps, low))
+    out.write_text(write(chosen, result.figures, sweeps, low, rf))
     print(f"report: {out}")
     return 0
 

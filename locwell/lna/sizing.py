@@ -17,6 +17,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from locwell import spice, tech
 from locwell.build import environment
 from locwell.lna.design import DESIGN, ROLES, Placement, fields, primitive_name, render
+from locwell.lna.figures import RS, figure_of_merit, noise_figure
 from locwell.magic import BUILD, ROOT, pdk_root
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
@@ -27,9 +28,6 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 RUNS = BUILD / "runs" / "sizing"
 COMMAND = "python -m locwell.lna.sizing"
 
-RS = 50.0
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 FREQUENCIES = (0.2e9, 1e9, 2e9)
 ALLOWANCES = {"IN": 120e-15, "X": 60e-15, "G3": 60e-15, "OUT": 60e-15}
 
@@ -119,8 +117,7 @@ class SizingError(RuntimeError):
 
 
 # RELATIONS
-# The wideband LNA thesis, Sections 2.1 and 2.2 (equations 2.1 to 2.4), in MOS form, and its figure of merit
-# (Section 1.5).
+# The wideband LNA thesis, Sections 2.1 and 2.2 (equations 2.1 to 2.4), in MOS form.
 
 def input_impedance(rf, r1, gm1):
     return (rf + r1) / (1 + gm1 * r1)
@@ -141,11 +138,6 @@ def path_ratio(gm2, gm3, rf, rs=RS):
 def output_gain(gm2, gm3, av1, gl):
     """|S21| into the load, which is the output voltage over the input voltage when the input is matched."""
     return (gm3 * abs(av1) + gm2) / (gm3 + gl)
-
-
-def figure_of_merit(s21_db, bw_ghz, nf_db, pdc_mw):
-    """S21 (dB) times bandwidth (GHz) over NF (dB) times PDC (mW)."""
-    return s21_db * bw_ghz / (nf_db * pdc_mw)
 
 
 def relations(figures, chosen, ghz=0.2):
@@ -391,11 +383,6 @@ def port_figures(port1, port2):
     """S21 and S11 in dB from the port voltages, with the source at 2 V behind Rs: S21 = V(port2) and
     S11 = V(port1) - 1."""
     return 20 * math.log10(abs(port2)), 20 * math.log10(abs(port1 - 1))
-
-
-def noise_figure(inoise, rs=RS):
-    """NF in dB from the input-referred noise density (V/rtHz) of a noiseless source and load, referred to T0."""
-    return 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * rs))
 
 
 def read(raw, placements, corner):
