@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives lna sizing test check clean
+.PHONY: all primitives lna sizing mc-full test check clean
 
 all: primitives lna
 
@@ -27,6 +27,18 @@ lna: $(SETUP)
 # Rewrites design/lna.toml; a test reruns it and compares.
 sizing: $(SETUP)
 	$(PYTHON) -m locwell.lna.sizing
+
+# 500 mismatch samples of the yield bench at 1.08 V; rewrites doc/yield_mc_full.rst.
+# signoff sim exits 1 when the yield row is missed, and the report is written all the same.
+MC_SAMPLES := 500
+mc-full: all
+	@status=0; \
+	signoff sim signoff/lna.toml yield --corner tt --samples $(MC_SAMPLES) --at vdd=1.08 -j $$(nproc) \
+	  --out build/mc-full > build/mc-full.out 2>&1 || status=1; \
+	tail -n 3 build/mc-full.out; \
+	$(PYTHON) -m locwell.lna.mc_full build/mc-full/spec --samples $(MC_SAMPLES) --out doc/yield_mc_full.rst \
+	  || status=1; \
+	exit $$status
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q
