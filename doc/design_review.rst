@@ -7,8 +7,8 @@ short ngspice 45 runs with the kit's models on schematics of the planning point,
 architecture now carries each fix, and no requirement was eased.
 
 At this stage the layout primitives, the sized LNA schematic with its bias core and start-up branch, the sizing
-search and the startup bench are built. The rf and yield benches, the layout and the views do not exist yet. A finding
-whose test or run is not in place stays open on a pending row.
+search and the rf, yield and startup benches are built, and the benches hold the schematic. The layout and the views
+do not exist yet. A finding whose test or run is not in place stays open on a pending row.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,8 @@ whose test or run is not in place stays open on a pending row.
      - Each binding row is a constraint with its design margin at tt and ss_hot, with the current held at ff_hot, and the figure of merit ranks only passing candidates. The fast check
        adds 1 GHz to the two band edges (the architecture, section Sizing method).
      - ``test_candidate_at_11_99_db_is_rejected``, ``test_candidate_at_12_01_ma_is_rejected`` and the ranking tests in ``tests/test_lna_sizing.py``; the full sweep of the
-       design point at the four corners in ``doc/lna_figures.rst`` (``python -m locwell.lna.report``). The S21 row itself waits for the rf bench (``lna:spec:s21_1g``).
+       design point at the four corners in ``doc/lna_figures.rst`` (``python -m locwell.lna.report``). The rf bench holds the S21 row on the schematic at the four corners,
+       12.67 dB at ss_hot in ``signoff run signoff/lna.toml``, and the extracted row waits for the layout (``lna:spec:s21_1g``).
    * - 2
      - Planted patches miss their rows
      - With little cancellation (r about 0.2), halving M2 moved NF only from 2.35 to 2.50 dB against a 4 dB limit, while S21 fell from 13.1 to 11.2 dB. Doubling Rf left S11 at -8.3 dB
@@ -47,7 +48,7 @@ whose test or run is not in place stays open on a pending row.
        bias cannot hold both, the bias scheme changes before layout with the reason recorded (the architecture, section Bias).
      - The sizing search holds the current at ff_hot and ff_cold and S21 at ss_hot (``test_candidate_at_12_01_ma_is_rejected``), and the bias decision in the LNA design notes
        records the run: 12.29 dB at ss_hot and 11.32 mA at ff_hot with the rppd-referenced core, short of the 12.8 dB margin (``locwell:lna:margins``). The ff_hot corner of
-       ``signoff run`` waits for the rf bench (``lna:spec:idd``).
+       ``signoff run signoff/lna.toml`` holds the idd row on the schematic with the rf bench, 11.32 mA, and the extracted row waits for the layout (``lna:spec:idd``).
    * - 4
      - Dead start-up branch passes every bench
      - A constant-gm core without a start-up branch, with the planned cap_cmim gate filter, stayed at 72 pA after a 0 to 1.08 V ramp at ss and -40 C. The operating point found the
@@ -65,7 +66,10 @@ whose test or run is not in place stays open on a pending row.
      - medium
      - Source and load are ``noisy=0`` and NF = 10 log10(1 + inoise^2/(4 k T0 Rs)) with T0 = 290 K. The reference is a 50 ohm series resistor that must read 10 log10(1 + T/290 K), which
        is 3.09 dB at 27 C and 3.49 dB at 85 C.
-     - The second-method test of NF, with a ``temp=16.85`` case that must fail it. It does not exist yet. Held open by ``locwell:bench:second_methods``.
+     - In ``tests/test_rf_bench.py``, ``test_series_resistor_reads_its_own_noise_at_the_circuit_temperature`` runs the rf bench on a 50 ohm series resistor and reads
+       3.086 dB at 27 C and 3.493 dB at 85 C. ``test_source_resistor_at_instance_temperature_fails_the_series_resistor_check`` writes the same check with a noisy source
+       resistor at ``temp=16.85``, which reads 3.280 and 3.670 dB and fails it. ``test_noise_figure_of_the_lna_agrees_with_output_noise_over_gain`` compares the bench's NF
+       on the LNA with the output noise over the gain from the source.
    * - 6
      - View checks read figures before sign-off writes them
      - ``make check`` ran pytest before ``signoff run``, which alone writes the extracted figures, so the datasheet and model checks compared committed copies with each other. A change
@@ -84,7 +88,8 @@ whose test or run is not in place stays open on a pending row.
        MHz, and Cc is at least ten times the G3 capacitance.
      - The sizing search's targets (bandwidth 2.3 GHz at tt and ss_hot with the node allowances, the Cc and Rb3 corner, Cc over the G3 capacitance), the tests of its
        bandwidth estimate (``test_one_pole_bandwidth_is_recovered``) and the full sweep in ``doc/lna_figures.rst``. The design point misses the 2.3 GHz margin at ss_hot
-       (2.25 GHz by the sweep), listed as ``locwell:lna:margins``; the bw row after extraction waits for the rf bench and the layout (``lna:spec:bw``).
+       (2.25 GHz by the sweep), listed as ``locwell:lna:margins``. The rf bench holds the bw row on the schematic without the allowances, 2.84 GHz at ss_hot in
+       ``signoff run signoff/lna.toml``, and the extracted row waits for the layout (``lna:spec:bw``).
    * - 8
      - CI time budget counts the wrong items
      - On a stand-in with one device per finger and about 2,500 parasitics the rf bench took 1.4 s, but a two-tone transient took about 95 s per tone level at a 10 ps step. The plan had
@@ -100,14 +105,19 @@ whose test or run is not in place stays open on a pending row.
      - medium
      - Rb3 ties G3 to VDD, which places OUT one gate-source voltage below VDD, about 0.4 V at 1.08 V and 0.5 V at 1.2 V. The gain budget carries the 0.4 dB of S21 that this costs.
      - The operating-point table of ``doc/lna_figures.rst`` (``python -m locwell.lna.report``): OUT at 0.379 to 0.415 V at 1.08 V and 0.455 to 0.493 V at 1.2 V, every
-       headroom target met at the four corners at 1.2 V and 1.08 V and at ss, -40 C, 1.08 V. The yield row waits for its bench (``lna:spec:yield_1v08``).
+       headroom target met at the four corners at 1.2 V and 1.08 V and at ss, -40 C, 1.08 V. The yield bench at 1.08 V passes 40 of 40 samples on the schematic in
+       ``signoff run signoff/lna.toml`` and 500 of 500 in ``make mc-full`` (``doc/yield_mc_full.rst``). The extracted row waits for the layout
+       (``lna:spec:yield_1v08``).
    * - 10
      - Yield flag counts a garbled sample as a pass
      - In the ngspice control language a NaN NF makes ``nf gt 4.5`` false, so a flag built from the failing comparison printed pass = 1 for a garbled sample.
      - medium
      - The flag is built only from positive comparisons, pass = (s21 ge 10) times (nf le 4.5), and each sample prints its S21 and NF as figures too.
-     - Tests at 9.99 dB and 4.51 dB in both orders, a NaN and a missing NF, each giving 0 or a void run. Neither the yield bench nor these tests exist yet. Held open by
-       ``lna:spec:yield_1v08`` and ``locwell:bench:second_methods``.
+     - In ``tests/test_yield_bench.py``, ``test_sample_just_inside_both_limits_passes`` (10.01 dB, 4.49 dB) and ``test_sample_just_past_either_limit_fails`` (9.99 dB
+       or 4.51 dB, each alone and together) run the yield bench on an amplifier whose S21 and NF are set in closed form. ``test_nan_noise_figure_gives_zero_wherever_it_lies``,
+       ``test_nan_s21_gives_zero``, ``test_nan_in_the_noise_spectrum_voids_the_run``, ``test_missing_noise_figure_voids_the_run`` and ``test_missing_s21_voids_the_run``
+       put garbled figures in place of the analyses. A copy of the bench with the flag built from failing comparisons, run once against them, passed the NaN cases and
+       failed those tests (LNA design notes, Second methods).
 
 Second review of the plan
 -------------------------
@@ -130,11 +140,13 @@ carries a fix for each.
        then oscillate.
      - On-chip VDD-to-VSS decoupling in cap_cmim and the P1 and P2 gate filters returned to VDD, written into the LNA design notes. The datasheet states the largest supply-lead
        inductance, and the rf bench and a transient run include that inductance.
-     - The rf bench and the transient run with the stated lead inductance. Neither exists yet. Held open by ``locwell:bench:supply_lead``.
+     - The rf bench and the transient run with the stated lead inductance. The rf bench exists, but neither it nor a transient is run with a lead inductance yet. Held
+       open by ``locwell:bench:supply_lead``.
    * - 2
      - Slow, cold silicon at 1.08 V is checked for neither gain nor headroom. The headroom targets apply at the worst corner at 1.08 V, but no bench prints them. The crossings run ss at
        -40 C without 1.08 V and 1.08 V only with ff at 85 C, and the yield row runs at tt. The startup rows only compare the ramped current with the ``op`` current, so a bias starved in
        both reads 1.00 and passes.
      - The crossings gain ss with wcs at 1.08 V, at -40 C and at 85 C. The Vds minus Vdsat of each device is printed there and held to the headroom table (the architecture, section
        Bias).
-     - The crossings run with these cases and the printed margins. Neither exists yet. Held open by ``locwell:study:crossings`` and ``locwell:lna:headroom``.
+     - The crossings run with these cases and the printed margins. The report prints the margins at ss, -40 C, wcs and 1.08 V (``doc/lna_figures.rst``), but the crossings
+       are not run with the rf bench yet. Held open by ``locwell:study:crossings``.

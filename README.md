@@ -34,8 +34,8 @@ The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by i
 
 ## LNA
 
-`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. It takes about two minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells. `python -m locwell.lna.report` simulates the design point at every corner and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, and the start-up.
+`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. It takes about two minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there, and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `make mc-full` runs the yield bench on 500 mismatch samples through `signoff sim` and writes `doc/yield_mc_full.rst` with the yield, the worst samples and the seeds. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, the start-up, and the sign-off benches with their second methods.
 
 ## Sign-off
 
-`signoff/primitives.toml` holds the eighteen cells with RC extraction and one bench, `benches/rfmos.sp`, which measures fT of `rf_nmos_w5_nf50` at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. It holds the LNA's schematic and one bench, `benches/startup.sp`, which ramps the supply from 0 V and compares the settled current with the operating point. The LNA is not drawn yet, so signoff holds the schematic to the startup rows, and every row stands in `signoff/pending` with everything else that the specification names and that is not built yet.
+`signoff/primitives.toml` holds the eighteen cells with RC extraction and one bench, `benches/rfmos.sp`, which measures fT of `rf_nmos_w5_nf50` at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. It holds the LNA's schematic and three benches. `benches/rf.sp` computes every small-signal row at a corner (supply current, S-parameters, the -3 dB frequency, NF, the figure of merit and mu), `benches/yield.sp` gives S21, NF and the pass flag of one mismatch sample, and `benches/startup.sp` ramps the supply from 0 V and compares the settled current with the operating point. The rf bench's post script, `python3 -m locwell.lna.rf_post`, runs with the `python3` on the path and needs only its standard library. The LNA is not drawn yet, so signoff holds the schematic to every row, and every row stands in `signoff/pending` with everything else that the specification names and that is not built yet.
