@@ -1,6 +1,6 @@
 # Locwell
 
-Locwell is a Python library of layout primitives for the IHP SG13G2 1.2 V devices, and the analog blocks built from it. The first block is an inductorless noise-cancelling LNA for a wideband receive input, which exists so far as a sized transistor-level schematic. The generators write Magic Tcl, Magic writes the `.mag` and GDS, and the schematics come from Jinja2 SPICE templates. Each primitive names its own template and gives the values for it, so the builder renders every cell of the catalog the same way.
+Locwell is a Python library of layout primitives for the IHP SG13G2 1.2 V devices, and the analog blocks built from it. The first block is an inductorless noise-cancelling LNA for a wideband receive input, which exists so far as a sized transistor-level schematic held to its specification by the sign-off benches. The generators write Magic Tcl, Magic writes the `.mag` and GDS, and the schematics come from Jinja2 SPICE templates. Each primitive names its own template and gives the values for it, so the builder renders every cell of the catalog the same way.
 
 ## Set-up
 
@@ -8,6 +8,7 @@ Locwell is a Python library of layout primitives for the IHP SG13G2 1.2 V device
 make          # builds every primitive (GDS, .mag and SPICE schematic) and the LNA schematic into build/
 make check    # builds, runs pytest, runs signoff on both configurations, prints signoff/pending
 make sizing   # reruns the LNA sizing search and rewrites design/lna.toml
+make mc-full  # runs the yield bench on 500 mismatch samples and rewrites doc/yield_mc_full.rst
 ```
 
 The first two commands are the whole set-up on a machine that has the tools below and a Python 3.11 with `venv`. The first `make` creates `.venv` in the clone and installs the package with its Python requirements (numpy, scipy, jinja2, spicelib, pytest, klayout) into it. `make` does this again only when `.venv/installed` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages that are missing (make, patch, rsync, and python3-venv where `python3 -m venv` fails in a scratch folder) and calls `make check`, which is also the project's test command.
