@@ -1,35 +1,27 @@
 import argparse
 import math
-import os
-import shutil
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
-from multiprocessing import Value
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from locwell import spice, tech
-from locwell.build import environment
-from locwell.lna.design import DESIGN, ROLES, Placement, fields, primitive_name, render
-from locwell.lna.figures import RS, figure_of_merit, noise_figure
-from locwell.magic import BUILD, ROOT, pdk_root
+from locwell import tech
+from locwell.lna import evaluation
+from locwell.lna.design import DESIGN, ROLES, Placement, fields, primitive_name
+from locwell.lna.evaluation import LIMITS, corners, pool, worker_folder
+from locwell.lna.figures import RS, figure_of_merit
+from locwell.lna.relations import cancelling_gm2, relations
+from locwell.magic import BUILD
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
 
-LIMITS = ROOT / "signoff" / "lna.limits.toml"
 RUNS = BUILD / "runs" / "sizing"
 COMMAND = "python -m locwell.lna.sizing"
-
-FREQUENCIES = (0.2e9, 1e9, 2e9)
-ALLOWANCES = {"IN": 120e-15, "X": 60e-15, "G3": 60e-15, "OUT": 60e-15}
 
 # TARGETS
 # The design margins of the budget: S21 and bandwidth at ss_hot with the allowances, NF worst case and the supply
@@ -39,7 +31,6 @@ BW_MIN = 2.3          # GHz
 S11_MAX = -8.0        # dB
 NF_MAX = 3.5          # dB
 IDD_MAX = 11.4        # mA
-LOW_VDD = 1.08        # the low end of the operating range, where headroom is least
 HEADROOM = {"m1": 0.08, "m2": 0.08, "m3": 0.08, "p1": 0.08, "p2": 0.08,
             "core_p_ref": 0.05, "core_p_out": 0.05, "core_n": 0.05, "core_k": 0.05, "bias_n": 0.05, "bias_p": 0.05}
 COUPLING_CORNER_MAX = 10e6
@@ -114,82 +105,6 @@ START_CHOICES = {"cc": 4, "cg1": 4, "core_length": 300, "core_ratio": 4, "core_f
 
 class SizingError(RuntimeError):
     pass
-
-
-# RELATIONS
-# The wideband LNA thesis, Sections 2.1 and 2.2 (equations 2.1 to 2.4), in MOS form.
-
-def input_impedance(rf, r1, gm1):
-    return (rf + r1) / (1 + gm1 * r1)
-
-
-def first_stage_gain(rf, r1, gm1):
-    return (1 - gm1 * rf) * r1 / (r1 + rf)
-
-
-def cancelling_gm2(gm3, rf, rs=RS):
-    return gm3 * (1 + rf / rs)
-
-
-def path_ratio(gm2, gm3, rf, rs=RS):
-    return gm2 * rs / ((rs + rf) * gm3)
-
-
-def output_gain(gm2, gm3, av1, gl):
-    """|S21| into the load, which is the output voltage over the input voltage when the input is matched."""
-    return (gm3 * abs(av1) + gm2) / (gm3 + gl)
-
-
-def relations(figures, chosen, ghz=0.2):
-    """The relations at one operating point. R1 holds M1, P1 and Rb3 (through Cc, a short in the band); GL holds
-    the load and the output conductances of M2, P2 and the follower's body and drain. Above the gate filters'
-    corner, Cgd of P1 and P2 moves their gates with X and OUT, and that share of the swing (from the AC run at
-    ghz) times their gm loads the node as a conductance."""
-    device = figures["devices"]
-    rf = chosen["rf"].cell.nominal_ohms()
-    gm1, gm2, gm3 = (device[name]["gm"] for name in ("m1", "m2", "m3"))
-    p1_feedback = device["p1"]["gm"] * figures["p1_gate"][ghz][0]
-    p2_feedback = device["p2"]["gm"] * figures["p2_gate"][ghz][0]
-    r1 = 1 / (device["m1"]["gds"] + device["p1"]["gds"] + p1_feedback + 1 / chosen["rb3"].cell.nominal_ohms())
-    gl = (1 / RS + device["m2"]["gds"] + device["p2"]["gds"] + p2_feedback + device["m3"]["gmb"]
-          + device["m3"]["gds"])
-    av1 = first_stage_gain(rf, r1, gm1)
-    return {
-        "gm1_ms": gm1 * 1e3, "gm2_ms": gm2 * 1e3, "gm3_ms": gm3 * 1e3, "r1_ohm": r1, "rf_ohm": rf,
-        "gl_ms": gl * 1e3, "zin_ohm": input_impedance(rf, r1, gm1), "first_stage_gain": av1,
-        "gain": output_gain(gm2, gm3, av1, gl), "path_ratio": path_ratio(gm2, gm3, rf),
-        "cancelling_gm2_ms": cancelling_gm2(gm3, rf) * 1e3,
-        "p1_feedback_ms": p1_feedback * 1e3, "p2_feedback_ms": p2_feedback * 1e3,
-    }
-
-
-# CORNERS
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str = "typ"
-    cap: str = "typ"
-
-    def models(self, kit=tech.KIT):
-        sections = {"cornerMOSlv.lib": f"mos_{self.process}", "cornerRES.lib": f"res_{self.res}",
-                    "cornerCAP.lib": f"cap_{self.cap}"}
-        return spice.model_lines(sections, kit).splitlines()
-
-
-def corners(path=LIMITS):
-    data = tomllib.loads(Path(path).read_text())
-    found = {}
-    for entry in data.get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
-                                      entry.get("res", "typ"), entry.get("cap", "typ"))
-    for name in CONSTRAINED + CURRENT_CORNERS:
-        if name not in found:
-            raise SizingError(f"{path} has no corner {name}")
-    return found
 
 
 # CANDIDATES
@@ -307,197 +222,12 @@ class Result:
     error: str = ""
 
 
-DEVICE_VALUES = ("vds", "vdss", "vsat", "ids", "gm", "gds", "gmb")
-
-
-def device_vectors(placements):
-    """The device of each transistor role, for its saved operating-point vectors. A repeated cell sits on the same
-    nets each time, so its first instance stands for all of them."""
-    vectors = {}
-    for role, placement in placements.items():
-        cell = placement.cell
-        instance = f"x{role}" + ("_1" if placement.count > 1 else "")
-        if isinstance(cell, RfTransistor):
-            inner = {"": "xm1"}
-        elif isinstance(cell, CurrentMirror):
-            inner = {"_ref": "xm1", "_out": "xm2"}
-        else:
-            continue
-        for suffix, sub in inner.items():
-            vectors[role + suffix] = f"@n.xdut.{instance}.{sub}.nsg13_lv_{cell.polarity}mos"
-    return vectors
-
-
-def deck(index, corner, placements, sweep=None):
-    """The candidate's deck at one corner: the three frequencies and an operating point at LOW_VDD, or with sweep
-    (points a decade, start, stop, noise_start, noise_stop) a full sweep instead."""
-    saves = [f"{device}[{name}]" for device in device_vectors(placements).values() for name in DEVICE_VALUES]
-    return environment().get_template("lna_sizing.sp.j2").render(
-        index=index, corner=corner, models=corner.models(), frequencies=[f"{f:g}" for f in FREQUENCIES],
-        low_vdd=LOW_VDD, sweep=sweep,
-        allowance={node: f"{value:g}" for node, value in ALLOWANCES.items()}, saves=saves)
-
-
-def simulate(folder, timeout=120):
-    """Runs deck.sp in folder through spicelib and returns its raw file. A missing or failed run raises."""
-    NGspiceSimulator.set_compatibility_mode("")
-    os.environ["PDK"] = tech.KIT      # the kit's .spiceinit finds its OSDI models through PDK
-    os.environ["OMP_NUM_THREADS"] = "1"
-    if not NGspiceSimulator.is_available():
-        raise SizingError("ngspice is not on PATH")
-    netlist = folder / "deck.sp"
-    raw = folder / "deck.raw"
-    raw.unlink(missing_ok=True)
-    code = NGspiceSimulator.run(netlist, cwd=folder, timeout=timeout, exe_log=True)
-    if code != 0:
-        raise SizingError(f"ngspice exited {code} in {folder}")
-    if not raw.is_file():
-        raise SizingError(f"ngspice wrote no raw file in {folder}")
-    try:
-        return RawRead(str(raw), verbose=False)
-    except Exception as error:
-        raise SizingError(f"unreadable raw file in {folder}: {error}") from None
-
-
-def finite(value, what):
-    value = complex(value)
-    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-        raise SizingError(f"{what} is not finite")
-    return value
-
-
-def point(plot, name):
-    """The one value of name in a plot of one point. ngspice files a device quantity that it takes for a voltage or
-    a current under v(...) or i(...)."""
-    names = set(plot.get_trace_names())
-    stored = [form for form in (name, f"v({name})", f"i({name})") if form in names]
-    if len(stored) != 1:
-        raise SizingError(f"no {name} in {plot.get_plot_name()}")
-    wave = plot.get_trace(stored[0]).get_wave()
-    if len(wave) != 1:
-        raise SizingError(f"{name} has {len(wave)} points in {plot.get_plot_name()}, not one")
-    return finite(wave[0], name).real
-
-
-def port_figures(port1, port2):
-    """S21 and S11 in dB from the port voltages, with the source at 2 V behind Rs: S21 = V(port2) and
-    S11 = V(port1) - 1."""
-    return 20 * math.log10(abs(port2)), 20 * math.log10(abs(port1 - 1))
-
-
-def read(raw, placements, corner):
-    """The figures of one corner from the raw file of its deck. A missing plot or vector, a repeated frequency or
-    a value that is not finite raises."""
-    op = [plot for plot in raw.plots if plot.get_plot_name() == "Operating Point"]
-    if len(op) != 1:
-        raise SizingError(f"{len(op)} operating points in the raw file")
-    op = op[0]
-    low = [plot for plot in raw.plots if plot.get_plot_name() == "DC transfer characteristic"]
-    if len(low) != 1:
-        raise SizingError(f"{len(low)} operating points at {LOW_VDD} V in the raw file")
-    figures = {"idd_ma": -point(op, "i(vdd)") * 1e3,
-               "idd_low_ma": -point(low[0], "i(vdd)") * 1e3,
-               "headroom_low": {name: point(low[0], f"{device}[vsat]")
-                                for name, device in device_vectors(placements).items()}}
-    for node in ("in", "x", "g3", "out", "xdut.pg", "xdut.pc", "xdut.ng", "xdut.nr", "xdut.sr"):
-        figures[f"v_{node.replace('xdut.', '')}"] = point(op, f"v({node})")
-    figures["devices"] = {name: {key: point(op, f"{device}[{key}]") for key in DEVICE_VALUES}
-                          for name, device in device_vectors(placements).items()}
-    cc = placements["cc"].cell.nominal_ff() * 1e-15
-    s21, s11, nf, zin, x_gain, out_gain, g3_cap, p1_gate, p2_gate = {}, {}, {}, {}, {}, {}, {}, {}, {}
-    for plot in raw.plots:
-        name = plot.get_plot_name()
-        if name not in ("AC Analysis", "Noise Spectral Density Curves"):
-            continue
-        try:
-            frequency = finite(plot.get_trace("frequency").get_wave()[0], "frequency").real
-        except (IndexError, KeyError) as error:
-            raise SizingError(f"{name} without a frequency") from error
-        key = min(FREQUENCIES, key=lambda f: abs(f - frequency))
-        if abs(key - frequency) > 1e-6 * key:
-            raise SizingError(f"{name} at {frequency:g} Hz, which the deck does not ask for")
-        ghz = key / 1e9
-        try:
-            if name == "AC Analysis":
-                if ghz in s21:
-                    raise SizingError(f"two AC analyses at {key:g} Hz")
-                wave = {node: finite(plot.get_trace(f"v({node})").get_wave()[0], f"v({node}) at {key:g} Hz")
-                        for node in ("port1", "port2", "in", "x", "g3", "out", "xdut.pg1", "xdut.pg2")}
-                s21[ghz], s11[ghz] = port_figures(wave["port1"], wave["port2"])
-                zin[ghz] = wave["in"] / ((2 - wave["port1"]) / RS)
-                x_gain[ghz] = wave["x"] / wave["in"]
-                out_gain[ghz] = wave["out"] / wave["in"]
-                p1_gate[ghz] = wave["xdut.pg1"] / wave["x"]
-                p2_gate[ghz] = wave["xdut.pg2"] / wave["out"]
-                omega = 2 * math.pi * key
-                g3_cap[ghz] = ((1j * omega * cc * (wave["x"] - wave["g3"])) / wave["g3"]).imag / omega
-            else:
-                if ghz in nf:
-                    raise SizingError(f"two noise analyses at {key:g} Hz")
-                noise = abs(finite(plot.get_trace("inoise_spectrum").get_wave()[0], f"inoise at {key:g} Hz"))
-                nf[ghz] = noise_figure(noise)
-        except (KeyError, IndexError) as error:
-            raise SizingError(f"{name} at {key:g} Hz lacks a vector: {error}") from error
-    wanted = {f / 1e9 for f in FREQUENCIES}
-    for what, found in (("AC", s21), ("noise", nf)):
-        if set(found) != wanted:
-            raise SizingError(f"{what} analyses at {sorted(found)} GHz, not {sorted(wanted)}")
-    figures.update(
-        s21_db=s21, s11_db=s11, nf_db=nf,
-        s21_1g_db=s21[1.0], s11_max_db=max(s11.values()), nf_max_db=max(nf.values()),
-        f3db_ghz=bandwidth(s21),
-        zin_ohm={f: [value.real, value.imag] for f, value in zin.items()},
-        x_gain={f: [value.real, value.imag] for f, value in x_gain.items()},
-        out_gain={f: [value.real, value.imag] for f, value in out_gain.items()},
-        p1_gate={f: [value.real, value.imag] for f, value in p1_gate.items()},
-        p2_gate={f: [value.real, value.imag] for f, value in p2_gate.items()},
-        g3_ff=g3_cap[1.0] * 1e15,
-        pdc_mw=figures["idd_ma"] * corner.vdd,
-    )
-    return figures
-
-
-def bandwidth(s21_db, ceiling=10.0):
-    """-3 dB frequency in GHz from S21 at 0.2, 1 and 2 GHz, taking the fall at 2 GHz below the larger of the two
-    lower points as one pole. A fall of 3 dB or more gives 2 GHz or less."""
-    fall = max(s21_db[0.2], s21_db[1.0]) - s21_db[2.0]
-    if fall <= 0:
-        return ceiling
-    return min(ceiling, 2.0 / math.sqrt(10 ** (fall / 10) - 1))
-
-
-_worker_folder = None
-
-
-def _start_worker(counter, runs):
-    global _worker_folder
-    with counter.get_lock():
-        counter.value += 1
-        number = counter.value
-    _worker_folder = Path(runs) / f"worker{number}"
-
-
-def prepare(folder, chosen, text):
-    """Empties folder and writes into it the kit's .spiceinit, the LNA with X and G3 brought out, and the deck."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(pdk_root() / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "lna.spice").write_text(render(chosen, ["X", "G3"], source="a sizing candidate"))
-    (folder / "deck.sp").write_text(text)
-    return folder
-
-
 def evaluate(index, sizes, corner_set, folder=None):
     """Simulates one candidate at each corner of corner_set. Any failure is the candidate's error, never a pass."""
-    folder = Path(folder or _worker_folder or RUNS / "worker0")
     result = Result(index, dict(sizes))
     try:
-        chosen = placements(sizes)
-        for corner in corner_set:
-            run = prepare(folder / corner.name, chosen, deck(index, corner, chosen))
-            result.figures[corner.name] = read(simulate(run), chosen, corner)
+        folder = Path(folder) if folder else worker_folder(RUNS / "worker0")
+        result.figures = evaluation.figures_at(placements(sizes), corner_set, folder, f"sizing candidate {index}")
     except Exception as error:
         result.error = f"{type(error).__name__}: {error}"
     return result
@@ -656,26 +386,20 @@ def rank(results):
 
 # SEARCH
 
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
-
 def search(rounds=ROUNDS, seed=SEED, runs=RUNS, jobs=None):
     corner_table = corners()
     corner_set = [corner_table[name] for name in CONSTRAINED + CURRENT_CORNERS]
     rng = np.random.default_rng(seed)
     centre = start_point()
     results = []
-    counter = Value("i", 0)
     began = time.monotonic()
-    with ProcessPoolExecutor(max_workers=jobs or workers(), initializer=_start_worker,
-                             initargs=(counter, str(runs))) as pool:
+    with pool(runs, jobs) as workers:
         for position, (count, spread) in enumerate(rounds):
             candidates = [draw(rng, centre, spread, wide=position == 0) for _ in range(count)]
             if position == 0:
                 candidates[0] = dict(centre)
             tasks = [(len(results) + i, sizes, corner_set) for i, sizes in enumerate(candidates)]
-            results += list(pool.map(_evaluate, tasks))
+            results += list(workers.map(_evaluate, tasks))
             centre = rank(results)[0].sizes
     return rank(results), time.monotonic() - began
 

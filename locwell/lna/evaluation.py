@@ -1,0 +1,364 @@
+import math
+import os
+import shutil
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from multiprocessing import Value
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from locwell import spice, tech
+from locwell.build import environment
+from locwell.lna.design import render
+from locwell.lna.figures import BAND, NOISE_BAND, RS, FigureError, at, largest, noise_figure, upper_3db
+from locwell.magic import ROOT, pdk_root
+from locwell.primitives.current_mirror import CurrentMirror
+from locwell.primitives.rf_transistor import RfTransistor
+
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+LOCKED_CORNERS = ("tt", "ss_hot", "ff_hot", "ff_cold")
+FREQUENCIES = (0.2e9, 1e9, 2e9)
+ALLOWANCES = {"IN": 120e-15, "X": 60e-15, "G3": 60e-15, "OUT": 60e-15}
+LOW_VDD = 1.08        # the low end of the operating range, where headroom is least
+SWEEP = {"points": 20, "start": "10meg", "stop": "10g", "noise_start": "0.2g", "noise_stop": "2g"}
+
+
+class EvaluationError(RuntimeError):
+    pass
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def models(self, kit=tech.KIT):
+        sections = {"cornerMOSlv.lib": f"mos_{self.process}", "cornerRES.lib": f"res_{self.res}",
+                    "cornerCAP.lib": f"cap_{self.cap}"}
+        return spice.model_lines(sections, kit).splitlines()
+
+
+def corners(path=LIMITS):
+    data = tomllib.loads(Path(path).read_text())
+    found = {}
+    for entry in data.get("corner", []):
+        found[entry["name"]] = Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
+                                      entry.get("res", "typ"), entry.get("cap", "typ"))
+    for name in LOCKED_CORNERS:
+        if name not in found:
+            raise EvaluationError(f"{path} has no corner {name}")
+    return found
+
+
+# RUNS
+
+DEVICE_VALUES = ("vds", "vdss", "vsat", "ids", "gm", "gds", "gmb")
+
+
+def device_vectors(placements):
+    """The device of each transistor role, for its saved operating-point vectors. A repeated cell sits on the same
+    nets each time, so its first instance stands for all of them."""
+    vectors = {}
+    for role, placement in placements.items():
+        cell = placement.cell
+        instance = f"x{role}" + ("_1" if placement.count > 1 else "")
+        if isinstance(cell, RfTransistor):
+            inner = {"": "xm1"}
+        elif isinstance(cell, CurrentMirror):
+            inner = {"_ref": "xm1", "_out": "xm2"}
+        else:
+            continue
+        for suffix, sub in inner.items():
+            vectors[role + suffix] = f"@n.xdut.{instance}.{sub}.nsg13_lv_{cell.polarity}mos"
+    return vectors
+
+
+def deck(label, corner, placements, sweep=None, paths=None):
+    """The deck of a design at one corner: the three frequencies and an operating point at LOW_VDD, or with sweep
+    (points a decade, start, stop, noise_start, noise_stop) a full sweep instead. With paths (frequency, source,
+    test), one AC point at that frequency with the source and a test current into X at those amplitudes."""
+    saves = [f"{device}[{name}]" for device in device_vectors(placements).values() for name in DEVICE_VALUES]
+    frequency, source, test = paths or (None, 2, 0)
+    return environment().get_template("lna_evaluation.sp.j2").render(
+        label=label, corner=corner, models=corner.models(), frequencies=[f"{f:g}" for f in FREQUENCIES],
+        low_vdd=LOW_VDD, sweep=sweep, paths=f"{frequency:g}" if paths else None, source_ac=source, test_ac=test,
+        allowance={node: f"{value:g}" for node, value in ALLOWANCES.items()}, saves=saves)
+
+
+def simulate(folder, timeout=120):
+    """Runs deck.sp in folder through spicelib and returns its raw file. A missing or failed run raises."""
+    NGspiceSimulator.set_compatibility_mode("")
+    os.environ["PDK"] = tech.KIT      # the kit's .spiceinit finds its OSDI models through PDK
+    os.environ["OMP_NUM_THREADS"] = "1"
+    if not NGspiceSimulator.is_available():
+        raise EvaluationError("ngspice is not on PATH")
+    netlist = folder / "deck.sp"
+    raw = folder / "deck.raw"
+    raw.unlink(missing_ok=True)
+    code = NGspiceSimulator.run(netlist, cwd=folder, timeout=timeout, exe_log=True)
+    if code != 0:
+        raise EvaluationError(f"ngspice exited {code} in {folder}")
+    if not raw.is_file():
+        raise EvaluationError(f"ngspice wrote no raw file in {folder}")
+    try:
+        return RawRead(str(raw), verbose=False)
+    except Exception as error:
+        raise EvaluationError(f"unreadable raw file in {folder}: {error}") from None
+
+
+def finite(value, what):
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise EvaluationError(f"{what} is not finite")
+    return value
+
+
+def point(plot, name):
+    """The one value of name in a plot of one point. ngspice files a device quantity that it takes for a voltage or
+    a current under v(...) or i(...)."""
+    names = set(plot.get_trace_names())
+    stored = [form for form in (name, f"v({name})", f"i({name})") if form in names]
+    if len(stored) != 1:
+        raise EvaluationError(f"no {name} in {plot.get_plot_name()}")
+    wave = plot.get_trace(stored[0]).get_wave()
+    if len(wave) != 1:
+        raise EvaluationError(f"{name} has {len(wave)} points in {plot.get_plot_name()}, not one")
+    return finite(wave[0], name).real
+
+
+def port_figures(port1, port2):
+    """S21 and S11 in dB from the port voltages, with the source at 2 V behind Rs: S21 = V(port2) and
+    S11 = V(port1) - 1."""
+    return 20 * math.log10(abs(port2)), 20 * math.log10(abs(port1 - 1))
+
+
+def read(raw, placements, corner):
+    """The figures of one corner from the raw file of its deck. A missing plot or vector, a repeated frequency or
+    a value that is not finite raises."""
+    op = [plot for plot in raw.plots if plot.get_plot_name() == "Operating Point"]
+    if len(op) != 1:
+        raise EvaluationError(f"{len(op)} operating points in the raw file")
+    op = op[0]
+    low = [plot for plot in raw.plots if plot.get_plot_name() == "DC transfer characteristic"]
+    if len(low) != 1:
+        raise EvaluationError(f"{len(low)} operating points at {LOW_VDD} V in the raw file")
+    figures = {"idd_ma": -point(op, "i(vdd)") * 1e3,
+               "idd_low_ma": -point(low[0], "i(vdd)") * 1e3,
+               "headroom_low": {name: point(low[0], f"{device}[vsat]")
+                                for name, device in device_vectors(placements).items()}}
+    for node in ("in", "x", "g3", "out", "xdut.pg", "xdut.pc", "xdut.ng", "xdut.nr", "xdut.sr"):
+        figures[f"v_{node.replace('xdut.', '')}"] = point(op, f"v({node})")
+    figures["devices"] = {name: {key: point(op, f"{device}[{key}]") for key in DEVICE_VALUES}
+                          for name, device in device_vectors(placements).items()}
+    cc = placements["cc"].cell.nominal_ff() * 1e-15
+    s21, s11, nf, zin, x_gain, out_gain, g3_cap, p1_gate, p2_gate = {}, {}, {}, {}, {}, {}, {}, {}, {}
+    for plot in raw.plots:
+        name = plot.get_plot_name()
+        if name not in ("AC Analysis", "Noise Spectral Density Curves"):
+            continue
+        try:
+            frequency = finite(plot.get_trace("frequency").get_wave()[0], "frequency").real
+        except (IndexError, KeyError) as error:
+            raise EvaluationError(f"{name} without a frequency") from error
+        key = min(FREQUENCIES, key=lambda f: abs(f - frequency))
+        if abs(key - frequency) > 1e-6 * key:
+            raise EvaluationError(f"{name} at {frequency:g} Hz, which the deck does not ask for")
+        ghz = key / 1e9
+        try:
+            if name == "AC Analysis":
+                if ghz in s21:
+                    raise EvaluationError(f"two AC analyses at {key:g} Hz")
+                wave = {node: finite(plot.get_trace(f"v({node})").get_wave()[0], f"v({node}) at {key:g} Hz")
+                        for node in ("port1", "port2", "in", "x", "g3", "out", "xdut.pg1", "xdut.pg2")}
+                s21[ghz], s11[ghz] = port_figures(wave["port1"], wave["port2"])
+                zin[ghz] = wave["in"] / ((2 - wave["port1"]) / RS)
+                x_gain[ghz] = wave["x"] / wave["in"]
+                out_gain[ghz] = wave["out"] / wave["in"]
+                p1_gate[ghz] = wave["xdut.pg1"] / wave["x"]
+                p2_gate[ghz] = wave["xdut.pg2"] / wave["out"]
+                omega = 2 * math.pi * key
+                g3_cap[ghz] = ((1j * omega * cc * (wave["x"] - wave["g3"])) / wave["g3"]).imag / omega
+            else:
+                if ghz in nf:
+                    raise EvaluationError(f"two noise analyses at {key:g} Hz")
+                noise = abs(finite(plot.get_trace("inoise_spectrum").get_wave()[0], f"inoise at {key:g} Hz"))
+                nf[ghz] = noise_figure(noise)
+        except (KeyError, IndexError) as error:
+            raise EvaluationError(f"{name} at {key:g} Hz lacks a vector: {error}") from error
+    wanted = {f / 1e9 for f in FREQUENCIES}
+    for what, found in (("AC", s21), ("noise", nf)):
+        if set(found) != wanted:
+            raise EvaluationError(f"{what} analyses at {sorted(found)} GHz, not {sorted(wanted)}")
+    figures.update(
+        s21_db=s21, s11_db=s11, nf_db=nf,
+        s21_1g_db=s21[1.0], s11_max_db=max(s11.values()), nf_max_db=max(nf.values()),
+        f3db_ghz=bandwidth(s21),
+        zin_ohm={f: [value.real, value.imag] for f, value in zin.items()},
+        x_gain={f: [value.real, value.imag] for f, value in x_gain.items()},
+        out_gain={f: [value.real, value.imag] for f, value in out_gain.items()},
+        p1_gate={f: [value.real, value.imag] for f, value in p1_gate.items()},
+        p2_gate={f: [value.real, value.imag] for f, value in p2_gate.items()},
+        g3_ff=g3_cap[1.0] * 1e15,
+        pdc_mw=figures["idd_ma"] * corner.vdd,
+    )
+    return figures
+
+
+def bandwidth(s21_db, ceiling=10.0):
+    """-3 dB frequency in GHz from S21 at 0.2, 1 and 2 GHz, taking the fall at 2 GHz below the larger of the two
+    lower points as one pole. A fall of 3 dB or more gives 2 GHz or less."""
+    fall = max(s21_db[0.2], s21_db[1.0]) - s21_db[2.0]
+    if fall <= 0:
+        return ceiling
+    return min(ceiling, 2.0 / math.sqrt(10 ** (fall / 10) - 1))
+
+
+def prepare(folder, chosen, text):
+    """Empties folder and writes into it the kit's .spiceinit, the LNA with X and G3 brought out, and the deck."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(pdk_root() / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "lna.spice").write_text(render(chosen, ["X", "G3"], source="an evaluated design"))
+    (folder / "deck.sp").write_text(text)
+    return folder
+
+
+def figures_at(chosen, corner_set, folder, label="design"):
+    """The figures of the evaluation at 0.2, 1 and 2 GHz at each corner of corner_set, each corner in a folder of
+    its own under folder. Any failure raises."""
+    found = {}
+    for corner in corner_set:
+        run = prepare(Path(folder) / corner.name, chosen, deck(label, corner, chosen))
+        found[corner.name] = read(simulate(run), chosen, corner)
+    return found
+
+
+# FULL SWEEP
+
+def sweep_figures(raw):
+    """Figures of a full sweep: S21 at 1 GHz, the -3 dB frequency, the largest S11 in the band, the largest NF
+    from 0.2 to 2 GHz and the NF at those two frequencies. A missing analysis or a value that is not finite
+    raises."""
+    plots = {}
+    for plot in raw.plots:
+        plots.setdefault(plot.get_plot_name(), []).append(plot)
+    if len(plots.get("AC Analysis", [])) != 1 or len(plots.get("Noise Spectral Density Curves", [])) != 1:
+        raise EvaluationError("the sweep needs one AC and one noise analysis")
+    ac = plots["AC Analysis"][0]
+    noise = plots["Noise Spectral Density Curves"][0]
+    frequencies = np.real(ac.get_trace("frequency").get_wave())
+    port1 = np.asarray(ac.get_trace("v(port1)").get_wave())
+    port2 = np.asarray(ac.get_trace("v(port2)").get_wave())
+    noise_frequencies = np.real(noise.get_trace("frequency").get_wave())
+    inoise = np.abs(noise.get_trace("inoise_spectrum").get_wave())
+    for values in (frequencies, port1, port2, noise_frequencies, inoise):
+        if not np.all(np.isfinite(values)):
+            raise EvaluationError("the sweep holds a value that is not finite")
+    s21 = 20 * np.log10(np.abs(port2))
+    s11 = 20 * np.log10(np.abs(port1 - 1))
+    nf = [noise_figure(value) for value in inoise]
+    try:
+        return {
+            "s21_1g_db": at(frequencies, s21, 1e9),
+            "f3db_ghz": upper_3db(frequencies, s21, BAND) / 1e9,
+            "s11_max_db": largest(frequencies, s11, BAND),
+            "nf_max_db": largest(noise_frequencies, nf, NOISE_BAND),
+            "nf_db": {edge / 1e9: at(noise_frequencies, nf, edge) for edge in NOISE_BAND},
+        }
+    except FigureError as error:
+        raise EvaluationError(str(error)) from None
+
+
+def sweep(chosen, corner, folder, label="sweep"):
+    """The full sweep of SWEEP at one corner, with the supply current and power of its operating point."""
+    raw = simulate(prepare(folder, chosen, deck(label, corner, chosen, sweep=SWEEP)))
+    found = sweep_figures(raw)
+    op = [plot for plot in raw.plots if plot.get_plot_name() == "Operating Point"]
+    if len(op) != 1:
+        raise EvaluationError(f"{len(op)} operating points in the sweep")
+    found["idd_ma"] = -point(op[0], "i(vdd)") * 1e3
+    found["pdc_mw"] = found["idd_ma"] * corner.vdd
+    return found
+
+
+
+# PATH GAINS
+# The drain noise of M1 reaches OUT along two paths: from X through the follower M3, and from IN, where it also
+# appears, through M2. The two cancel when they are equal and opposite.
+
+def split_paths(test_run, source_run):
+    """OUT through each path, for the test current into X: with OUT = A_X V(X) + A_IN V(IN) in both runs, the two
+    runs give A_X and A_IN, and the paths carry A_X V(X) and A_IN V(IN) of the test run. Each run is a dict of the
+    complex voltages x, in and out. Runs that do not tell the two paths apart raise."""
+    matrix = np.array([[test_run["x"], test_run["in"]], [source_run["x"], source_run["in"]]], dtype=complex)
+    scale = np.abs(matrix).max()
+    if not np.all(np.isfinite(matrix)) or scale == 0 or abs(np.linalg.det(matrix)) < 1e-9 * scale ** 2:
+        raise EvaluationError("the two runs do not tell the paths apart")
+    a_x, a_in = np.linalg.solve(matrix, np.array([test_run["out"], source_run["out"]], dtype=complex))
+    via_x = complex(a_x * test_run["x"])
+    via_in = complex(a_in * test_run["in"])
+    if via_x == 0:
+        raise EvaluationError("nothing reaches OUT through X")
+    return {"via_x": via_x, "via_in": via_in, "ratio": -via_in / via_x}
+
+
+def path_gains(chosen, corner, folder, frequency=FREQUENCIES[0], label="design"):
+    """The two paths of the drain noise of M1 to OUT at one frequency, from a run with a test current into X and a
+    run with the source. ratio is the IN path over the X path, with its sign turned so that a positive real ratio
+    means the two paths oppose; its magnitude is the path-gain ratio r."""
+    runs = {}
+    for name, amplitudes in (("test", (0, 1)), ("source", (2, 0))):
+        run = prepare(Path(folder) / name, chosen, deck(label, corner, chosen, paths=(frequency, *amplitudes)))
+        plots = [plot for plot in simulate(run).plots if plot.get_plot_name() == "AC Analysis"]
+        if len(plots) != 1:
+            raise EvaluationError(f"{len(plots)} AC analyses in the {name} run of the path gains")
+        try:
+            found = finite(plots[0].get_trace("frequency").get_wave()[0], "frequency").real
+            runs[name] = {node: finite(plots[0].get_trace(f"v({node})").get_wave()[0], f"v({node})")
+                          for node in ("x", "in", "out")}
+        except (KeyError, IndexError) as error:
+            raise EvaluationError(f"the {name} run of the path gains lacks a vector: {error}") from None
+        if abs(found - frequency) > 1e-6 * frequency:
+            raise EvaluationError(f"the {name} run of the path gains is at {found:g} Hz, not {frequency:g} Hz")
+    return split_paths(runs["test"], runs["source"])
+
+
+# WORKERS
+# Each worker of a pool runs its decks in a folder of its own.
+
+_worker_folder = None
+
+
+def _start_worker(counter, runs):
+    global _worker_folder
+    with counter.get_lock():
+        counter.value += 1
+        number = counter.value
+    _worker_folder = Path(runs) / f"worker{number}"
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def pool(runs, jobs=None):
+    """A process pool whose workers each take a folder of their own under runs."""
+    return ProcessPoolExecutor(max_workers=jobs or workers(), initializer=_start_worker,
+                               initargs=(Value("i", 0), str(runs)))
+
+
+def worker_folder(default):
+    """The calling worker's folder, or default outside a pool."""
+    return Path(_worker_folder or default)
