@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives lna sizing mc-full test check clean
+.PHONY: all primitives lna sizing mc-full sweep test check clean
 
 all: primitives lna
 
@@ -39,6 +39,12 @@ mc-full: all
 	$(PYTHON) -m locwell.lna.mc_full build/mc-full/spec --samples $(MC_SAMPLES) --out doc/yield_mc_full.rst \
 	  || status=1; \
 	exit $$status
+
+# The path-gain ratio study: rewrites doc/path_ratio_study.csv, then the report and its plot from it.
+# A test reruns the sweep and compares the results file, and regenerates the report from it.
+sweep: $(SETUP)
+	$(PYTHON) -m locwell.lna.study sweep
+	$(PYTHON) -m locwell.lna.study report
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q

@@ -7,7 +7,8 @@ short ngspice 45 runs with the kit's models on schematics of the planning point,
 architecture now carries each fix, and no requirement was eased.
 
 At this stage the layout primitives, the sized LNA schematic with its bias core and start-up branch, the sizing
-search and the rf, yield and startup benches are built, and the benches hold the schematic. The layout and the views
+search, the rf, yield and startup benches, the path-gain ratio study and the two design-point faults are built, and
+the benches hold the schematic. The layout and the views
 do not exist yet. A finding whose test or run is not in place stays open on a pending row.
 
 .. list-table::
@@ -37,8 +38,11 @@ do not exist yet. A finding whose test or run is not in place stays open on a pe
      - high
      - Each patch keeps its named entry, gains a second one on the row it does break (s21_1g, bw) and is shown at nominal first. A named entry that does not cross stays pending with its
        measured figure instead of the design being weakened, and the via patch removes all vias of one cut level in the Rf path (the architecture, section Faults).
-     - The nominal run of each patch in the LNA design notes and the faults check of ``signoff``. None of the patches exists yet. Held open by ``locwell:fault:rf_length_doubled``,
-       ``locwell:fault:m2_width_halved`` and ``locwell:fault:opened_feedback_via``.
+     - The nominal runs of the Rf and M2 patches at tt on every row (``signoff sim signoff/lna.toml BENCH --schematic --corner tt`` for rf, yield and startup on a patched
+       copy), recorded in the LNA design notes (section Faults of the design point), and the faults check of ``signoff run signoff/lna.toml``. ``rf_length_doubled_s11``
+       is caught (S11 -6.15 dB at ss_hot) and ``m2_width_halved_s21_1g`` is caught (S21 9.65 dB at ss_hot). ``rf_length_doubled_bw`` (2.02 GHz at ss_hot) and
+       ``m2_width_halved_nf`` (3.79 dB at ss_hot) do not cross and stay pending with those figures (``lna:faults:rf_length_doubled_bw``, ``lna:faults:m2_width_halved_nf``).
+       The via patch waits for the layout (``locwell:fault:opened_feedback_via``).
    * - 3
      - Supply current held at the wrong corner
      - A constant-gm bias on rppd needs the most current where rppd is low and the die is hot. Relative to tt it is 0.93 at ss_hot, 1.06 at ff_cold and 1.27 to 1.29 at 85 C with rppd
