@@ -245,3 +245,25 @@ def test_axis_ticks_cover_the_values(low, high, ticks):
     start, stop, values = plot.ticks(low, high)
     assert start <= low and stop >= high
     assert len(values) == ticks
+
+
+def test_point_that_misses_its_targets_within_its_runs_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "STEPS", 1)
+    chosen = study.design.load()
+    corner = study.evaluation.corners()["tt"]
+    with pytest.raises(StudyError, match="no sizes within 1 runs"):
+        study.resize(chosen, corner, 8e-3, 0.7, tmp_path, HELD, "a point far from the design")
+
+
+def test_sweep_with_a_failing_point_writes_no_results(tmp_path, monkeypatch):
+    def broken(task):
+        if task[:2] == (1.2, 0.9):
+            raise StudyError("no sizes within 12 runs")
+        return {column: 1.0 for column in study.COLUMNS}
+    monkeypatch.setattr(study, "design_row", lambda folder: ({column: 1.0 for column in study.COLUMNS}, HELD))
+    monkeypatch.setattr(study, "point", broken)
+    out = tmp_path / "results.csv"
+    with pytest.raises(SystemExit) as raised:
+        study.main(["sweep", "--results", str(out), "--runs", str(tmp_path / "runs"), "--jobs", "2"])
+    assert raised.value.code == 1
+    assert not out.exists()

@@ -147,7 +147,7 @@ def measure(trial, table, folder, label):
     at CURRENT_CORNER and the path gains at SIZED_AT."""
     corners = [table[name] for name in EVALUATED + (CURRENT_CORNER,)]
     two = evaluation.figures_at(trial, corners, folder / "two", label)
-    row = {"idd_tt_ma": two["tt"]["idd_ma"], "idd_ff_hot_ma": two[CURRENT_CORNER]["idd_ma"],
+    row = {"idd_tt_ma": two[SIZED_AT]["idd_ma"], "idd_ff_hot_ma": two[CURRENT_CORNER]["idd_ma"],
            "r_paths": abs(evaluation.path_gains(trial, table[SIZED_AT], folder / "paths", label=label)["ratio"])}
     for name in EVALUATED:
         full = evaluation.sweep(trial, table[name], folder / "full", label)
