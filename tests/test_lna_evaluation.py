@@ -210,3 +210,15 @@ def test_runs_that_do_not_tell_the_paths_apart_fail(source):
     test_run, source_run = runs_of(0.8, -3.0, source=source)
     with pytest.raises(EvaluationError, match="tell the paths apart"):
         evaluation.split_paths(test_run, source_run)
+
+
+def test_sweep_gives_the_noise_figure_at_each_band_edge_in_its_place():
+    noise_frequencies = np.logspace(math.log10(0.2e9), math.log10(2e9), 21)
+    port2 = 10 ** (one_pole(SWEEP_FREQUENCIES, 2.3e9) / 20) + 0j
+    raw = sweep_raw(port2, noise_frequencies=noise_frequencies)
+    inoise = np.linspace(0.5e-9, 1.5e-9, len(noise_frequencies))
+    raw.plots[1].traces["inoise_spectrum"] = inoise
+    figures = evaluation.sweep_figures(raw)
+    assert figures["nf_db"][0.2] == pytest.approx(noise_figure(0.5e-9))
+    assert figures["nf_db"][2.0] == pytest.approx(noise_figure(1.5e-9))
+    assert figures["nf_max_db"] == pytest.approx(figures["nf_db"][2.0])

@@ -293,7 +293,6 @@ def sweep(chosen, corner, folder, label="sweep"):
     return found
 
 
-
 # PATH GAINS
 # The drain noise of M1 reaches OUT along two paths: from X through the follower M3, and from IN, where it also
 # appears, through M2. The two cancel when they are equal and opposite.
