@@ -5,7 +5,9 @@ import sys
 import pytest
 
 from locwell.lna import node_caps
-from locwell.lna.node_caps import NODES, NodeCapError, farads, node_farads, read_capacitors
+from locwell.lna import netlist
+from locwell.lna.netlist import NetlistError
+from locwell.lna.node_caps import NODES, node_farads, read_capacitors
 from locwell.magic import ROOT, Cell
 
 CASES = ROOT / "tests" / "cases"
@@ -41,7 +43,9 @@ def edited(tmp_path, old, new):
 
 
 def verdicts(capsys, path):
-    assert node_caps.main([str(path)]) == 0
+    model = path.parent / "parasitics.toml"
+    model.write_text("[design]\nm1 = 79\n[capacitance]\nIN = 120\nX = 60\nG3 = 60\nOUT = 60\n[coupling]\n[series]\n")
+    assert node_caps.main([str(path), "--model", str(model)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == list(NODES)
     return {line.split()[0]: line for line in lines}
@@ -65,12 +69,12 @@ def test_case_holds_devices_pieces_and_continuations():
     ("1.5e-14", 15e-15), ("3E-14", 30e-15), (".5f", 0.5e-15), ("0", 0.0),
 ])
 def test_values_and_suffixes(word, value):
-    assert farads(word) == pytest.approx(value, rel=1e-9, abs=0)
+    assert netlist.value(word) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("word", ["25.5q", "1e", "f", "", "nan", "1.2.3", "1f5"])
 def test_values_that_do_not_read(word):
-    assert farads(word) is None
+    assert netlist.value(word) is None
 
 
 @pytest.mark.parametrize("first,second", [("X", "G3"), ("G3", "X")])
@@ -80,7 +84,7 @@ def test_coupling_counts_on_both_nodes_in_either_order(tmp_path, first, second):
     assert totals(path) == pytest.approx({"IN": 1.0, "X": 12.0, "G3": 13.0, "OUT": 4.0})
 
 
-# ALLOWANCES
+# AGAINST THE SIZING'S MODEL
 
 @pytest.mark.parametrize("node,value,over", [
     ("X", "60.1f", True), ("X", "59.9f", False), ("X", "60f", False),
@@ -120,7 +124,7 @@ def test_missing_file_fails(tmp_path, capsys):
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "lna.spice"
     path.write_text("\n  \n")
-    with pytest.raises(NodeCapError, match="is empty"):
+    with pytest.raises(NetlistError, match="is empty"):
         read_capacitors(path)
 
 
@@ -132,30 +136,30 @@ def test_missing_net_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("line", ["Cw10 OUT VSS 25.5q", "Cw10 OUT VSS", "Cw10 OUT VSS 25.5f m=2", "Cw10 OUT VSS nan"])
 def test_garbled_capacitor_fails(tmp_path, line):
-    with pytest.raises(NodeCapError, match="cannot read the capacitor"):
+    with pytest.raises(NetlistError, match="cannot read the capacitor"):
         read_capacitors(edited(tmp_path, "Cw10 OUT VSS 25.5f", line))
 
 
 @pytest.mark.parametrize("value", ["1e999", "-25.5f"])
 def test_infinite_or_negative_value_fails(tmp_path, value):
-    with pytest.raises(NodeCapError, match=f"has the value {value}"):
+    with pytest.raises(NetlistError, match=f"has the value {value}"):
         read_capacitors(edited(tmp_path, "Cw10 OUT VSS 25.5f", f"Cw10 OUT VSS {value}"))
 
 
 def test_no_subcircuit_lna_fails(tmp_path):
-    with pytest.raises(NodeCapError, match="no subcircuit lna"):
+    with pytest.raises(NetlistError, match="no subcircuit lna"):
         read_capacitors(edited(tmp_path, ".subckt lna ", ".subckt amp "))
 
 
 def test_subcircuit_without_ends_fails(tmp_path):
-    with pytest.raises(NodeCapError, match="has no .ends"):
+    with pytest.raises(NetlistError, match="has no .ends"):
         read_capacitors(edited(tmp_path, ".ends lna", ""))
 
 
 def test_continuation_with_nothing_before_it_fails(tmp_path):
     path = tmp_path / "lna.spice"
     path.write_text("* lna\n+ VSS 4f\n")
-    with pytest.raises(NodeCapError, match="continuation"):
+    with pytest.raises(NetlistError, match="continuation"):
         read_capacitors(path)
 
 
@@ -184,3 +188,8 @@ def test_metal1_plate_matches_the_process_figure(tmp_path):
     measured_ff = node_farads(capacitors, "W") * 1e15
     from_area_ff = length * width * 1e-6 * METAL1_SUBSTRATE_AF_PER_UM2 * 1e-3
     assert measured_ff == pytest.approx(from_area_ff, rel=0.2, abs=0)
+
+
+def test_missing_model_fails(tmp_path, capsys):
+    assert node_caps.main([str(CASE), "--model", str(tmp_path / "parasitics.toml")]) == 1
+    assert "no parasitics at" in capsys.readouterr().err

@@ -1,0 +1,210 @@
+import argparse
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from locwell import spice
+from locwell.lna import benches, netlist, rf_post
+from locwell.lna.evaluation import corners, workers
+from locwell.lna.extraction import ExtractionError, read_values
+from locwell.lna.figures import FigureError
+from locwell.lna.netlist import NetlistError, net, terminals
+from locwell.magic import BUILD, ROOT
+from locwell.rst import list_table
+
+RUNS = BUILD / "runs" / "loss_budget"
+REPORT = ROOT / "doc" / "lna_loss_budget.rst"
+COMMAND = "make loss-budget"
+CORNERS = ("tt", "ss_hot")
+FIGURES = {"s21_1g_db": ("S21 at 1 GHz", "dB", "s21_1g"), "f3db_ghz": ("-3 dB frequency", "GHz", "bw"),
+           "s11_max_db": ("largest S11", "dB", "s11"), "nf_max_db": ("largest NF", "dB", "nf")}
+# The extracted row must match signoff's rf bench on the same netlist this closely, or the budget fails.
+AGREEMENT = {"s21_1g_db": 0.01, "f3db_ghz": 0.002, "s11_max_db": 0.01, "nf_max_db": 0.01}
+ALL = "all"
+BIAS = ("PG", "PG1", "PG2", "NG", "PC", "SU", "NR", "SR")
+GROUPS = {"IN": ("IN",), "X": ("X",), "G3": ("G3",), "OUT": ("OUT",), "VDD": ("VDD",), "VSS": ("VSS",),
+          "bias": BIAS}
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+# VARIANTS
+# Each takes out the wiring capacitance of some nets and shorts the wiring resistance of some, ALL for every net.
+# A capacitor is taken out when either end lies on one of its nets. A wiring resistor joins two pieces of one net;
+# a resistor between two nets, such as signoff's ties of a floating net to ground, is kept.
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    capacitance: object = ()
+    resistance: object = ()
+
+    def describe(self):
+        parts = []
+        for what, nets in (("capacitance", self.capacitance), ("resistance", self.resistance)):
+            if nets == ALL:
+                parts.append(f"all wiring {what}")
+            elif nets:
+                parts.append(f"wiring {what} of {', '.join(nets)}")
+        return "without " + " and ".join(parts) if parts else "as extracted"
+
+
+def variants():
+    found = [Variant("extracted"), Variant("no_wiring", ALL, ALL), Variant("no_capacitance", ALL),
+             Variant("no_resistance", resistance=ALL)]
+    for group, nets in GROUPS.items():
+        found.append(Variant(f"c_{group}", capacitance=nets))
+    for group, nets in GROUPS.items():
+        found.append(Variant(f"r_{group}", resistance=nets))
+    return found
+
+
+def chosen(nets, node):
+    return nets == ALL or net(node) in {name.upper() for name in nets}
+
+
+def stripped(source, variant):
+    """The text of the netlist with the variant's wiring taken out. Shorted resistors merge their two nodes into
+    one, which takes a port's name where the set holds one. A capacitor left between two merged nodes goes too."""
+    parent = {}
+
+    def find(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    def rank(node):
+        return (node not in source.ports, "__" in node, node)
+
+    kept = []
+    for number, words in source.elements:
+        nodes, rest = terminals(words)
+        kind = words[0][0].lower()
+        if kind == "c" and (chosen(variant.capacitance, nodes[0]) or chosen(variant.capacitance, nodes[1])):
+            continue
+        if kind == "r" and net(nodes[0]) == net(nodes[1]) and chosen(variant.resistance, nodes[0]):
+            first, second = find(nodes[0]), find(nodes[1])
+            if first != second:
+                low, high = sorted((first, second), key=rank)
+                parent[high] = low
+            continue
+        kept.append(words)
+
+    lines = [" ".join(words) for words in source.before]
+    lines.append(" ".join([".subckt", source.cell] + source.ports))
+    for words in kept:
+        nodes, rest = terminals(words)
+        nodes = [find(node) for node in nodes]
+        if words[0][0].lower() in "rc" and nodes[0] == nodes[1]:
+            continue
+        lines.append(" ".join([words[0]] + nodes + rest))
+    lines.append(f".ends {source.cell}")
+    lines += [" ".join(words) for words in source.after]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def run(task):
+    """The rf bench on one variant at one corner, in a folder of its own. Any failure raises."""
+    text, corner, folder = task
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lna.spice").write_text(text)
+    deck = benches.deck("rf", ".include lna.spice", temp=corner.temp, vdd=corner.vdd,
+                        models="\n".join(corner.models()))
+    spice.run(deck, folder, [])
+    return rf_post.figures(folder)
+
+
+def budget(path, corner_names=CORNERS, runs=RUNS, jobs=None):
+    """{corner: {variant name: figures}} for every variant at each corner."""
+    source = netlist.read(path)
+    table = corners()
+    unknown = [name for name in corner_names if name not in table]
+    if unknown:
+        raise BudgetError(f"no corner {', '.join(unknown)} in the specification")
+    tasks, keys = [], []
+    for name in corner_names:
+        for variant in variants():
+            tasks.append((stripped(source, variant), table[name], Path(runs) / name / variant.name))
+            keys.append((name, variant.name))
+    found = {name: {} for name in corner_names}
+    with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
+        for (name, variant), figures in zip(keys, pool.map(run, tasks)):
+            found[name][variant] = figures
+    return found
+
+
+def compare(found, values):
+    """Each corner's extracted figures against signoff's values of the same netlist. A figure that signoff did not
+    give, or one that differs by more than its agreement, fails."""
+    for corner, runs in found.items():
+        for figure, (_, _, row) in FIGURES.items():
+            key = (row, corner)
+            if key not in values:
+                raise BudgetError(f"signoff's values hold no {row} at {corner}")
+            ours = runs["extracted"][figure]
+            if not abs(ours - values[key]) <= AGREEMENT[figure]:
+                raise BudgetError(f"{figure} at {corner} is {ours:.4f} here and {values[key]:.4f} in signoff's "
+                                  f"run, more than {AGREEMENT[figure]} apart")
+
+
+# REPORT
+
+def report(found, path):
+    lines = [f".. Generated by ``{COMMAND}`` with locwell/lna/loss_budget.py from {path}.", ""]
+    for corner, runs in found.items():
+        base = runs["extracted"]
+        header = ["netlist"] + [f"{label} ({unit})" for label, unit, _ in FIGURES.values()]
+        rows = []
+        for variant in variants():
+            figures = runs[variant.name]
+            cells = [variant.describe()]
+            for figure in FIGURES:
+                if variant.name == "extracted":
+                    cells.append(f"{figures[figure]:.3f}")
+                else:
+                    cells.append(f"{figures[figure]:.3f} ({figures[figure] - base[figure]:+.3f})")
+            rows.append(cells)
+        lines += [f"At {corner}:", "", list_table(header, rows)]
+    return "\n".join(lines)
+
+
+def finite_figures(found):
+    for corner, runs in found.items():
+        for variant, figures in runs.items():
+            for figure in FIGURES:
+                if not math.isfinite(figures.get(figure, math.nan)):
+                    raise BudgetError(f"{figure} of {variant} at {corner} is not a finite number")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Runs the rf bench on the extracted LNA with its wiring capacitance "
+                                                 "and resistance taken out, in all and net by net.")
+    parser.add_argument("netlist", help="the extracted netlist that signoff run simulated")
+    parser.add_argument("values", help="the values.csv of that signoff run, which the extracted rows must match")
+    parser.add_argument("--out", default=str(REPORT))
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--runs", default=str(RUNS))
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    try:
+        values = read_values(args.values)
+        found = budget(args.netlist, args.corners.split(","), Path(args.runs), args.jobs)
+        finite_figures(found)
+        compare(found, values)
+    except (BudgetError, ExtractionError, FigureError, NetlistError, spice.SpiceError) as error:
+        print(f"loss_budget: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(report(found, args.netlist))
+    print(f"loss_budget: {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
