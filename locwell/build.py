@@ -21,13 +21,18 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def schematic(cell):
+def schematic(cell, extracted=False):
+    """The cell's schematic from its template. With extracted, a primitive that Magic extracts finger by finger
+    gives its devices in that form, for simulations that stand in for the extracted netlist."""
     name = getattr(cell, "name", repr(cell))
     template = getattr(cell, "template", None)
     if not template or not hasattr(cell, "schematic_values"):
         raise SchematicError(f"{name}: the primitive gives no schematic template and values")
+    values = cell.schematic_values()
+    if extracted and hasattr(cell, "extracted_values"):
+        values["extracted"] = cell.extracted_values()
     try:
-        return environment().get_template(template).render(**cell.schematic_values())
+        return environment().get_template(template).render(**values)
     except jinja2.TemplateNotFound:
         raise SchematicError(f"{name}: no schematic template {template!r} in {TEMPLATES}") from None
     except jinja2.UndefinedError as error:

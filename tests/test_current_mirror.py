@@ -94,3 +94,10 @@ def test_ports_and_schematic():
     text = build.schematic(mirror)
     assert "XM1 REF REF S B sg13_lv_pmos w=8u l=0.3u ng=2" in text
     assert "XM2 OUT REF S B sg13_lv_pmos w=128u l=0.3u ng=32" in text
+
+
+def test_extracted_form_gives_each_side_its_fingers():
+    # 0.38 um of diffusion between gates at L = 0.3 um too, half to each finger of 4 um: 4 x 0.19 and 4 + 0.38
+    text = build.schematic(CurrentMirror("p", 4000, 300, 2, 16), extracted=True)
+    assert "XM1 REF REF S B sg13_lv_pmos w=4u l=0.3u ng=1 m=2 as=0.76p ad=0.76p ps=4.38u pd=4.38u pre_layout=0" in text
+    assert "XM2 OUT REF S B sg13_lv_pmos w=4u l=0.3u ng=1 m=32 as=0.76p" in text

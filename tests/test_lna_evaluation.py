@@ -222,3 +222,21 @@ def test_sweep_gives_the_noise_figure_at_each_band_edge_in_its_place():
     assert figures["nf_db"][0.2] == pytest.approx(noise_figure(0.5e-9))
     assert figures["nf_db"][2.0] == pytest.approx(noise_figure(1.5e-9))
     assert figures["nf_max_db"] == pytest.approx(figures["nf_db"][2.0])
+
+
+# MODEL OF THE LAYOUT
+
+def test_series_resistance_puts_the_fixture_behind_the_port():
+    model = evaluation.Parasitics({"IN": 90e-15, "X": 80e-15, "G3": 30e-15, "OUT": 100e-15},
+                                  {("X", "G3"): 20e-15}, {"IN": 2.0, "VSS": 0.3}, True)
+    assert model.pin("IN") == "in_pin" and model.pin("OUT") == "out"
+    assert model.pin("VSS") == "0" and model.pin("VDD") == "vdd"
+    assert "Rsin in_pin in 2" in model.lines() and "Rsvss 0 vss 0.3" in model.lines()
+    assert "Ccxg3 x g3 2e-14" in model.lines()
+    assert model.node_farads("X") == pytest.approx(100e-15)
+
+
+def test_allowances_tie_the_fixture_to_the_ports():
+    model = evaluation.ALLOWANCES
+    assert [model.pin(port) for port in ("IN", "OUT", "VDD", "VSS")] == ["in", "out", "vdd", "0"]
+    assert not any(line.startswith("R") for line in model.lines())

@@ -44,9 +44,13 @@ def test_candidate_at_11_99_db_is_rejected(corner):
     assert [(miss.what, miss.hard) for miss in found] == [(f"{corner}.s21_1g_db", True)]
 
 
-def test_candidate_just_under_the_gain_margin_misses_only_the_margin():
-    found = sizing.misses(candidate(ss_hot__s21_1g_db=12.79))
-    assert [(miss.what, miss.hard) for miss in found] == [("ss_hot.s21_1g_db", False)]
+@pytest.mark.parametrize("key,value,what", [
+    ("ss_hot__s21_1g_db", 12.19, "ss_hot.s21_1g_db"),
+    ("tt__f3db_ghz", 2.09, "tt.f3db_ghz"),
+])
+def test_candidate_just_under_a_margin_misses_only_the_margin(key, value, what):
+    found = sizing.misses(candidate(**{key: value}))
+    assert [(miss.what, miss.hard) for miss in found] == [(what, False)]
 
 
 @pytest.mark.parametrize("corner", ["ff_hot", "ff_cold"])
@@ -179,6 +183,13 @@ def test_same_seed_draws_the_same_candidates():
 
 
 # DESIGN POINT
+
+def test_closure_search_starts_from_the_extracted_design_point(tmp_path):
+    start = evaluation.parasitics().design
+    ranked, _ = sizing.search(((1, 1.1),), runs=tmp_path, jobs=1, start=start)
+    assert [result.sizes for result in ranked] == [start]
+    assert not ranked[0].error
+
 
 def test_design_point_is_one_the_search_builds():
     chosen = design.load()

@@ -1,6 +1,6 @@
 import pytest
 
-from locwell import tech
+from locwell import build, tech
 from locwell.magic import LayoutError
 from locwell.primitives.rf_transistor import RfTransistor, check_finger
 
@@ -108,10 +108,21 @@ def test_poly_endcap_and_gate_contact_clearance():
 
 def test_metal1_columns_keep_their_spacing():
     cell = RfTransistor("n", 1000, 4, length=130).draw()
-    columns = [b for b in boxes(cell, "m1") if b.y1 == 20]
-    assert len(columns) == 5
-    gaps = [right.x1 - left.x2 for left, right in zip(columns, columns[1:])]
-    assert min(gaps) >= tech.rule("m1_space")
+    columns = [b for b in boxes(cell, "m1") if b.y1 >= 20 and b.y2 <= 980 and b.x2 - b.x1 <= 240]
+    assert len({(b.x1 + b.x2) // 2 for b in columns}) == 5
+    for left in columns:
+        for right in columns:
+            facing = right.x1 >= left.x2 and left.y1 < right.y2 and right.y1 < left.y2
+            if facing:
+                assert right.x1 - left.x2 >= tech.rule("m1_space")
+
+
+def test_source_and_drain_face_on_metal1_alone_along_the_finger():
+    cell = RfTransistor("n", 2000, 4).draw()
+    middle = (800, 1200)
+    over_finger = [b for b in boxes(cell, "m2") if b.y1 < middle[1] and b.y2 > middle[0] and b.x2 - b.x1 == 240]
+    assert over_finger == []
+    assert all(b.y2 <= 730 or b.y1 >= 1270 for b in boxes(cell, "via1") if b.x2 - b.x1 == 200)
 
 
 def test_pmos_well_and_tap():
@@ -139,10 +150,12 @@ def test_metal_endcaps_over_contact_and_via_columns():
     cell = RfTransistor("n", 1000, 2).draw()
     contact = boxes(cell, "ndc")[0]
     via = boxes(cell, "via1")[0]
-    column = [b for b in boxes(cell, "m1") if b.x1 <= contact.x1 and b.x2 >= contact.x2 and 0 < b.y1 < contact.y1][0]
+    column = [b for b in boxes(cell, "m1") if b.x1 == contact.x1 and b.x2 == contact.x2][0]
     assert contact.y1 - column.y1 == tech.rule("m1_endcap_cont")
     assert column.y2 - contact.y2 == tech.rule("m1_endcap_cont")
-    assert via.y1 - column.y1 == tech.rule("via1_endcap")
+    pad = [b for b in boxes(cell, "m1") if b.x1 < via.x1 and b.x2 > via.x2 and b.y1 <= via.y1 < b.y2][0]
+    assert via.y1 - pad.y1 == tech.rule("via1_endcap")
+    assert pad.y2 - via.y2 == tech.rule("via1_endcap")
     assert via.x2 - via.x1 == tech.rule("via1_drawn")
 
 
@@ -153,3 +166,17 @@ def test_dummy_pad_keeps_metal1_space_to_the_gate_bar():
     pads = [b for b in metal if b.x2 - b.x1 == 300]
     assert len(pads) == 2
     assert min(bar.y1 - pad.y2 for pad in pads) == tech.rule("m1_space")
+
+
+# EXTRACTED FORM
+
+def test_extracted_form_is_one_finger_with_half_of_each_shared_diffusion():
+    # 0.38 um of diffusion between two gates, half to each finger: 2 um x 0.19 um and 2 um + 2 x 0.19 um
+    text = build.schematic(RfTransistor("n", 2000, 8), extracted=True)
+    assert "w=2u l=0.13u ng=1 m=8 as=0.38p ad=0.38p ps=2.38u pd=2.38u pre_layout=0" in text
+
+
+def test_schematic_form_keeps_one_device_of_every_finger():
+    text = build.schematic(RfTransistor("n", 2000, 8))
+    assert "w=16u l=0.13u ng=8\n" in text and "pre_layout" not in text
+

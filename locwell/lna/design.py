@@ -113,12 +113,13 @@ def load(path=DESIGN):
     return parse(data, str(path))
 
 
-def render(placements, extra_ports=(), source="design/lna.toml"):
+def render(placements, extra_ports=(), source="design/lna.toml", extracted=False):
     """The lna subcircuit and every cell it uses, each cell from its own template. extra_ports brings inner nets
-    out for a bench that loads them, such as the sizing search's layout allowances."""
+    out for a bench that loads them, such as the sizing search's layout allowances, and extracted gives each
+    transistor in the form that the extraction writes."""
     texts = {}
     for placement in placements.values():
-        texts.setdefault(placement.cell.name, schematic(placement.cell).rstrip("\n"))
+        texts.setdefault(placement.cell.name, schematic(placement.cell, extracted).rstrip("\n"))
     return environment().get_template("lna.spice.j2").render(
         cells=list(texts.values()),
         cell={role: placement.cell.name for role, placement in placements.items()},

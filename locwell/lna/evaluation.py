@@ -20,9 +20,11 @@ from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.rf_transistor import RfTransistor
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
+PARASITICS = ROOT / "design" / "parasitics.toml"
 LOCKED_CORNERS = ("tt", "ss_hot", "ff_hot", "ff_cold")
 FREQUENCIES = (0.2e9, 1e9, 2e9)
-ALLOWANCES = {"IN": 120e-15, "X": 60e-15, "G3": 60e-15, "OUT": 60e-15}
+NODES = ("IN", "X", "G3", "OUT")
+PORTS = {"IN": ("in", "in_pin"), "OUT": ("out", "out_pin"), "VDD": ("vdd", "vdd_pin"), "VSS": ("vss", "0")}
 LOW_VDD = 1.08        # the low end of the operating range, where headroom is least
 SWEEP = {"points": 20, "start": "10meg", "stop": "10g", "noise_start": "0.2g", "noise_stop": "2g"}
 
@@ -60,6 +62,80 @@ def corners(path=LIMITS):
     return found
 
 
+# PARASITICS
+# The layout as the evaluation sees it: capacitance from each node to ground, coupling between nodes and the
+# series resistance of each port, all lumped. The first sizing took allowances for the capacitance alone. Once a
+# layout exists, design/parasitics.toml holds the lumped figures of its extraction, and the transistors take the
+# form that the extraction gives them.
+
+@dataclass(frozen=True)
+class Parasitics:
+    capacitance: dict         # node: farads to ground
+    coupling: dict            # (node, node): farads
+    series: dict              # port: ohms
+    extracted: bool = False   # each transistor finger by finger, with the kit's post-layout switch
+    source: str = ""
+    design: dict = None       # the searched sizes of the design point that was extracted
+
+    def node_farads(self, node):
+        """Everything on a node, to ground and to the other nodes."""
+        return self.capacitance.get(node, 0.0) + sum(farads for pair, farads in self.coupling.items()
+                                                     if node in pair)
+
+    def lines(self):
+        """The deck's elements for the parasitics, on the nodes that PORTS and the LNA's extra ports name."""
+        lines = [f"Cp{node.lower()} {node.lower()} 0 {farads:g}" for node, farads in self.capacitance.items()]
+        lines += [f"Cc{a.lower()}{b.lower()} {a.lower()} {b.lower()} {farads:g}"
+                  for (a, b), farads in self.coupling.items()]
+        lines += [f"Rs{port.lower()} {PORTS[port][1]} {PORTS[port][0]} {ohms:g}" for port, ohms in self.series.items()]
+        return lines
+
+    def pin(self, port):
+        """The node where the test fixture meets a port: behind the port's series resistance where it has one."""
+        inner, outer = PORTS[port]
+        if port in self.series:
+            return outer
+        return "0" if port == "VSS" else inner
+
+
+ALLOWANCES = Parasitics({"IN": 120e-15, "X": 60e-15, "G3": 60e-15, "OUT": 60e-15}, {}, {}, False,
+                        "the layout allowances")
+
+
+def parasitics(path=PARASITICS):
+    """The lumped parasitics of the last extraction, from the file that locwell.lna.parasitics writes. A missing
+    file, a missing table, an unknown node or port, or a value that is not a finite number at least zero fails."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise EvaluationError(f"no parasitics at {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise EvaluationError(f"{path}: {error}") from None
+    tables = {}
+    for table, scale in (("capacitance", 1e-15), ("coupling", 1e-15), ("series", 1.0)):
+        entries = data.get(table)
+        if not isinstance(entries, dict):
+            raise EvaluationError(f"{path} has no [{table}] table")
+        tables[table] = {}
+        for key, value in entries.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise EvaluationError(f"{path}: {table} {key} = {value!r} is not a number of at least zero")
+            names = key.split() if table == "coupling" else [key]
+            known = NODES if table != "series" else tuple(PORTS)
+            if len(names) != (2 if table == "coupling" else 1) or any(name not in known for name in names):
+                raise EvaluationError(f"{path}: {table} has an entry {key!r} that names no {'pair of nodes' if table == 'coupling' else 'node or port'}")
+            tables[table][tuple(names) if table == "coupling" else key] = value * scale
+    missing = [node for node in NODES if node not in tables["capacitance"]]
+    if missing:
+        raise EvaluationError(f"{path}: capacitance has no {', '.join(missing)}")
+    sizes = data.get("design")
+    if not isinstance(sizes, dict) or not sizes or \
+            any(isinstance(value, bool) or not isinstance(value, int) for value in sizes.values()):
+        raise EvaluationError(f"{path} has no [design] table of whole sizes")
+    return Parasitics(tables["capacitance"], tables["coupling"], tables["series"], True, str(path), dict(sizes))
+
+
 # RUNS
 
 DEVICE_VALUES = ("vds", "vdss", "vsat", "ids", "gm", "gds", "gmb")
@@ -83,16 +159,19 @@ def device_vectors(placements):
     return vectors
 
 
-def deck(label, corner, placements, sweep=None, paths=None):
+def deck(label, corner, placements, sweep=None, paths=None, model=None):
     """The deck of a design at one corner: the three frequencies and an operating point at LOW_VDD, or with sweep
     (points a decade, start, stop, noise_start, noise_stop) a full sweep instead. With paths (frequency, source,
-    test), one AC point at that frequency with the source and a test current into X at those amplitudes."""
+    test), one AC point at that frequency with the source and a test current into X at those amplitudes. model
+    gives the parasitics, by default those of design/parasitics.toml."""
+    model = model or parasitics()
     saves = [f"{device}[{name}]" for device in device_vectors(placements).values() for name in DEVICE_VALUES]
     frequency, source, test = paths or (None, 2, 0)
     return environment().get_template("lna_evaluation.sp.j2").render(
         label=label, corner=corner, models=corner.models(), frequencies=[f"{f:g}" for f in FREQUENCIES],
         low_vdd=LOW_VDD, sweep=sweep, paths=f"{frequency:g}" if paths else None, source_ac=source, test_ac=test,
-        allowance={node: f"{value:g}" for node, value in ALLOWANCES.items()}, saves=saves)
+        pins={port: model.pin(port) for port in PORTS}, dut_vss="vss" if "VSS" in model.series else "0",
+        parasitics=model.lines(), model_source=model.source or "the lumped parasitics", saves=saves)
 
 
 def simulate(folder, timeout=120):
@@ -142,9 +221,10 @@ def port_figures(port1, port2):
     return 20 * math.log10(abs(port2)), 20 * math.log10(abs(port1 - 1))
 
 
-def read(raw, placements, corner):
-    """The figures of one corner from the raw file of its deck. A missing plot or vector, a repeated frequency or
-    a value that is not finite raises."""
+def read(raw, placements, corner, ground="0"):
+    """The figures of one corner from the raw file of its deck. ground is the LNA's own VSS node, which the node
+    voltages are taken against. A missing plot or vector, a repeated frequency or a value that is not finite
+    raises."""
     op = [plot for plot in raw.plots if plot.get_plot_name() == "Operating Point"]
     if len(op) != 1:
         raise EvaluationError(f"{len(op)} operating points in the raw file")
@@ -156,8 +236,9 @@ def read(raw, placements, corner):
                "idd_low_ma": -point(low[0], "i(vdd)") * 1e3,
                "headroom_low": {name: point(low[0], f"{device}[vsat]")
                                 for name, device in device_vectors(placements).items()}}
+    reference = 0.0 if ground == "0" else point(op, f"v({ground})")
     for node in ("in", "x", "g3", "out", "xdut.pg", "xdut.pc", "xdut.ng", "xdut.nr", "xdut.sr"):
-        figures[f"v_{node.replace('xdut.', '')}"] = point(op, f"v({node})")
+        figures[f"v_{node.replace('xdut.', '')}"] = point(op, f"v({node})") - reference
     figures["devices"] = {name: {key: point(op, f"{device}[{key}]") for key in DEVICE_VALUES}
                           for name, device in device_vectors(placements).items()}
     cc = placements["cc"].cell.nominal_ff() * 1e-15
@@ -223,25 +304,28 @@ def bandwidth(s21_db, ceiling=10.0):
     return min(ceiling, 2.0 / math.sqrt(10 ** (fall / 10) - 1))
 
 
-def prepare(folder, chosen, text):
+def prepare(folder, chosen, text, model=None):
     """Empties folder and writes into it the kit's .spiceinit, the LNA with X and G3 brought out, and the deck."""
+    model = model or parasitics()
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(pdk_root() / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "lna.spice").write_text(render(chosen, ["X", "G3"], source="an evaluated design"))
+    (folder / "lna.spice").write_text(render(chosen, ["X", "G3"], source="an evaluated design",
+                                             extracted=model.extracted))
     (folder / "deck.sp").write_text(text)
     return folder
 
 
-def figures_at(chosen, corner_set, folder, label="design"):
+def figures_at(chosen, corner_set, folder, label="design", model=None):
     """The figures of the evaluation at 0.2, 1 and 2 GHz at each corner of corner_set, each corner in a folder of
     its own under folder. Any failure raises."""
+    model = model or parasitics()
     found = {}
     for corner in corner_set:
-        run = prepare(Path(folder) / corner.name, chosen, deck(label, corner, chosen))
-        found[corner.name] = read(simulate(run), chosen, corner)
+        run = prepare(Path(folder) / corner.name, chosen, deck(label, corner, chosen, model=model), model)
+        found[corner.name] = read(simulate(run), chosen, corner, "vss" if "VSS" in model.series else "0")
     return found
 
 
@@ -281,9 +365,10 @@ def sweep_figures(raw):
         raise EvaluationError(str(error)) from None
 
 
-def sweep(chosen, corner, folder, label="sweep"):
+def sweep(chosen, corner, folder, label="sweep", model=None):
     """The full sweep of SWEEP at one corner, with the supply current and power of its operating point."""
-    raw = simulate(prepare(folder, chosen, deck(label, corner, chosen, sweep=SWEEP)))
+    model = model or parasitics()
+    raw = simulate(prepare(folder, chosen, deck(label, corner, chosen, sweep=SWEEP, model=model), model))
     found = sweep_figures(raw)
     op = [plot for plot in raw.plots if plot.get_plot_name() == "Operating Point"]
     if len(op) != 1:
@@ -313,13 +398,15 @@ def split_paths(test_run, source_run):
     return {"via_x": via_x, "via_in": via_in, "ratio": -via_in / via_x}
 
 
-def path_gains(chosen, corner, folder, frequency=FREQUENCIES[0], label="design"):
+def path_gains(chosen, corner, folder, frequency=FREQUENCIES[0], label="design", model=None):
     """The two paths of the drain noise of M1 to OUT at one frequency, from a run with a test current into X and a
     run with the source. ratio is the IN path over the X path, with its sign turned so that a positive real ratio
     means the two paths oppose; its magnitude is the path-gain ratio r."""
+    model = model or parasitics()
     runs = {}
     for name, amplitudes in (("test", (0, 1)), ("source", (2, 0))):
-        run = prepare(Path(folder) / name, chosen, deck(label, corner, chosen, paths=(frequency, *amplitudes)))
+        run = prepare(Path(folder) / name, chosen, deck(label, corner, chosen, paths=(frequency, *amplitudes),
+                                                        model=model), model)
         plots = [plot for plot in simulate(run).plots if plot.get_plot_name() == "AC Analysis"]
         if len(plots) != 1:
             raise EvaluationError(f"{len(plots)} AC analyses in the {name} run of the path gains")

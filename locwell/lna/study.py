@@ -377,7 +377,7 @@ def write_report(rows, out=REPORT, picture=PLOT):
               f"{RATIOS[0]} to {RATIOS[-1]} in {len(RATIOS)} points, at {len(LEVELS)} total supply currents: that of "
               f"the design point at {SIZED_AT} ({design_point['idd_tt_ma']:.2f} mA) and "
               f"{' and '.join(f'{level:g}' for level in LEVELS if level != 1.0)} times it.", "",
-              "M1, P1, Rf, the bias cell and the node allowances stay as in the design point, so the input match "
+              "M1, P1, Rf, the bias cell and the model of the layout stay as in the design point, so the input match "
               "stays fixed. At each point M2, M3 and P2 are re-sized on the transistor-level schematic with the real "
               f"bias, at {SIZED_AT}: M2 shares the gate voltage of M1, so its width sets its current and takes up "
               "the error of the total current; gm3 then follows from r. M3 keeps the design point's current "

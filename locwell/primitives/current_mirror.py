@@ -87,7 +87,11 @@ class CurrentMirror:
             ref_um=f"{self.width * self.ref_fingers / 1000:g}",
             out_um=f"{self.width * int(self.out_fingers) / 1000:g}",
             length_um=f"{self.length / 1000:g}",
+            finger_um=f"{self.width / 1000:g}",
         )
+
+    def extracted_values(self):
+        return self.grid.extracted_values()
 
     # DRAWING
 

@@ -12,6 +12,7 @@ POLY_ENC = tech.rule("poly_enclose_cont")
 M1_ENDCAP = tech.rule("m1_endcap_cont")
 VIA_ENDCAP = tech.rule("via1_endcap")
 VIA = tech.rule("via1_drawn")
+VIA_SPACE = 210       # Magic's Via1 cut pitch less the drawn cut
 M1_SPACE = tech.rule("m1_space")
 
 COLUMN = 240          # Metal1 and Metal2 width over each source or drain column
@@ -23,6 +24,7 @@ TAP_GAP = 400
 SIDE = 20             # Metal1 past a row of contacts across its width
 MIN_BUS = 300         # a dummy's via sits inside the source bus with its endcap
 DUMMY_PAD = 300
+END_CUTS = 2          # Via1 cuts at the bus end of each source and drain column
 
 # The dummy's poly contact sits so that its Metal1 pad keeps M1.b to the bottom gate bar.
 DUMMY_PC = -ENDCAP - BAR + POLY_ENC - SIDE - M1_SPACE - M1_ENDCAP - CONT
@@ -70,6 +72,11 @@ class RfTransistor:
             width_um=f"{self.width * self.fingers / 1000:g}",
             length_um=f"{self.length / 1000:g}",
         )
+
+    def extracted_values(self):
+        """Each finger as Magic's extraction writes it: a device of one finger's width that takes half of each
+        diffusion it shares, with the kit's post-layout switch."""
+        return finger_diffusion(self.width, self.pitch - self.length)
 
     @property
     def pitch(self):
@@ -133,15 +140,24 @@ class RfTransistor:
         drain_bus = (w + ENDCAP + BAR + BUS_GAP, w + ENDCAP + BAR + BUS_GAP + self.bus)
         source_bus = (-ENDCAP - BAR - BUS_GAP - self.bus, -ENDCAP - BAR - BUS_GAP)
         half = COLUMN // 2
+        # Metal2 covers a column only over its vias, at the end that faces its bus, so that a source and a drain
+        # column face each other on Metal1 alone along the finger.
+        reach = min(END_CUTS * VIA + (END_CUTS - 1) * VIA_SPACE, w - 2 * ENCLOSE)
         for j, x in enumerate(columns):
             cell.paint(diffc, x - CONT // 2, ENCLOSE, x + CONT // 2, w - ENCLOSE)
-            cell.paint("m1", x - half, ENCLOSE - M1_ENDCAP, x + half, w - ENCLOSE + M1_ENDCAP)
-            cell.paint("via1", x - VIA // 2, ENCLOSE, x + VIA // 2, w - ENCLOSE)
+            # Beyond its vias a column narrows to the contact's width, which Metal1 may enclose flush (M1.c).
+            cell.paint("m1", x - CONT // 2, ENCLOSE - M1_ENDCAP, x + CONT // 2, w - ENCLOSE + M1_ENDCAP)
             if roles[j] == "S":
-                cell.paint("m2", x - half, source_bus[0], x + half, w - ENCLOSE + VIA_ENDCAP)
+                cell.paint("m1", x - half, ENCLOSE - M1_ENDCAP, x + half, ENCLOSE + reach + VIA_ENDCAP)
+                cell.paint("via1", x - VIA // 2, ENCLOSE, x + VIA // 2, ENCLOSE + reach)
+                cell.paint("m2", x - half, source_bus[0], x + half, ENCLOSE + reach + VIA_ENDCAP)
             elif roles[j] == "D":
-                cell.paint("m2", x - half, ENCLOSE - VIA_ENDCAP, x + half, drain_bus[1])
+                cell.paint("m1", x - half, w - ENCLOSE - reach - VIA_ENDCAP, x + half, w - ENCLOSE + M1_ENDCAP)
+                cell.paint("via1", x - VIA // 2, w - ENCLOSE - reach, x + VIA // 2, w - ENCLOSE)
+                cell.paint("m2", x - half, w - ENCLOSE - reach - VIA_ENDCAP, x + half, drain_bus[1])
             else:
+                cell.paint("m1", x - half, ENCLOSE - M1_ENDCAP, x + half, w - ENCLOSE + M1_ENDCAP)
+                cell.paint("via1", x - VIA // 2, ENCLOSE, x + VIA // 2, w - ENCLOSE)
                 # The bar is exactly one via high, so a pad gives the cut its endcap. The pad is wider than the
                 # via too, because a notch at a cut corner breaks V1.c.
                 cell.paint("m1", x - VIA // 2 - VIA_ENDCAP, top_bar[0] - VIA_ENDCAP,
@@ -209,6 +225,14 @@ def draw_tap_strip(cell, tap, left, right, top, height):
     metal = (left + ENCLOSE - M1_ENDCAP, middle - CONT // 2 - SIDE, right - ENCLOSE + M1_ENDCAP, middle + CONT // 2 + SIDE)
     cell.paint("m1", *metal)
     return metal
+
+
+def finger_diffusion(width, spacing):
+    """Area in um2 and perimeter in um of the diffusion on one side of a finger, which shares the spacing between
+    two gates with its neighbour. The perimeter leaves out the edge along the gate, as Magic counts it."""
+    side = spacing / 2 / 1000
+    finger = width / 1000
+    return dict(area=f"{finger * side:.6g}", perimeter=f"{finger + 2 * side:.6g}")
 
 
 def check_finger(width):
