@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives lna sizing mc-full sweep picture node-caps extraction test check clean
+.PHONY: all primitives lna sizing mc-full sweep picture node-caps extraction loss-budget parasitics test check clean
 
 all: primitives lna
 
@@ -51,11 +51,22 @@ sweep: $(SETUP)
 picture: lna
 	$(PYTHON) -m locwell.lna.picture --out doc/lna_layout.png
 
-# Extracted capacitance on IN, X, G3 and OUT against the sizing allowances; a node over its allowance is printed,
-# and only a netlist that can't be read fails.
+# Extracted capacitance on IN, X, G3 and OUT against the sizing's model of the layout; a node over it is printed,
+# and only a netlist that can't be read fails. The logs go to a folder of their own, so that the last sign-off
+# run's folder stays whole.
 node-caps: lna
-	signoff extract signoff/lna.toml lna
+	signoff extract signoff/lna.toml lna --out build/node-caps
 	$(PYTHON) -m locwell.lna.node_caps build/extracted/lna.spice
+
+# Closure on the extraction, after signoff run: the rf bench on the extracted netlist with its wiring taken out
+# (rewrites doc/lna_loss_budget.rst), and the lumped parasitics that the sizing search simulates (rewrites
+# design/parasitics.toml).
+SIGNED := build/signoff/lna
+loss-budget: $(SETUP)
+	$(PYTHON) -m locwell.lna.loss_budget $(SIGNED)/netlists/lna.spice $(SIGNED)/spec/values.csv
+
+parasitics: $(SETUP)
+	$(PYTHON) -m locwell.lna.parasitics $(SIGNED)/netlists/lna.spice
 
 # Every row per corner, extracted beside schematic: reads the values of the last signoff run of the LNA and runs
 # the three benches on the schematic. Rewrites doc/lna_extracted.rst. signoff sim exits 1 on a missed row, so its

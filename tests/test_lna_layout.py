@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from locwell import tech
-from locwell.lna import design, layout, picture
+from locwell.lna import design, layout, picture, sizing
 from locwell.magic import ROOT, LayoutError
 
 
@@ -201,6 +201,29 @@ def test_placements_without_a_device_fail_in_the_generator():
     del placements["m3"]
     with pytest.raises(LayoutError, match="m3"):
         layout.draw(placements)
+
+
+@pytest.mark.parametrize("columns", [3, 8])
+def test_vdd_trunk_stays_right_of_rb3_whatever_the_width_of_cc(columns):
+    placements = design.load()
+    cc = placements["cc"].cell
+    placements["cc"] = design.Placement(type(cc)(cc.width, cc.length, cc.rows, columns, cc.space))
+    drawn = layout.draw(placements)
+    rb3_right = drawn.parts["rb3"].bbox[2] + layout.RING_CLEARANCE + layout.RING
+    trunk_left = drawn.extent[2] - layout.BAND_GAP - layout.RAIL
+    assert rb3_right + layout.BAND_GAP <= trunk_left
+
+
+# The best point of the third closure round of the sizing search, which the generator cannot draw.
+ROUND_THREE = {"m1": 61, "m2": 86, "m3": 38, "p1": 64, "p2": 10, "rf": 8900, "cc": 7, "cg1": 4, "core_length": 300,
+               "core_ratio": 3, "core_fingers": 32, "core_p_fingers": 6, "bias_p_fingers": 2, "p_length": 300,
+               "rb": 1600}
+
+
+@pytest.mark.xfail(strict=True, raises=LayoutError,
+                   reason="a core_p of six reference fingers brings the Metal4 drops of PC and NG within 0.15 um")
+def test_third_closure_round_point_draws():
+    layout.draw(sizing.placements(ROUND_THREE))
 
 
 # SUPPLY LINES

@@ -111,7 +111,7 @@ def test_run_error_fails_the_candidate():
 def test_passing_candidates_come_before_failing_ones_in_either_order():
     good = candidate(0)
     bad = candidate(1, ss_hot__s21_1g_db=11.99)
-    margin = candidate(2, ss_hot__s21_1g_db=12.5)
+    margin = candidate(2, ss_hot__s21_1g_db=12.1)
     for order in ([good, bad, margin], [bad, margin, good], [margin, good, bad]):
         assert [result.index for result in sizing.rank(order)] == [0, 2, 1]
 

@@ -12,8 +12,8 @@ NAME = "lna"
 
 # SUPPLY AND OUTPUT LINES
 # Sized from the SG13G2 Process Specification, Section 2.15 Maximum Current Densities, for the block's supply
-# current limit at 2 mA per um: the rails, the VDD bus and the trunk are 6 um on each of Metal2, Metal3 and Metal4,
-# and the OUT line is 3 um on Metal3 and on Metal4.
+# current limit at 2 mA per um: the rails, the VDD bus and the trunk are 6 um on each of Metal2, Metal3 and Metal4.
+# The OUT line is 3 um on Metal3 and on Metal4, and its Metal4 widens above it (see the OUT section).
 SUPPLY_MA = 12
 RAIL = tech.line_width("m2", SUPPLY_MA)
 OUT_LINE = tech.line_width("m3", SUPPLY_MA / 2)     # on Metal3 and Metal4
@@ -28,7 +28,7 @@ TOP_SUPPLY = SUPPLY_METALS[-1]
 # The IN bus is Metal3 and Metal4, and each gate feed takes FEED of Metal1 beside a strap for its via areas, so
 # that the series resistance from IN to the gates stays near an ohm.
 IN_BUS = 3000
-SOURCE_STRAPS = 8       # Metal2 straps from each input device's sources to the VSS rail, 8 mA in all
+SOURCE_STRAPS = 16      # Metal2 straps from each input device's sources to the VSS rail, 16 mA in all
 SOURCE_STRAP = 1000
 FEED = 1300
 FEED_GAP = 1800         # M1 to M2, which the shared feed between them fills
@@ -54,6 +54,7 @@ PMOS_OFFSET = 4500    # PMOS row to NMOS row, which keeps the drops of the two r
 KELVIN = 800          # rs's own return on Metal5
 KELVIN_X = 1500       # its run along the left edge, clear of Cc's plate
 KELVIN_LOW = 1000     # its run over the VSS rail
+BRANCH_VDD_X = 3000        # the VDD line of the output branch along the left edge, on Metal4
 
 # VIAS
 # Magic cuts a via area into 0.19 um squares 0.22 um apart inside a 5 nm border, and TopVia1 into 0.42 um squares
@@ -412,8 +413,11 @@ def draw(placements):
     output_ring = block.ring([m3, p2], (FEED_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE))
 
     # WIDTH OF THE BLOCK
-    # Right of the rows: the OUT line, then the VDD trunk and the outer ring.
-    trunk_x = max(input_ring[2], output_ring[2]) + BAND_GAP
+    # Right of the rows and of the band of Cc and Rb3 above them: the OUT line, then the VDD trunk and the outer
+    # ring.
+    span = {role: make_part(role, cells[role]).bbox for role in ("cc", "rb3")}
+    band = rf_ring_x + sum(box[2] - box[0] for box in span.values()) + BAND_GAP + 2 * ring_span
+    trunk_x = max(input_ring[2], output_ring[2], band) + BAND_GAP
     width = trunk_x + RAIL + BAND_GAP
     vdd_low = max(load_ring[3], output_ring[3]) + BAND_GAP
     vdd_bus = (vdd_low, vdd_low + RAIL)
@@ -471,6 +475,11 @@ def draw(placements):
     # clear of M2's gate feed below it.
     out_line = (m3_source.x1, input_ring[3] + 250, width, input_ring[3] + 250 + OUT_LINE)
     stacked(block, ["m3", "m4"], *out_line)
+    # Its Metal4 widens over M3 and P2 up to the VDD bus, clear of G3's drop at M3's left strap. The series
+    # resistance into the 50 ohm load costs gain, while capacitance on OUT costs little.
+    m3_left, _ = gate_straps(m3)
+    g3_x = (m3_left.x1 + m3_left.x2) // 2
+    block.paint("m4", g3_x + SIGNAL // 2 + WIDE_SPACE, out_line[1], width, vdd_bus[0] - WIDE_SPACE)
 
     # SOURCES TO THE VDD BUS, WHICH IS DRAWN WITH THE RAILS
     for device in (p1, p2):
@@ -486,8 +495,6 @@ def draw(placements):
     g3_island_y = vdd_bus[1] + 800
     cc_y = g3_island_y + island + WIDE_SPACE + 200
     cc = block.add(make_part("cc", cells["cc"], "R0", rf_ring_x, cc_y))
-    m3_left, _ = gate_straps(m3)
-    g3_x = (m3_left.x1 + m3_left.x2) // 2
     g3_island = (g3_x - island // 2, g3_island_y, g3_x - island // 2 + island, g3_island_y + island)
     block.via(5, *g3_island)
     top_plate = cc.port("PLUS")
@@ -601,8 +608,13 @@ def draw(placements):
     for part, (drain, gate_net) in zip(pmos_row, (("NG", "PC"), ("PG", "PG"), ("SU", "NG"))):
         drop(block, drain, part.port("OUT" if part.role == "core_p" else "D"), tracks, drops)
         drop(block, gate_net, gate_straps(part)[0], tracks, drops, kind="strap")
-        fill(block, "m2", part.port("S"), top)
-        tie_strip(block, part.port("B"), part.port("S").x1, part.port("S").x2)
+        source, strip = part.port("S"), part.port("B")
+        if part.role == "bias_p":
+            block.paint("m2", source.x1, strip.y1 - VIA_PAD, source.x2, top)
+            branch_pad = bar_stack(block, source, 4)
+        else:
+            fill(block, "m2", source, top)
+        tie_strip(block, strip, source.x1, source.x2)
     for part, net in ((rg1, "PG1"), (rg2, "PG2")):
         drop(block, "PG", part.port("PLUS"), tracks, drops)
         drop(block, net, part.port("MINUS"), tracks, drops)
@@ -664,15 +676,25 @@ def draw(placements):
     vss_x = decap.bbox[0] - WIDE_SPACE - SIGNAL - RAIL // 2
     pad_x = (sense_pad[0] + sense_pad[2]) // 2
     sense_foot = (pad_x - SIGNAL // 2, sense_pad[1], pad_x + SIGNAL // 2, sense_pad[3])
-    block.stack(2, 5, sense_foot[0] + 50, sense_foot[1] + 50, sense_foot[2] - 50, sense_foot[3] - 50)
+    # It falls on Metal4 and meets Metal5 below the gate filter cg1, whose Metal5 plate on VDD may reach over rs.
+    block.stack(2, 4, sense_foot[0] + 50, sense_foot[1] + 50, sense_foot[2] - 50, sense_foot[3] - 50)
     kelvin_y = cc.bbox[3] + WIDE_SPACE
-    block.paint("m5", sense_foot[0], kelvin_y, sense_foot[2], sense_foot[3])
+    block.paint("m4", sense_foot[0], kelvin_y, sense_foot[2], sense_foot[3])
+    block.via(4, sense_foot[0] + 50, kelvin_y + 50, sense_foot[2] - 50, kelvin_y + KELVIN - 50)
     block.paint("m5", KELVIN_X, kelvin_y, sense_foot[2], kelvin_y + KELVIN)
     block.paint("m5", KELVIN_X, KELVIN_LOW, KELVIN_X + KELVIN, kelvin_y + KELVIN)
     landing = (vss_x - SIGNAL // 2, KELVIN_LOW, vss_x + SIGNAL // 2, KELVIN_LOW + 4 * KELVIN)
     block.paint("m5", KELVIN_X, KELVIN_LOW, landing[2], KELVIN_LOW + KELVIN)
     block.paint("m5", *landing)
     block.via(4, landing[0] + 50, landing[1] + 50, landing[2] - 50, landing[3] - 50)
+
+    # VDD OF THE OUTPUT BRANCH
+    # bias_p sets the gate voltage of P1 and P2, so its source takes VDD from the left end of the load bus, beside
+    # P1, on a Metal4 line of its own down the left edge. Its well stays on the top rail.
+    branch_y = (vdd_bus[0] + vdd_bus[1]) // 2
+    block.paint("m4", BRANCH_VDD_X, branch_pad[1], branch_pad[2], branch_pad[3])
+    block.paint("m4", BRANCH_VDD_X, branch_y - DROP // 2, BRANCH_VDD_X + DROP, branch_pad[3])
+    block.paint("m4", BRANCH_VDD_X, branch_y - DROP // 2, rf_ring_x + RAIL, branch_y + DROP // 2)
 
     # VDD: TOP RAIL, TRUNK AND BUS
     # The bus leaves Metal4 open where X and G3 cross it, and Metal3 where PG2 does.
