@@ -10,7 +10,8 @@ At this stage the layout primitives, the sized LNA schematic with its bias core 
 search, the rf, yield and startup benches, the path-gain ratio study, the LNA layout and the faults of the design
 point and of the layout are built, and the benches hold the extracted layout. The views do not exist yet. A finding
 whose test or run is not in place stays open on a pending row. The extracted figures below are those of ``signoff
-run signoff/lna.toml`` at commit cfd3b8b.
+run signoff/lna.toml`` at commit cfd3b8b, on the first layout, and on the layout of the second closure round, where
+both are given.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,8 @@ run signoff/lna.toml`` at commit cfd3b8b.
        adds 1 GHz to the two band edges (the architecture, section Sizing method).
      - ``test_candidate_at_11_99_db_is_rejected``, ``test_candidate_at_12_01_ma_is_rejected`` and the ranking tests in ``tests/test_lna_sizing.py``; the full sweep of the
        design point at the four corners in ``doc/lna_figures.rst`` (``python -m locwell.lna.report``). The rf bench holds the S21 row on the schematic at the four corners,
-       12.67 dB at ss_hot (``signoff sim signoff/lna.toml rf --schematic``). After extraction it holds at tt, ff_cold and ff_hot and misses at ss_hot with 11.60 dB,
-       listed as ``lna:spec:s21_1g`` (LNA design notes, Figures after extraction).
+       12.67 dB at ss_hot (``signoff sim signoff/lna.toml rf --schematic``). After extraction it holds at tt, ff_cold and ff_hot and misses at ss_hot with 11.60 dB on
+       the first layout and 11.96 dB after the three closure rounds, listed as ``lna:spec:s21_1g`` (LNA design notes, Closure on the extraction).
    * - 2
      - Planted patches miss their rows
      - With little cancellation (r about 0.2), halving M2 moved NF only from 2.35 to 2.50 dB against a 4 dB limit, while S21 fell from 13.1 to 11.2 dB. Doubling Rf left S11 at -8.3 dB
@@ -44,7 +45,8 @@ run signoff/lna.toml`` at commit cfd3b8b.
        copy), recorded in the LNA design notes (section Faults of the design point), and the faults check of ``signoff run signoff/lna.toml``. ``rf_length_doubled_s11``
        is caught (S11 -6.15 dB at ss_hot) and ``m2_width_halved_s21_1g`` is caught (S21 9.65 dB at ss_hot). ``rf_length_doubled_bw`` (2.02 GHz at ss_hot) and
        ``m2_width_halved_nf`` (3.79 dB at ss_hot) did not cross on the schematic. On the extracted layout (the faults check of ``signoff run signoff/lna.toml`` at commit
-       cfd3b8b) ``rf_length_doubled_s11`` (S11 -5.91 dB) and ``m2_width_halved_nf`` (NF 4.14 dB at ss_hot) are caught, and ``rf_length_doubled_bw`` and
+       cfd3b8b) ``rf_length_doubled_s11`` (S11 -5.91 dB) and ``m2_width_halved_nf`` (NF 4.14 dB at ss_hot) are caught, and after the closure rounds (S11 -5.95 dB, NF
+       4.19 dB) too, while ``rf_length_doubled_bw`` and
        ``m2_width_halved_s21_1g`` cannot catch while their rows fail without the fault; both stay pending. The via patch leaves out all 11 Via2 cuts at Rf's X end. It failed
        LVS at nominal in a patched copy and is caught by the faults check (LNA design notes, Layout faults).
    * - 3
@@ -98,9 +100,9 @@ run signoff/lna.toml`` at commit cfd3b8b.
      - The sizing search's targets (bandwidth 2.3 GHz at tt and ss_hot with the node allowances, the Cc and Rb3 corner, Cc over the G3 capacitance), the tests of its
        bandwidth estimate (``test_one_pole_bandwidth_is_recovered``) and the full sweep in ``doc/lna_figures.rst``. The design point misses the 2.3 GHz margin at ss_hot
        (2.25 GHz by the sweep), listed as ``locwell:lna:margins``. The rf bench holds the bw row on the schematic without the allowances, 2.84 GHz at ss_hot. The layout
-       places M3 and Cc beside M1. After extraction the bw row misses at tt and ss_hot (1.94 GHz and 1.81 GHz, ``lna:spec:bw``), with X at 152 fF and OUT at 128 fF
-       against the 60 fF allowances (``make node-caps``, ``locwell:lna:node_caps``); the node sums put on the schematic explain 2.24 GHz of it at tt (LNA design notes,
-       Figures after extraction).
+       does not place M3 and Cc beside M1 (``locwell:lna:floorplan``). On the first layout the bw row missed at tt and ss_hot (1.94 GHz and 1.81 GHz), with X at 152 fF
+       and OUT at 128 fF against the 60 fF allowances. The loss budget (``make loss-budget``), the layout mends and the search fed from the extraction took it to
+       2.11 GHz at tt and 1.98 GHz at ss_hot, where it still misses (``lna:spec:bw``, LNA design notes, Closure on the extraction).
    * - 8
      - CI time budget counts the wrong items
      - On a stand-in with one device per finger and about 2,500 parasitics the rf bench took 1.4 s, but a two-tone transient took about 95 s per tone level at a 10 ps step. The plan had

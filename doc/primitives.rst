@@ -8,9 +8,12 @@ The RF transistor is a row of gate fingers over one active area, with shared sou
 them. Every finger runs into a poly gate bar at each end, and each bar carries a continuous row of contacts under a
 Metal1 bar. A Metal1 strap on each side joins the two bars, so each finger is fed from both ends and the gate
 resistance of a finger is a quarter of that of a finger contacted at one end. Source and drain columns are contacted
-over the full finger width and rise through Via1 to Metal2. The source columns run down to a source bus below the
-lower gate bar and the drain columns run up to a drain bus above the upper one. Each bus is kept 0.3 um clear of the
-gate bar beside it to hold the gate-to-drain coupling low.
+over the full finger width. Each rises through two Via1 cuts to Metal2 at the end that faces its bus, and beyond
+them its Metal1 narrows to the contact's width, so that a source and a drain column face each other on narrow Metal1
+alone along the finger. That halves the drain-to-source capacitance that the extraction finds in the columns (49.0 fF
+to 19.3 fF in ``rf_nmos_w2_nf79``, an extraction of the cell alone that is not kept). The source columns run down to
+a source bus below the lower gate bar and the drain columns run up to a drain bus above the upper one. Each bus is
+kept 0.3 um clear of the gate bar beside it to hold the gate-to-drain coupling low.
 
 The contacts sit at exactly the minimum distance to the gate (Cnt.f), so the finger pitch is the gate length plus
 0.38 um. A finger must be at least 0.42 um wide, so that its Metal1 column meets the area rule (M1.d). With dummies, a poly line is drawn 0.07 um
@@ -194,7 +197,8 @@ figures come from ``signoff sim signoff/primitives.toml rfmos --corner C``, on t
      - 26.6
    * - ff_cold
      - 0.541
-     - 25.0
+     - 24.9
      - 27.0
 
-Layout parasitics take about 10 % off fT at every corner.
+Layout parasitics take about 10 % off fT at every corner. The extracted figures are those of ``signoff run
+signoff/primitives.toml`` with the columns as drawn now, which moved them by at most 0.1 GHz.

@@ -10,8 +10,10 @@ make check    # builds, runs pytest, runs signoff on both configurations and mak
 make sizing   # reruns the LNA sizing search and rewrites design/lna.toml
 make mc-full  # runs the yield bench on 500 mismatch samples and rewrites doc/yield_mc_full.rst
 make sweep    # runs the path-gain ratio study and rewrites doc/path_ratio_study.csv, .rst and .png
-make node-caps   # extracts the LNA and prints the capacitance on IN, X, G3 and OUT against the sizing allowances
+make node-caps   # extracts the LNA and prints the capacitance on IN, X, G3 and OUT against the sizing's model
 make extraction  # after signoff run: every row per corner, extracted beside schematic, into doc/lna_extracted.rst
+make loss-budget # after signoff run: the rf bench with the wiring taken out, in all and net by net, into doc/lna_loss_budget.rst
+make parasitics  # after signoff run: the lumped parasitics of the extraction that feed the sizing, into design/parasitics.toml
 make picture     # draws doc/lna_layout.png from the built layout
 ```
 
@@ -33,13 +35,13 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 | `cmim_w6_l6_1x2`, `cmim_w10_l10_2x2`, `cmim_w18_l18_2x2` | cap_cmim units on one Metal5 plate under one TopMetal1 plate, about 0.11, 0.6 and 2 pF |
 | `mirror_nmos_w1_l1_nf4_x1`, `mirror_pmos_w2_l1_nf2_x2`, `mirror_pmos_w4_l0p3_nf2_x16` | current mirrors on one finger grid, ratio 1, 2 and 16 by finger count |
 
-Every RF transistor has its gate contacted at both ends of every finger, with Metal1 gate bars joined by a strap on each side. Source and drain columns rise to Metal2 and join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
+Every RF transistor has its gate contacted at both ends of every finger, with Metal1 gate bars joined by a strap on each side. Source and drain columns rise to Metal2 through two Via1 cuts at the end that faces their bus, and narrow to the contact's width beyond them, so that they face each other on Metal1 alone along the finger; they join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
 
 The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), and a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. `doc/primitives.rst` describes each cell and gives its figures.
 
 ## LNA
 
-`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. It takes about two minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells, and `python -m locwell.lna.layout` draws `build/gds/lna.gds` from the same design point: every device as its primitive cell, a ptap ring around each device group and one around the block, supply rails and lines sized for 12 mA from the current-density table of the SG13G2 process specification, and a cap_cmim decoupling array over the output devices. `python -m locwell.lna.node_caps` sums the extracted capacitance on IN, X, G3 and OUT from `signoff extract`, `python -m locwell.lna.extraction` writes the table of every row per corner from the values files of `signoff run` and `signoff sim --schematic`, and `python -m locwell.lna.picture` draws the layout's PNG with KLayout. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there, and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `make mc-full` runs the yield bench on 500 mismatch samples through `signoff sim` and writes `doc/yield_mc_full.rst` with the yield, the worst samples and the seeds. `make sweep` runs the path-gain ratio study, `python -m locwell.lna.study sweep` and then `report`: about 45 s on 8 cores for 45 re-sized points and the design point. The sweep writes `doc/path_ratio_study.csv`, and the report step writes `doc/path_ratio_study.rst` and its plot from that file and fails on a missing or garbled point. A test reruns the sweep and compares the file, and another regenerates the report. The thesis relations sit in `locwell/lna/relations.py`, and the decks and raw-file reading that the sizing, the report and the study share sit in `locwell/lna/evaluation.py`. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, the start-up, the sign-off benches with their second methods, the faults of the design point, the study's outcome and the layout with its figures after extraction, its node capacitance, its faults and the bench times.
+`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. The search is fed from the extraction: `design/parasitics.toml`, written by `python -m locwell.lna.parasitics` (`make parasitics`) from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts, and the evaluation gives each transistor the form that the extraction writes. The search takes about four minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells, and `python -m locwell.lna.layout` draws `build/gds/lna.gds` from the same design point: every device as its primitive cell, a ptap ring around each device group and one around the block, supply rails and lines sized for 12 mA from the current-density table of the SG13G2 process specification, and a cap_cmim decoupling array over the output devices. `python -m locwell.lna.node_caps` sums the extracted capacitance on IN, X, G3 and OUT from `signoff extract`, `python -m locwell.lna.extraction` writes the table of every row per corner from the values files of `signoff run` and `signoff sim --schematic`, and `python -m locwell.lna.picture` draws the layout's PNG with KLayout. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there, and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `make mc-full` runs the yield bench on 500 mismatch samples through `signoff sim` and writes `doc/yield_mc_full.rst` with the yield, the worst samples and the seeds. `make sweep` runs the path-gain ratio study, `python -m locwell.lna.study sweep` and then `report`: about 45 s on 8 cores for 45 re-sized points and the design point. The sweep writes `doc/path_ratio_study.csv`, and the report step writes `doc/path_ratio_study.rst` and its plot from that file and fails on a missing or garbled point. A test reruns the sweep and compares the file, and another regenerates the report. The thesis relations sit in `locwell/lna/relations.py`, the decks and raw-file reading that the sizing, the report and the study share sit in `locwell/lna/evaluation.py`, and the reading of an extracted netlist that the node script, the loss budget and the parasitics share sits in `locwell/lna/netlist.py`. `make loss-budget` (`locwell/lna/loss_budget.py`) runs the rf bench on the last extraction as it is and with its wiring capacitance and resistance taken out, in all and net by net, and fails unless its extracted row equals signoff's. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, the start-up, the sign-off benches with their second methods, the faults of the design point, the study's outcome, the layout with its figures after extraction, its node capacitance, its faults and the bench times, and the three rounds of the closure on the extraction.
 
 ## Sign-off
 
