@@ -24,8 +24,10 @@ RUNS = BUILD / "runs" / "sizing"
 COMMAND = "python -m locwell.lna.sizing"
 
 # TARGETS
-# The design margins of the budget: S21 and bandwidth at ss_hot with the allowances, NF worst case and the supply
-# current at the fast corners. The budget gives S11 no margin, so its target is the specification's limit.
+# The design margins: S21 and bandwidth at tt and ss_hot, NF worst case and the supply current at the fast corners.
+# The search simulates the lumped parasitics of the last extraction, so S21 and bandwidth keep less margin than the
+# budget's 12.8 dB and 2.3 GHz, which were set for the first sizing's allowances. The budget gives S11 no margin, so
+# its target is the specification's limit.
 S21_MIN = 12.2        # dB at 1 GHz
 BW_MIN = 2.1          # GHz
 S11_MAX = -8.0        # dB
@@ -463,10 +465,10 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(RUNS), help="folder for the workers' run folders")
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
-    start = evaluation.parasitics().design
     try:
+        start = evaluation.parasitics().design
         placements(start)
-    except SizingError as error:
+    except (evaluation.EvaluationError, SizingError) as error:
         parser.exit(1, f"sizing: the design point of the parasitics: {error}\n")
     ranked, seconds = search(CLOSURE_ROUNDS, runs=Path(args.runs), jobs=args.jobs, start=start)
     best = ranked[0]
