@@ -214,16 +214,18 @@ def test_vdd_trunk_stays_right_of_rb3_whatever_the_width_of_cc(columns):
     assert rb3_right + layout.BAND_GAP <= trunk_left
 
 
-# The best point of the third closure round of the sizing search, which the generator cannot draw.
+# The best point of the third closure round of the sizing search. It failed to draw while the X label took its x from
+# the last resistor end that the generator had read, which lay past the end of X's spine for a core this wide.
 ROUND_THREE = {"m1": 61, "m2": 86, "m3": 38, "p1": 64, "p2": 10, "rf": 8900, "cc": 7, "cg1": 4, "core_length": 300,
                "core_ratio": 3, "core_fingers": 32, "core_p_fingers": 6, "bias_p_fingers": 2, "p_length": 300,
                "rb": 1600}
 
 
-@pytest.mark.xfail(strict=True, raises=LayoutError,
-                   reason="a core_p of six reference fingers brings the Metal4 drops of PC and NG within 0.15 um")
-def test_third_closure_round_point_draws():
-    layout.draw(sizing.placements(ROUND_THREE))
+def test_third_closure_round_point_draws_with_x_named_at_rf():
+    drawn = layout.draw(sizing.placements(ROUND_THREE))
+    minus = drawn.parts["rf"].port("MINUS")
+    (label,) = [lab for lab in drawn.cell.labels if lab.text == "X"]
+    assert label.x1 == minus.x2
 
 
 # SUPPLY LINES

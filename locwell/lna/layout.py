@@ -370,62 +370,192 @@ def track_boxes(names, y0):
     return {name: (y0 + index * TRACK_PITCH, y0 + index * TRACK_PITCH + TRACK) for index, name in enumerate(names)}
 
 
-# THE BLOCK
+# FLOORPLAN
+# Rows of device groups from the bottom up. A group's devices sit side by side, gap apart, inside a ptap ring of
+# their own with clearance inside it (one value, or left, bottom, right and top); a group with ring None has none.
+# Groups follow each other BAND_GAP apart, ring to ring, from the left band or from under the first device that
+# start names. A row lies space above the top of the groups that it is over, or above the bottom edge.
 
-def draw(placements):
-    missing = [role for role in design.ROLES if role not in placements]
-    if missing:
-        raise LayoutError(f"the design point has no device {missing}")
-    block = Block(Cell(NAME))
-    cells = {role: placement.cell.draw() for role, placement in placements.items()}
-    count = {role: placement.count for role, placement in placements.items()}
-    for role in ("m1", "rf", "p1", "m2", "cc", "rb3", "m3", "p2", "decap"):
-        if count[role] != 1:
-            raise LayoutError(f"the floorplan draws {role} once, not {count[role]} times")
-    ring_span = RING_CLEARANCE + RING
-    feed = BIAS_FEED                     # left VSS feed over the outer ring
-    riser_x = 1000                       # PG1 riser on Metal3, over the feed
+@dataclass(frozen=True)
+class Group:
+    name: str
+    devices: tuple                  # (role, orientation) from the left
+    ring: object = RING_CLEARANCE
+    gap: int = GROUP_GAP
+    lift: int = 0                   # device above the group's base
 
-    # ROW N: RF AT THE LEFT EDGE, THEN M1 AND M2 WITH THEIR SOURCES DOWN
-    # The IN bus runs under the row, over the source metal, so that it meets no drain. It feeds both gate straps of
-    # M1 and of M2 through wide via areas, and Rf's PLUS end.
-    in_bus = (RAIL + WIDE_SPACE, RAIL + WIDE_SPACE + IN_BUS)
-    y_input = in_bus[1] + WIDE_SPACE + ring_span
-    rf_ring_x = feed + BAND_GAP
-    rf_size = make_part("rf", cells["rf"], "R90")
-    x_input = rf_ring_x + 2 * ring_span + (rf_size.bbox[2] - rf_size.bbox[0]) + BAND_GAP + RING + FEED_CLEARANCE
-    m1 = block.add(make_part("m1", cells["m1"], "R0", x_input, y_input))
-    m2 = block.add(make_part("m2", cells["m2"], "R0", m1.bbox[2] + FEED_GAP, y_input))
-    input_ring = block.ring([m1, m2], (FEED_CLEARANCE, RING_CLEARANCE, FEED_CLEARANCE, RING_CLEARANCE))
-    input_ring_bottom = block.rings[-1][0]
-    m1_left, m1_right = gate_straps(m1)
-    m2_left, m2_right = gate_straps(m2)
-    rf = block.add(make_part("rf", cells["rf"], "R90", rf_ring_x + ring_span, y_input + 300))
-    rf_ring = block.ring([rf])
 
-    # ROW P: P1 ABOVE M1, M3 AND P2 ABOVE M2
-    y_loads = input_ring[3] + BAND_GAP + ring_span
-    p1 = block.add(make_part("p1", cells["p1"], "MX", x_input, y_loads))
-    load_ring = block.ring([p1])
-    x_output = load_ring[2] + BAND_GAP + RING + FEED_CLEARANCE
-    m3 = block.add(make_part("m3", cells["m3"], "R0", x_output, y_loads))
-    p2 = block.add(make_part("p2", cells["p2"], "MX", m3.bbox[2] + GROUP_GAP, y_loads))
-    output_ring = block.ring([m3, p2], (FEED_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE))
+@dataclass(frozen=True)
+class Row:
+    name: str
+    groups: tuple
+    over: tuple = ()
+    space: int = 0
+    start: str = None
 
-    # WIDTH OF THE BLOCK
-    # Right of the rows and of the band of Cc and Rb3 above them: the OUT line, then the VDD trunk and the outer
-    # ring.
-    span = {role: make_part(role, cells[role]).bbox for role in ("cc", "rb3")}
-    band = rf_ring_x + sum(box[2] - box[0] for box in span.values()) + BAND_GAP + 2 * ring_span
-    trunk_x = max(input_ring[2], output_ring[2], band) + BAND_GAP
-    width = trunk_x + RAIL + BAND_GAP
-    vdd_low = max(load_ring[3], output_ring[3]) + BAND_GAP
-    vdd_bus = (vdd_low, vdd_low + RAIL)
 
-    # VSS RAIL AND SOURCES
-    stacked(block, SUPPLY_METALS, 0, 0, width, RAIL)
+RING_SPAN = RING_CLEARANCE + RING
+ISLAND = via_size(2, 5)             # TopVia1 island of two cuts
+LEFT_BAND = BIAS_FEED + BAND_GAP    # right of the left VSS feed
+IN_BUS_Y = (RAIL + WIDE_SPACE, RAIL + WIDE_SPACE + IN_BUS)
+PG_LINE = 1000                      # the PG1 and PG2 lines above the bottom of the bias VSS bus
+PG1_X = 1000                        # PG1's riser on Metal3, over the left VSS feed
+# Cc takes the VDD bus and G3's island below it.
+CC_SPACE = BAND_GAP + RAIL + 800 + ISLAND + WIDE_SPACE + 200
+# The gate filter capacitors lie over the bias group, above the PG lines and their islands.
+FILTER_LIFT = PG_LINE + SIGNAL + ISLAND + 2 * TOPVIA_PAD + WIDE_SPACE - BIAS_VSS - WIDE_SPACE
+
+ROWS = (
+    Row("input", space=IN_BUS_Y[1] + WIDE_SPACE, groups=(
+        Group("rf", (("rf", "R90"),), lift=300),
+        Group("input", (("m1", "R0"), ("m2", "R0")), (FEED_CLEARANCE, RING_CLEARANCE) * 2, FEED_GAP),
+    )),
+    Row("loads", over=("input",), space=BAND_GAP, start="m1", groups=(
+        Group("load", (("p1", "MX"),)),
+        Group("output", (("m3", "R0"), ("p2", "MX")), (FEED_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE,
+                                                       RING_CLEARANCE)),
+    )),
+    Row("coupling", over=("load", "output"), space=CC_SPACE, groups=(
+        Group("cc", (("cc", "R0"),), None),
+        Group("rb3", (("rb3", "R0"),)),
+    )),
+    Row("bias", over=("cc",), space=BAND_GAP + BIAS_VSS + WIDE_SPACE, groups=(
+        Group("bias", ()),
+        Group("filters", (("rg1", "R0"), ("rg2", "R0"))),
+        Group("cg2", (("cg2", "R0"),), None, lift=FILTER_LIFT),
+    )),
+)
+
+# The bias group, from the left: the NMOS row above the resistor row, each resistor under the devices whose sources
+# it joins, the NG, PC, PG and SU tracks, and the PMOS row, PMOS_OFFSET in from the NMOS row's left end.
+BIAS_NMOS = ("core_n", "core_k", "bias_n", "su", "sense")
+BIAS_RESISTORS = (("rb", ("core_k",)), ("rs", ("su", "sense")))
+BIAS_TRACKS = ("NG", "PC", "PG", "SU")
+BIAS_PMOS = ("core_p", "bias_p", "pullup")
+
+
+@dataclass
+class Plan:
+    """Where the floorplan put each group and the lines that more than one net family needs."""
+    count: dict
+    rings: dict = field(default_factory=dict)       # outer box of each group's ring, or of a ringless group
+    ring_metal: dict = field(default_factory=dict)  # Metal1 sides of each ring, bottom, top, left and right
+    bases: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+    width: int = 0
+    height: int = 0
+    trunk_x: int = 0
+    vdd_bus: tuple = None
+    top: int = 0
+
+
+def place_group(block, plan, cells, group, x, base):
+    left, bottom, right, top = (group.ring,) * 4 if isinstance(group.ring, int) else group.ring or (0,) * 4
+    span = 0 if group.ring is None else RING
+    x += span + left
+    parts = []
+    for role, orientation in group.devices:
+        part = block.add(make_part(role, cells[role], orientation, x, base + span + bottom + group.lift))
+        parts.append(part)
+        x = part.bbox[2] + group.gap
+    if group.ring is None:
+        plan.rings[group.name] = extent(parts)
+    else:
+        plan.rings[group.name] = block.ring(parts, group.ring)
+        plan.ring_metal[group.name] = block.rings[-1]
+
+
+def place_bias(block, plan, cells, x, base):
+    """The bias group at the ring's outer corner (x, base)."""
+    x_bias = x + RING_SPAN
+    y_resistors = base + RING_SPAN
+    rb_size = make_part("rb", cells["rb"], "MX")
+    y_bias_n = y_resistors + (rb_size.bbox[3] - rb_size.bbox[1]) + BAR_GAP
+    nmos_row = []
+    for role in BIAS_NMOS:
+        for index in range(plan.count[role]):
+            name = role if plan.count[role] == 1 else f"{role}_{index + 1}"
+            part = block.add(make_part(name, cells[role], "R0", x_bias, y_bias_n))
+            nmos_row.append(part)
+            x_bias = part.bbox[2] + GROUP_GAP
+    resistors = []
+    for role, over in BIAS_RESISTORS:
+        sources = [part for part in nmos_row if any(part.role == r or part.role.startswith(r + "_") for r in over)]
+        middle = (sources[0].bbox[0] + sources[-1].bbox[2]) // 2
+        span = rb_size.bbox[2] - rb_size.bbox[0]
+        resistors.append(block.add(make_part(role, cells[role], "MX", middle - span // 2, y_resistors)))
+        plan.bias[role] = sources
+    y_tracks = max(p.bbox[3] for p in nmos_row) + 700
+    pmos_row = []
+    x_bias = x + RING_SPAN + PMOS_OFFSET
+    for role in BIAS_PMOS:
+        part = block.add(make_part(role, cells[role], "MX", x_bias, y_tracks + 4 * TRACK_PITCH + 400))
+        pmos_row.append(part)
+        x_bias = part.bbox[2] + WELL_GAP
+    plan.rings["bias"] = block.ring(nmos_row + pmos_row + resistors)
+    plan.ring_metal["bias"] = block.rings[-1]
+    plan.bias.update(nmos=nmos_row, pmos=pmos_row, tracks=track_boxes(BIAS_TRACKS, y_tracks), y_nmos=y_bias_n,
+                     x=x + RING_SPAN)
+
+
+def place(block, cells, plan):
+    for row in ROWS:
+        base = max((plan.rings[name][3] for name in row.over), default=0) + row.space
+        plan.bases[row.name] = base
+        x = LEFT_BAND if row.start is None else block.parts[row.start].bbox[0] - RING_SPAN
+        for group in row.groups:
+            if group.devices:
+                place_group(block, plan, cells, group, x, base)
+            else:
+                place_bias(block, plan, cells, x, base)
+            x = plan.rings[group.name][2] + BAND_GAP
+    # The gate filter cg1 lies over the bias group, and the decoupling array over the output section.
+    bias_vss = plan.bases["bias"] - WIDE_SPACE - BIAS_VSS
+    block.add(make_part("cg1", cells["cg1"], "R0", plan.bias["x"], block.parts["cg2"].bbox[1]))
+    block.add(make_part("decap", cells["decap"], "R0", block.parts["m3"].bbox[0] - 6000, 500))
+    plan.bias["vss"] = (bias_vss, bias_vss + BIAS_VSS)
+    plan.bias["pg_line"] = (bias_vss + PG_LINE, bias_vss + PG_LINE + SIGNAL)
+
+
+def frame(block, plan):
+    """The block's width and height, and the VDD trunk and bus. Right of the rows and of the band of Cc and Rb3: the
+    OUT line, then the VDD trunk and the outer ring."""
+    rings = plan.rings
+    plan.trunk_x = max(rings["input"][2], rings["output"][2], rings["rb3"][2]) + BAND_GAP
+    plan.width = plan.trunk_x + RAIL + BAND_GAP
+    vdd_low = max(rings["load"][3], rings["output"][3]) + BAND_GAP
+    plan.vdd_bus = (vdd_low, vdd_low + RAIL)
+    plan.top = max(rings["bias"][3], rings["filters"][3]) + BAND_GAP
+    plan.height = plan.top + RAIL
+
+
+# ROUTING, ONE NET FAMILY A FUNCTION
+
+def channel(plan):
+    """Bottom of the channel between the input row and the load row, where X and OUT run."""
+    return plan.rings["input"][3] + 250
+
+
+def g3_x(block):
+    """G3 falls to M3's left gate strap."""
+    left, _ = gate_straps(block.parts["m3"])
+    return (left.x1 + left.x2) // 2
+
+
+def x_riser(block):
+    """X rises to Cc from Rf's MINUS end."""
+    minus = block.parts["rf"].port("MINUS")
+    return (minus.x1 + minus.x2) // 2
+
+
+def route_supply(block, plan):
+    parts = block.parts
+    width, height = plan.width, plan.height
+
+    # VSS rail and the sources of M1 and M2
     # The sources come down in Metal2 straps, not a solid fill, so that little VSS metal lies under the IN bus.
-    for device in (m1, m2):
+    stacked(block, SUPPLY_METALS, 0, 0, width, RAIL)
+    for device in (parts["m1"], parts["m2"]):
         source = device.port("S")
         for index in range(SOURCE_STRAPS):
             centre = source.x1 + (source.x2 - source.x1) * (2 * index + 1) // (2 * SOURCE_STRAPS)
@@ -434,10 +564,63 @@ def draw(placements):
             strap = Box("m2", x1, source.y1, x1 + SOURCE_STRAP, source.y2)
             fill(block, "m2", strap, RAIL)
             tie_strip(block, device.port("B"), strap.x1, strap.x2)
-            tie_ring(block, input_ring_bottom, strap.x1, strap.x2)
+            tie_ring(block, plan.ring_metal["input"][0], strap.x1, strap.x2)
 
-    # GATES AND IN
-    # Each feed is a Metal1 pad on the strap, wide via areas up to Metal3 and a Metal3 drop to the IN bus.
+    # Sources of P1, P2 and M3 to the VDD bus
+    for device in (parts["p1"], parts["p2"]):
+        source = device.port("S")
+        fill(block, "m2", source, plan.vdd_bus[0])
+        tie_strip(block, device.port("B"), source.x1, source.x2)
+    fill(block, "m2", parts["m3"].port("D"), plan.vdd_bus[0])
+
+    # Top rail, trunk and bus
+    # The bus leaves Metal4 open where X and G3 cross it, and Metal3 where PG2 does.
+    pg2_x = plan.trunk_x - BAND_GAP
+    stacked(block, SUPPLY_METALS, 0, height - RAIL, width, height)
+    stacked(block, SUPPLY_METALS, plan.trunk_x, plan.vdd_bus[0], plan.trunk_x + RAIL, height - RAIL)
+    riser, g3 = x_riser(block), g3_x(block)
+    crossings = {"m4": [(riser - SIGNAL, riser + SIGNAL), (g3 - SIGNAL, g3 + SIGNAL)],
+                 "m3": [(pg2_x - 500, pg2_x + SIGNAL + 500)]}
+    stacked(block, SUPPLY_METALS, LEFT_BAND, plan.vdd_bus[0], plan.trunk_x, plan.vdd_bus[1], crossings)
+
+    # Left VSS feed and the outer ring
+    block.paint("m2", 0, RAIL - 100, BIAS_FEED, plan.bias["vss"][1])
+    ring_metal = draw_ring(block.cell, (RING, RING, width - RING, height - RING), "ptap", RING)
+    block.paint("via1", 100, ring_metal[0][1] + 30, width - 100, ring_metal[0][3] - 30)
+    block.paint("via1", ring_metal[2][0] + 30, RAIL + 300, ring_metal[2][2] - 30, plan.bias["vss"][1] - 300)
+
+    # Substrate ties of the NMOS strips and resistors to their rings
+    strip = parts["m3"].port("B")
+    for x in (strip.x1, strip.x2 - 300):
+        block.paint("m1", x, plan.rings["output"][1] + 20, x + 300, strip.y2)
+    for role, ring in (("rb3", "rb3"), ("rg1", "filters"), ("rg2", "filters")):
+        strip = parts[role].port("VSS")
+        for x in (strip.x1, strip.x2 - 300):
+            block.paint("m1", x, plan.rings[ring][1] + 20, x + 300, strip.y2)
+    strip = parts["rf"].port("VSS")
+    for y in (strip.y1, strip.y2 - 300):
+        block.paint("m1", strip.x1, y, plan.rings["rf"][2] - 20, y + 300)
+
+    # Ports
+    # Each supply port is labelled where its current enters: VSS on the bottom edge under M2's left end, where rs's
+    # return lands, VDD on the top edge above the trunk. Magic ties the port to the net at its label, so a label along
+    # a whole rail would put the rail's length between the port and the devices.
+    vss_x = vss_port_x(block)
+    block.label("VSS", TOP_SUPPLY, (vss_x - RAIL // 2, 0, vss_x + RAIL // 2, RAIL))
+    block.label("VDD", TOP_SUPPLY, (plan.trunk_x, height - RAIL, plan.trunk_x + RAIL, height))
+
+
+def vss_port_x(block):
+    return block.parts["decap"].bbox[0] - WIDE_SPACE - SIGNAL - RAIL // 2
+
+
+def route_input(block, plan):
+    """Each gate feed is a Metal1 pad on the strap, wide via areas up to Metal3 and a Metal3 drop to the IN bus. The
+    IN bus runs under the input row, over the source metal, so that it meets no drain, and feeds both gate straps of
+    M1 and of M2 and Rf's PLUS end."""
+    m1_left, m1_right = gate_straps(block.parts["m1"])
+    m2_left, m2_right = gate_straps(block.parts["m2"])
+    in_bus = IN_BUS_Y
     middle = (max(m1_right.y1, m2_left.y1), min(m1_right.y2, m2_left.y2))
     feeds = [
         (m1_left.x1 - FEED, m1_left.x2 - 90, m1_left.y1, m1_left.y2),
@@ -451,144 +634,99 @@ def draw(placements):
     block.paint("m1", m1_right.x2, middle[0], m2_left.x1, middle[1])
     stacked(block, ["m3", "m4"], 0, in_bus[0], feeds[1][1] + VIA_PAD, in_bus[1])
     block.paint("m3", 0, in_bus[0], feeds[2][1] + VIA_PAD, in_bus[1])
-    plus = rf.port("PLUS")
+    plus = block.parts["rf"].port("PLUS")
     plus_pad = bar_stack(block, plus, 3, cuts=bar_cuts(plus))
     block.paint("m3", plus.x1, in_bus[0], plus.x2, plus_pad[3])
+    block.label("IN", "m4", (0, in_bus[0], SIGNAL, in_bus[1]))
 
-    # X: M1 AND P1 DRAINS, RF, AND THE RISER TO CC
-    m1_drain, p1_drain = m1.port("D"), p1.port("D")
+
+def route_x_g3(block, plan):
+    parts = block.parts
+
+    # X: the drains of M1 and P1, Rf, and the riser to Cc
+    m1_drain, p1_drain = parts["m1"].port("D"), parts["p1"].port("D")
     overlay(block, m1_drain)
     overlay(block, p1_drain)
-    spine = (input_ring[3] + 250, input_ring[3] + 250 + SIGNAL)
-    minus = rf.port("MINUS")
+    spine = (channel(plan), channel(plan) + SIGNAL)
+    minus = parts["rf"].port("MINUS")
     bar_stack(block, minus, 3, cuts=bar_cuts(minus))
     block.paint("m3", minus.x1, spine[0], m1_drain.x2, spine[1])
     straps(block, m1_drain.x1, min(m1_drain.x2, p1_drain.x2), m1_drain.y1, p1_drain.y2, 8)
+    riser = x_riser(block)
+    x_foot = (riser - 500, spine[0], riser + 500, spine[1])
+    block.via(3, x_foot[0] + 50, x_foot[1] + 50, x_foot[2] - 50, x_foot[3] - 50)
+    tab = parts["cc"].port("MINUS")
+    block.paint("m4", x_foot[0], x_foot[1], x_foot[2], tab.y2 - 200)
+    block.via(4, x_foot[0] + 50, tab.y1 + 100, x_foot[2] - 50, tab.y2 - 300)
+    block.label("X", "m3", (minus.x2, spine[0], minus.x2 + SIGNAL, spine[1]), port=False)
 
-    # OUT: M2 DRAIN, M3 SOURCE AND P2 DRAIN, AND THE LINE TO THE RIGHT EDGE
-    m2_drain, m3_source, p2_drain = m2.port("D"), m3.port("S"), p2.port("D")
+    # G3: Cc's top plate, M3's gate and Rb3
+    # G3 leaves Cc's TopMetal1 plate downward to a Metal5 island below the plate's Metal5, and falls on Metal4 to
+    # M3's left gate strap.
+    x = g3_x(block)
+    island = (x - ISLAND // 2, plan.vdd_bus[1] + 800, x - ISLAND // 2 + ISLAND, plan.vdd_bus[1] + 800 + ISLAND)
+    block.via(5, *island)
+    top_plate = parts["cc"].port("PLUS")
+    block.paint("m6", island[0] - TOPVIA_PAD, island[1] - TOPVIA_PAD, island[2] + TOPVIA_PAD, top_plate.y1 + 1000)
+    block.via(4, island[0] + 15, island[1] + 15, island[2] - 15, island[3] - 15)
+    m3_left, _ = gate_straps(parts["m3"])
+    foot = strap_stack(block, m3_left, 4)
+    block.paint("m4", x - SIGNAL // 2, foot[1], x + SIGNAL // 2, island[3])
+    head = parts["rb3"].port("MINUS")
+    head_stack = bar_stack(block, head, 4)
+    line = (island[1], island[1] + SIGNAL)
+    block.paint("m4", head_stack[0], line[0], head_stack[2], head_stack[3])
+    block.paint("m4", x, line[0], head_stack[2], line[1])
+    vdd_stack = bar_stack(block, parts["rb3"].port("PLUS"), 2)
+    block.paint("m2", vdd_stack[0], plan.vdd_bus[1] - 500, vdd_stack[2], vdd_stack[3])
+    block.label("G3", "m4", (x - SIGNAL // 2, foot[3], x + SIGNAL // 2, foot[3] + SIGNAL), port=False)
+
+
+def route_output(block, plan):
+    """The drain of M2, the source of M3 and the drain of P2, and the line to the right edge."""
+    m2_drain, m3_source, p2_drain = block.parts["m2"].port("D"), block.parts["m3"].port("S"), block.parts["p2"].port("D")
     for bus in (m2_drain, m3_source, p2_drain):
         overlay(block, bus)
     straps(block, m3_source.x1, m3_source.x2, m2_drain.y1, m3_source.y2, 5)
     straps(block, p2_drain.x1, p2_drain.x2, m2_drain.y1, p2_drain.y2, 2)
-    # The line to the port runs between the input and output rings from M3 to the right edge, over the OUT straps,
-    # clear of M2's gate feed below it.
-    out_line = (m3_source.x1, input_ring[3] + 250, width, input_ring[3] + 250 + OUT_LINE)
-    stacked(block, ["m3", "m4"], *out_line)
-    # Its Metal4 widens over M3 and P2 up to the VDD bus, clear of G3's drop at M3's left strap. The series
-    # resistance into the 50 ohm load costs gain, while capacitance on OUT costs little.
-    m3_left, _ = gate_straps(m3)
-    g3_x = (m3_left.x1 + m3_left.x2) // 2
-    block.paint("m4", g3_x + SIGNAL // 2 + WIDE_SPACE, out_line[1], width, vdd_bus[0] - WIDE_SPACE)
+    # The line runs between the input and output rings from M3 to the right edge, over the OUT straps, clear of M2's
+    # gate feed below it. Its Metal4 widens over M3 and P2 up to the VDD bus, clear of G3's drop at M3's left strap,
+    # because the series resistance into the 50 ohm load costs gain while capacitance on OUT costs little.
+    line = (m3_source.x1, channel(plan), plan.width, channel(plan) + OUT_LINE)
+    stacked(block, ["m3", "m4"], *line)
+    block.paint("m4", g3_x(block) + SIGNAL // 2 + WIDE_SPACE, line[1], plan.width, plan.vdd_bus[0] - WIDE_SPACE)
+    block.label("OUT", "m4", (plan.width - SIGNAL, line[1], plan.width, line[3]))
 
-    # SOURCES TO THE VDD BUS, WHICH IS DRAWN WITH THE RAILS
-    for device in (p1, p2):
-        source = device.port("S")
-        fill(block, "m2", source, vdd_bus[0])
-        tie_strip(block, device.port("B"), source.x1, source.x2)
-    fill(block, "m2", m3.port("D"), vdd_bus[0])
 
-    # G3: CC'S TOP PLATE, M3'S GATE AND RB3
-    # Cc sits above the VDD bus. G3 leaves its TopMetal1 plate downward to a Metal5 island below the plate's
-    # Metal5, and falls on Metal4 to M3's left gate strap. X rises on Metal4 from the spine to Cc's Metal5 tab.
-    island = via_size(2, 5)
-    g3_island_y = vdd_bus[1] + 800
-    cc_y = g3_island_y + island + WIDE_SPACE + 200
-    cc = block.add(make_part("cc", cells["cc"], "R0", rf_ring_x, cc_y))
-    g3_island = (g3_x - island // 2, g3_island_y, g3_x - island // 2 + island, g3_island_y + island)
-    block.via(5, *g3_island)
-    top_plate = cc.port("PLUS")
-    block.paint("m6", g3_island[0] - TOPVIA_PAD, g3_island[1] - TOPVIA_PAD, g3_island[2] + TOPVIA_PAD, top_plate.y1 + 1000)
-    block.via(4, g3_island[0] + 15, g3_island[1] + 15, g3_island[2] - 15, g3_island[3] - 15)
-    g3_foot = strap_stack(block, m3_left, 4)
-    block.paint("m4", g3_x - SIGNAL // 2, g3_foot[1], g3_x + SIGNAL // 2, g3_island[3])
+def route_bias(block, plan):
+    parts, bias = block.parts, plan.bias
+    rb, rs = parts["rb"], parts["rs"]
+    tracks = dict(bias["tracks"])
+    bias_vss, pg_line = bias["vss"], bias["pg_line"]
 
-    rb3_x = cc.bbox[2] + BAND_GAP + ring_span
-    rb3 = block.add(make_part("rb3", cells["rb3"], "R0", rb3_x, cc_y + ring_span))
-    rb3_ring = block.ring([rb3])
-    g3_head = rb3.port("MINUS")
-    g3_stack = bar_stack(block, g3_head, 4)
-    g3_line = (g3_island[1], g3_island[1] + SIGNAL)
-    block.paint("m4", g3_stack[0], g3_line[0], g3_stack[2], g3_stack[3])
-    block.paint("m4", g3_x, g3_line[0], g3_stack[2], g3_line[1])
-    vdd_head = rb3.port("PLUS")
-    vdd_stack = bar_stack(block, vdd_head, 2)
-    block.paint("m2", vdd_stack[0], vdd_bus[1] - 500, vdd_stack[2], vdd_stack[3])
-
-    x_riser = (minus.x1 + minus.x2) // 2
-    x_foot = (x_riser - 500, spine[0], x_riser + 500, spine[1])
-    block.via(3, x_foot[0] + 50, x_foot[1] + 50, x_foot[2] - 50, x_foot[3] - 50)
-    tab = cc.port("MINUS")
-    block.paint("m4", x_foot[0], x_foot[1], x_foot[2], tab.y2 - 200)
-    block.via(4, x_foot[0] + 50, tab.y1 + 100, x_foot[2] - 50, tab.y2 - 300)
-
-    # BIAS BAND, ABOVE CC
-    # From the bottom: the bias VSS bus on Metal2 with the PG1 and PG2 lines over it on Metal3, then in the bias
-    # ring the resistor row, the NMOS row, the NG, PC, PG and SU tracks and the PMOS row. rb sits under the
-    # degenerated core_k cells and rs under su and sense, so that each joins its sources on Metal2 through one via
-    # level. Their series resistance adds to the core's degeneration, and that sets the bias current.
-    bias_base = cc.bbox[3] + BAND_GAP
-    bias_vss = (bias_base, bias_base + BIAS_VSS)
-    pg_line = (bias_base + 1000, bias_base + 1000 + SIGNAL)
-    x_bias = rf_ring_x + ring_span
-    y_resistors = bias_vss[1] + WIDE_SPACE + ring_span
-    rb_size = make_part("rb", cells["rb"], "MX")
-    y_bias_n = y_resistors + (rb_size.bbox[3] - rb_size.bbox[1]) + BAR_GAP
-    nmos_row = []
-    x = x_bias
-    for role in ("core_n", "core_k", "bias_n", "su", "sense"):
-        for index in range(count[role]):
-            name = role if count[role] == 1 else f"{role}_{index + 1}"
-            part = block.add(make_part(name, cells[role], "R0", x, y_bias_n))
-            nmos_row.append(part)
-            x = part.bbox[2] + GROUP_GAP
-    parts = {part.role: part for part in nmos_row}
-    degenerated = [part for part in nmos_row if part.role.startswith("core_k")]
-    branch = [parts["su"], parts["sense"]]
-    resistors = []
-    for role, over in (("rb", degenerated), ("rs", branch)):
-        middle = (over[0].bbox[0] + over[-1].bbox[2]) // 2
-        span = rb_size.bbox[2] - rb_size.bbox[0]
-        resistors.append(block.add(make_part(role, cells[role], "MX", middle - span // 2, y_resistors)))
-    rb, rs = resistors
-    y_tracks = max(p.bbox[3] for p in nmos_row) + 700
-    tracks = track_boxes(["NG", "PC", "PG", "SU"], y_tracks)
-    y_bias_p = y_tracks + 4 * TRACK_PITCH + 400
-    pmos_row = []
-    x = x_bias + PMOS_OFFSET
-    for role in ("core_p", "bias_p", "pullup"):
-        part = block.add(make_part(role, cells[role], "MX", x, y_bias_p))
-        pmos_row.append(part)
-        x = part.bbox[2] + WELL_GAP
-    bias_ring = block.ring(nmos_row + pmos_row + resistors)
-    rg_x = bias_ring[2] + BAND_GAP + ring_span
-    rg1 = block.add(make_part("rg1", cells["rg1"], "R0", rg_x, y_resistors))
-    rg2 = block.add(make_part("rg2", cells["rg2"], "R0", rg1.bbox[2] + GROUP_GAP, y_resistors))
-    rg_ring = block.ring([rg1, rg2])
-    top = max(bias_ring[3], rg_ring[3]) + BAND_GAP
-    height = top + RAIL
-
-    # NR AND SR ON METAL2, AND THE RESISTORS' ENDS
+    # NR and SR on Metal2, and the resistors' ends
     bars = {}
-    for net, sources, resistor in (("NR", degenerated, rb), ("SR", branch, rs)):
+    for net, resistor in (("NR", rb), ("SR", rs)):
+        sources = bias[resistor.role]
         bar = Box("m2", sources[0].port("S").x1, resistor.bbox[3] + 200, sources[-1].port("S").x2,
                   sources[0].port("S").y2)
         block.paint("m2", bar.x1, bar.y1, bar.x2, bar.y2)
         bars[net] = bar
-        plus = resistor.port("PLUS")
-        area = head_vias(block, plus, up=True)
+        area = head_vias(block, resistor.port("PLUS"), up=True)
         block.paint("m2", area[0], area[1], area[2], bar.y1 + 100)
         # rb's VSS end may touch the ring's Metal1 below it, and rs's must not, because its return is its own.
-        minus = resistor.port("MINUS")
-        area = head_vias(block, minus, up=False, reach=HEAD_REACH if resistor is rb else SENSE_REACH)
+        area = head_vias(block, resistor.port("MINUS"), up=False, reach=HEAD_REACH if resistor is rb else SENSE_REACH)
         if resistor is rb:
             block.paint("m2", area[0], bias_vss[1] - 100, area[2], area[3])
         else:
             sense_pad = area
         strip = resistor.port("VSS")
         for x in (strip.x1, strip.x2 - 300):
-            block.paint("m1", x, strip.y1, x + 300, y_bias_n + 250)
-    # The NMOS tap strips are joined on Metal1 and tied to VSS where core_n and bias_n bring their sources down.
+            block.paint("m1", x, strip.y1, x + 300, bias["y_nmos"] + 250)
+
+    # NMOS tap strips
+    # They are joined on Metal1 and tied to VSS where core_n and bias_n bring their sources down.
+    nmos_row, pmos_row = bias["nmos"], bias["pmos"]
     strips = [part.port("B") for part in nmos_row]
     block.paint("m1", strips[0].x1, strips[0].y1, strips[-1].x2, strips[0].y2)
     for part in (parts["core_n"], parts["bias_n"]):
@@ -596,7 +734,7 @@ def draw(placements):
         fill(block, "m2", source, bias_vss[0])
         tie_strip(block, part.port("B"), source.x1, source.x2)
 
-    # BIAS NETS ON THE TRACKS
+    # Bias nets on the tracks
     tracks["PG1"] = tracks["PG2"] = pg_line
     drops = []
     for part in nmos_row:
@@ -610,75 +748,58 @@ def draw(placements):
         drop(block, gate_net, gate_straps(part)[0], tracks, drops, kind="strap")
         source, strip = part.port("S"), part.port("B")
         if part.role == "bias_p":
-            block.paint("m2", source.x1, strip.y1 - VIA_PAD, source.x2, top)
+            block.paint("m2", source.x1, strip.y1 - VIA_PAD, source.x2, plan.top)
             branch_pad = bar_stack(block, source, 4)
         else:
-            fill(block, "m2", source, top)
+            fill(block, "m2", source, plan.top)
         tie_strip(block, strip, source.x1, source.x2)
-    for part, net in ((rg1, "PG1"), (rg2, "PG2")):
+    for part, net in ((parts["rg1"], "PG1"), (parts["rg2"], "PG2")):
         drop(block, "PG", part.port("PLUS"), tracks, drops)
         drop(block, net, part.port("MINUS"), tracks, drops)
     check_drops(drops)
     pg1_drops = [d.x for d in drops if d.net == "PG1"]
     pg2_drops = [d.x for d in drops if d.net == "PG2"]
-    for net in ("NG", "PC", "PG", "SU"):
+    for net in BIAS_TRACKS:
         xs = [d.x for d in drops if d.net == net]
         block.paint("m3", min(xs) - DROP // 2, tracks[net][0], max(xs) + DROP // 2, tracks[net][1])
-    block.paint("m2", 0, bias_vss[0], bias_ring[2], bias_vss[1])
+    block.paint("m2", 0, bias_vss[0], plan.rings["bias"][2], bias_vss[1])
 
-    # GATE FILTER CAPACITORS OVER THE BIAS GROUP, PLATES TO VDD
-    cap_y = pg_line[1] + island + 2 * TOPVIA_PAD + WIDE_SPACE
-    cg1 = block.add(make_part("cg1", cells["cg1"], "R0", x_bias, cap_y))
-    cg2 = block.add(make_part("cg2", cells["cg2"], "R0", rg_ring[2] + BAND_GAP, cap_y))
-    for cap, net_x in ((cg1, min(pg1_drops) - 2500), (cg2, max(pg2_drops) + 2500)):
+    # Gate filter capacitors, plates to VDD
+    for cap, net_x in ((parts["cg1"], min(pg1_drops) - 2500), (parts["cg2"], max(pg2_drops) + 2500)):
         plate = cap.port("PLUS")
-        left = min(max(net_x, plate.x1 + 400), plate.x2 - 400 - island)
-        pad = (left, pg_line[0] - 200, left + island, pg_line[0] - 200 + island)
+        left = min(max(net_x, plate.x1 + 400), plate.x2 - 400 - ISLAND)
+        pad = (left, pg_line[0] - 200, left + ISLAND, pg_line[0] - 200 + ISLAND)
         block.via(5, *pad)
         block.paint("m6", pad[0] - TOPVIA_PAD, pad[1] - TOPVIA_PAD, pad[2] + TOPVIA_PAD, plate.y1 + 1000)
         block.via(4, pad[0] + 15, pad[1] + 15, pad[2] - 15, pad[3] - 15)
         block.via(3, pad[0] + 15, pg_line[0] + 50, pad[2] - 15, pg_line[1] - 50)
         # The bottom plate meets the top rail, where Via4 joins it to the rail's Metal4.
         bottom = cap.bbox
-        block.stack(4, 5, bottom[0] + 600, top + 300, bottom[2] - 600, bottom[3] - 300)
-    block.paint("m3", riser_x, pg_line[0], max(pg1_drops) + DROP // 2, pg_line[1])
-    block.paint("m3", min(pg2_drops) - DROP // 2, pg_line[0], trunk_x - BAND_GAP + SIGNAL, pg_line[1])
+        block.stack(4, 5, bottom[0] + 600, plan.top + 300, bottom[2] - 600, bottom[3] - 300)
+    pg2_x = plan.trunk_x - BAND_GAP
+    block.paint("m3", PG1_X, pg_line[0], max(pg1_drops) + DROP // 2, pg_line[1])
+    block.paint("m3", min(pg2_drops) - DROP // 2, pg_line[0], pg2_x + SIGNAL, pg_line[1])
 
-    # PG1 DOWN THE LEFT EDGE TO P1, PG2 DOWN THE RIGHT SIDE TO P2
-    p1_left, _ = gate_straps(p1)
+    # PG1 down the left edge to P1, PG2 down the right side to P2
+    p1_left, _ = gate_straps(parts["p1"])
     pg1_foot = strap_stack(block, p1_left, 3)
-    block.paint("m3", riser_x, pg1_foot[1], p1_left.x2, pg1_foot[3])
-    block.paint("m3", riser_x, pg1_foot[1], riser_x + SIGNAL, pg_line[1])
-    _, p2_right = gate_straps(p2)
+    block.paint("m3", PG1_X, pg1_foot[1], p1_left.x2, pg1_foot[3])
+    block.paint("m3", PG1_X, pg1_foot[1], PG1_X + SIGNAL, pg_line[1])
+    _, p2_right = gate_straps(parts["p2"])
     pg2_foot = strap_stack(block, p2_right, 3, y=p2_right.y2 - 500)
-    pg2_x = trunk_x - BAND_GAP
     block.paint("m3", p2_right.x1, pg2_foot[1], pg2_x + SIGNAL, pg2_foot[3])
     block.paint("m3", pg2_x, pg2_foot[1], pg2_x + SIGNAL, pg_line[1])
 
-    # DECOUPLING OVER THE OUTPUT SECTION
-    # Its Metal5 plate meets the VSS rail, and its TopMetal1 plate reaches the VDD bus through an island at its
-    # right end.
-    decap = block.add(make_part("decap", cells["decap"], "R0", x_output - 6000, 500))
-    vss_tab = decap.port("MINUS")
-    block.stack(4, 5, vss_tab.x1 + 300, vss_tab.y1 + 200, vss_tab.x2 - 300, vss_tab.y2 - 200)
-    decap_plate = decap.port("PLUS")
-    vdd_island = (decap_plate.x2 - island - 600, decap.bbox[3] + WIDE_SPACE, decap_plate.x2 - 600,
-                  decap.bbox[3] + WIDE_SPACE + island)
-    block.via(5, *vdd_island)
-    block.paint("m6", vdd_island[0] - TOPVIA_PAD, decap_plate.y2 - 1000, vdd_island[2] + TOPVIA_PAD,
-                vdd_island[3] + TOPVIA_PAD)
-    block.stack(4, 5, vdd_island[0] + 15, vdd_island[1] + 15, vdd_island[2] - 15, vdd_island[3] - 15)
-
-    # RETURN OF RS
+    # Return of rs
     # rs exists so that a bench reads the start-up branch current as V(SR). Its VSS end has a Metal5 line of its own
     # to the VSS port, round Cc by the left edge and along the bottom rail, so that the bias cell's return current,
-    # which lifts the rest of its VSS by 1 to 2 mV, does not reach V(SR).
-    vss_x = decap.bbox[0] - WIDE_SPACE - SIGNAL - RAIL // 2
+    # which lifts the rest of its VSS by 1 to 2 mV, does not reach V(SR). It falls on Metal4 and meets Metal5 below
+    # the gate filter cg1, whose Metal5 plate on VDD may reach over rs.
+    vss_x = vss_port_x(block)
     pad_x = (sense_pad[0] + sense_pad[2]) // 2
     sense_foot = (pad_x - SIGNAL // 2, sense_pad[1], pad_x + SIGNAL // 2, sense_pad[3])
-    # It falls on Metal4 and meets Metal5 below the gate filter cg1, whose Metal5 plate on VDD may reach over rs.
     block.stack(2, 4, sense_foot[0] + 50, sense_foot[1] + 50, sense_foot[2] - 50, sense_foot[3] - 50)
-    kelvin_y = cc.bbox[3] + WIDE_SPACE
+    kelvin_y = parts["cc"].bbox[3] + WIDE_SPACE
     block.paint("m4", sense_foot[0], kelvin_y, sense_foot[2], sense_foot[3])
     block.via(4, sense_foot[0] + 50, kelvin_y + 50, sense_foot[2] - 50, kelvin_y + KELVIN - 50)
     block.paint("m5", KELVIN_X, kelvin_y, sense_foot[2], kelvin_y + KELVIN)
@@ -688,56 +809,59 @@ def draw(placements):
     block.paint("m5", *landing)
     block.via(4, landing[0] + 50, landing[1] + 50, landing[2] - 50, landing[3] - 50)
 
-    # VDD OF THE OUTPUT BRANCH
+    # VDD of the output branch
     # bias_p sets the gate voltage of P1 and P2, so its source takes VDD from the left end of the load bus, beside
     # P1, on a Metal4 line of its own down the left edge. Its well stays on the top rail.
-    branch_y = (vdd_bus[0] + vdd_bus[1]) // 2
+    branch_y = (plan.vdd_bus[0] + plan.vdd_bus[1]) // 2
     block.paint("m4", BRANCH_VDD_X, branch_pad[1], branch_pad[2], branch_pad[3])
     block.paint("m4", BRANCH_VDD_X, branch_y - DROP // 2, BRANCH_VDD_X + DROP, branch_pad[3])
-    block.paint("m4", BRANCH_VDD_X, branch_y - DROP // 2, rf_ring_x + RAIL, branch_y + DROP // 2)
+    block.paint("m4", BRANCH_VDD_X, branch_y - DROP // 2, LEFT_BAND + RAIL, branch_y + DROP // 2)
 
-    # VDD: TOP RAIL, TRUNK AND BUS
-    # The bus leaves Metal4 open where X and G3 cross it, and Metal3 where PG2 does.
-    stacked(block, SUPPLY_METALS, 0, height - RAIL, width, height)
-    stacked(block, SUPPLY_METALS, trunk_x, vdd_bus[0], trunk_x + RAIL, height - RAIL)
-    crossings = {"m4": [(x_riser - SIGNAL, x_riser + SIGNAL), (g3_x - SIGNAL, g3_x + SIGNAL)],
-                 "m3": [(pg2_x - 500, pg2_x + SIGNAL + 500)]}
-    stacked(block, SUPPLY_METALS, rf_ring_x, vdd_bus[0], trunk_x, vdd_bus[1], crossings)
-    block.paint("m2", 0, RAIL - 100, feed, bias_vss[1])
-    ring_metal = draw_ring(block.cell, (RING, RING, width - RING, height - RING), "ptap", RING)
-    block.paint("via1", 100, ring_metal[0][1] + 30, width - 100, ring_metal[0][3] - 30)
-    block.paint("via1", ring_metal[2][0] + 30, RAIL + 300, ring_metal[2][2] - 30, bias_vss[1] - 300)
-
-    # SUBSTRATE TIES OF THE NMOS STRIPS AND RESISTORS TO THEIR RINGS
-    strip = m3.port("B")
-    for x in (strip.x1, strip.x2 - 300):
-        block.paint("m1", x, output_ring[1] + 20, x + 300, strip.y2)
-    for part, ring_box in ((rb3, rb3_ring), (rg1, rg_ring), (rg2, rg_ring)):
-        strip = part.port("VSS")
-        for x in (strip.x1, strip.x2 - 300):
-            block.paint("m1", x, ring_box[1] + 20, x + 300, strip.y2)
-    strip = rf.port("VSS")
-    for y in (strip.y1, strip.y2 - 300):
-        block.paint("m1", strip.x1, y, rf_ring[2] - 20, y + 300)
-
-    # PORTS AND NET NAMES
-    # Each supply port is labelled where its current enters: VSS on the bottom edge under M2's left end, where rs's
-    # return lands, VDD on the top edge above the trunk. Magic ties the port to the net at its label, so a label along
-    # a whole rail would put the rail's length between the port and the devices.
-    block.label("VSS", TOP_SUPPLY, (vss_x - RAIL // 2, 0, vss_x + RAIL // 2, RAIL))
-    block.label("VDD", TOP_SUPPLY, (trunk_x, height - RAIL, trunk_x + RAIL, height))
-    block.label("IN", "m4", (0, in_bus[0], SIGNAL, in_bus[1]))
-    block.label("OUT", "m4", (width - SIGNAL, out_line[1], width, out_line[3]))
-    block.label("X", "m3", (minus.x2, spine[0], minus.x2 + SIGNAL, spine[1]), port=False)
-    block.label("G3", "m4", (g3_x - SIGNAL // 2, g3_foot[3], g3_x + SIGNAL // 2, g3_foot[3] + SIGNAL), port=False)
-    for net in ("NG", "PC", "PG", "SU"):
+    # Net names
+    for net in BIAS_TRACKS:
         xs = [d.x for d in drops if d.net == net]
         block.label(net, "m3", (min(xs) - DROP // 2, tracks[net][0], min(xs) + DROP // 2, tracks[net][1]), port=False)
     for net, bar in bars.items():
         block.label(net, "m2", (bar.x1, bar.y1, bar.x2, bar.y1 + 300), port=False)
-    block.label("PG1", "m3", (riser_x, pg1_foot[1], riser_x + SIGNAL, pg1_foot[3]), port=False)
+    block.label("PG1", "m3", (PG1_X, pg1_foot[1], PG1_X + SIGNAL, pg1_foot[3]), port=False)
     block.label("PG2", "m3", (pg2_x, pg2_foot[1], pg2_x + SIGNAL, pg2_foot[3]), port=False)
-    block.extent = (0, 0, width, height)
+
+
+def decouple(block, plan):
+    """The decoupling array's Metal5 plate meets the VSS rail, and its TopMetal1 plate reaches the VDD bus through an
+    island at its right end."""
+    decap = block.parts["decap"]
+    vss_tab = decap.port("MINUS")
+    block.stack(4, 5, vss_tab.x1 + 300, vss_tab.y1 + 200, vss_tab.x2 - 300, vss_tab.y2 - 200)
+    plate = decap.port("PLUS")
+    island = (plate.x2 - ISLAND - 600, decap.bbox[3] + WIDE_SPACE, plate.x2 - 600, decap.bbox[3] + WIDE_SPACE + ISLAND)
+    block.via(5, *island)
+    block.paint("m6", island[0] - TOPVIA_PAD, plate.y2 - 1000, island[2] + TOPVIA_PAD, island[3] + TOPVIA_PAD)
+    block.stack(4, 5, island[0] + 15, island[1] + 15, island[2] - 15, island[3] - 15)
+
+
+# THE BLOCK
+
+def draw(placements):
+    missing = [role for role in design.ROLES if role not in placements]
+    if missing:
+        raise LayoutError(f"the design point has no device {missing}")
+    count = {role: placement.count for role, placement in placements.items()}
+    for role in ("m1", "rf", "p1", "m2", "cc", "rb3", "m3", "p2", "decap"):
+        if count[role] != 1:
+            raise LayoutError(f"the floorplan draws {role} once, not {count[role]} times")
+    block = Block(Cell(NAME))
+    cells = {role: placement.cell.draw() for role, placement in placements.items()}
+    plan = Plan(count)
+    place(block, cells, plan)
+    frame(block, plan)
+    route_supply(block, plan)
+    route_input(block, plan)
+    route_x_g3(block, plan)
+    route_output(block, plan)
+    route_bias(block, plan)
+    decouple(block, plan)
+    block.extent = (0, 0, plan.width, plan.height)
     return block
 
 
