@@ -58,12 +58,29 @@ node-caps: lna
 	signoff extract signoff/lna.toml lna --out build/node-caps
 	$(PYTHON) -m locwell.lna.node_caps build/extracted/lna.spice
 
-# Closure on the extraction, after signoff run: the rf bench on the extracted netlist with its wiring taken out
-# (rewrites doc/lna_loss_budget.rst), and the lumped parasitics that the sizing search simulates (rewrites
-# design/parasitics.toml).
+# Closure on the extraction, after signoff run: the rf bench on the extracted netlist with its wiring taken out or
+# halved (rewrites doc/lna_loss_budget.rst), and the lumped parasitics that the sizing search simulates (rewrites
+# design/parasitics.toml). JOBS caps the budget's simulations, which take every core otherwise.
+#
+# FIRST names the folder of a signoff sim of the first layout, and the budget then rewrites
+# doc/lna_loss_budget_first.rst from its netlists/lna.spice and spec/values.csv in place of the current budget.
+# The folder comes from a worktree at FIRST_COMMIT:
+#   git worktree add --detach ../wt-first 6b4471d && cd ../wt-first && make all
+#   signoff sim signoff/lna.toml rf --corner tt,ss_hot -j 3 --out build/first-rf
+# Copy build/first-rf/netlists and build/first-rf/spec into build/first here, then
+#   make loss-budget FIRST=build/first JOBS=3
 SIGNED := build/signoff/lna
+FIRST :=
+FIRST_COMMIT := 6b4471d
+JOBS :=
+BUDGET := $(PYTHON) -m locwell.lna.loss_budget $(if $(JOBS),--jobs $(JOBS))
 loss-budget: $(SETUP)
-	$(PYTHON) -m locwell.lna.loss_budget $(SIGNED)/netlists/lna.spice $(SIGNED)/spec/values.csv
+ifeq ($(FIRST),)
+	$(BUDGET) $(SIGNED)/netlists/lna.spice $(SIGNED)/spec/values.csv
+else
+	$(BUDGET) $(FIRST)/netlists/lna.spice $(FIRST)/spec/values.csv --out doc/lna_loss_budget_first.rst \
+	  --commit $(FIRST_COMMIT) --command "make loss-budget FIRST=$(FIRST)" --runs build/runs/loss_budget_first
+endif
 
 parasitics: $(SETUP)
 	$(PYTHON) -m locwell.lna.parasitics $(SIGNED)/netlists/lna.spice

@@ -10,7 +10,7 @@ from locwell.lna import benches, netlist, rf_post
 from locwell.lna.evaluation import corners, workers
 from locwell.lna.extraction import ExtractionError, read_values
 from locwell.lna.figures import FigureError
-from locwell.lna.netlist import NetlistError, net, terminals
+from locwell.lna.netlist import NetlistError, net, terminals, value
 from locwell.magic import BUILD, ROOT
 from locwell.rst import list_table
 
@@ -22,10 +22,14 @@ FIGURES = {"s21_1g_db": ("S21 at 1 GHz", "dB", "s21_1g"), "f3db_ghz": ("-3 dB fr
            "s11_max_db": ("largest S11", "dB", "s11"), "nf_max_db": ("largest NF", "dB", "nf")}
 # The extracted row must match signoff's rf bench on the same netlist this closely, or the budget fails.
 AGREEMENT = {"s21_1g_db": 0.01, "f3db_ghz": 0.002, "s11_max_db": 0.01, "nf_max_db": 0.01}
+BETTER = {"s21_1g_db": 1, "f3db_ghz": 1, "s11_max_db": -1, "nf_max_db": -1}     # the sign of a move toward better
+DIGITS = 3            # of the printed figures and moves
 ALL = "all"
 BIAS = ("PG", "PG1", "PG2", "NG", "PC", "SU", "NR", "SR")
 GROUPS = {"IN": ("IN",), "X": ("X",), "G3": ("G3",), "OUT": ("OUT",), "VDD": ("VDD",), "VSS": ("VSS",),
           "bias": BIAS}
+KINDS = {"c": "capacitance taken out", "c_half": "capacitance halved", "r": "resistance taken out"}
+HALF = 0.5
 
 
 class BudgetError(RuntimeError):
@@ -33,24 +37,31 @@ class BudgetError(RuntimeError):
 
 
 # VARIANTS
-# Each takes out the wiring capacitance of some nets and shorts the wiring resistance of some, ALL for every net.
-# A capacitor is taken out when either end lies on one of its nets. A wiring resistor joins two pieces of one net;
-# a resistor between two nets, such as signoff's ties of a floating net to ground, is kept.
+# Each takes out the wiring capacitance of some nets, halves that of some and shorts the wiring resistance of some,
+# ALL for every net. A capacitor is taken out or halved when either end lies on one of its nets, and is halved once
+# when both do. A wiring resistor joins two pieces of one net; a resistor between two nets, such as signoff's ties
+# of a floating net to ground, is kept.
 
 @dataclass(frozen=True)
 class Variant:
     name: str
     capacitance: object = ()
     resistance: object = ()
+    halved: object = ()
 
     def describe(self):
-        parts = []
+        taken = []
         for what, nets in (("capacitance", self.capacitance), ("resistance", self.resistance)):
             if nets == ALL:
-                parts.append(f"all wiring {what}")
+                taken.append(f"all wiring {what}")
             elif nets:
-                parts.append(f"wiring {what} of {', '.join(nets)}")
-        return "without " + " and ".join(parts) if parts else "as extracted"
+                taken.append(f"wiring {what} of {', '.join(nets)}")
+        parts = ["without " + " and ".join(taken)] if taken else []
+        if self.halved == ALL:
+            parts.append("with half of all wiring capacitance")
+        elif self.halved:
+            parts.append(f"with half the wiring capacitance of {', '.join(self.halved)}")
+        return ", ".join(parts) or "as extracted"
 
 
 def variants():
@@ -58,6 +69,8 @@ def variants():
              Variant("no_resistance", resistance=ALL)]
     for group, nets in GROUPS.items():
         found.append(Variant(f"c_{group}", capacitance=nets))
+    for group, nets in GROUPS.items():
+        found.append(Variant(f"c_half_{group}", halved=nets))
     for group, nets in GROUPS.items():
         found.append(Variant(f"r_{group}", resistance=nets))
     return found
@@ -67,9 +80,19 @@ def chosen(nets, node):
     return nets == ALL or net(node) in {name.upper() for name in nets}
 
 
+def scaled(words, factor, path, number):
+    """A capacitor's words with its value times factor. A value that does not read, is not finite or is negative
+    fails."""
+    farads = value(words[3]) if len(words) == 4 else None
+    if farads is None or not math.isfinite(farads) or farads < 0:
+        raise NetlistError(f"{path}:{number}: cannot scale the capacitor '{' '.join(words)[:80]}'")
+    return words[:3] + [f"{farads * factor:.12g}"]
+
+
 def stripped(source, variant):
-    """The text of the netlist with the variant's wiring taken out. Shorted resistors merge their two nodes into
-    one, which takes a port's name where the set holds one. A capacitor left between two merged nodes goes too."""
+    """The text of the netlist with the variant's wiring taken out or halved. Shorted resistors merge their two
+    nodes into one, which takes a port's name where the set holds one. A capacitor left between two merged nodes
+    goes too."""
     parent = {}
 
     def find(node):
@@ -86,6 +109,8 @@ def stripped(source, variant):
         kind = words[0][0].lower()
         if kind == "c" and (chosen(variant.capacitance, nodes[0]) or chosen(variant.capacitance, nodes[1])):
             continue
+        if kind == "c" and (chosen(variant.halved, nodes[0]) or chosen(variant.halved, nodes[1])):
+            words = scaled(words, HALF, source.path, number)
         if kind == "r" and net(nodes[0]) == net(nodes[1]) and chosen(variant.resistance, nodes[0]):
             first, second = find(nodes[0]), find(nodes[1])
             if first != second:
@@ -154,10 +179,39 @@ def compare(found, values):
                                   f"run, more than {AGREEMENT[figure]} apart")
 
 
+# RANKING
+
+def figure_of(runs, variant, figure, corner):
+    figures = runs.get(variant)
+    if figures is None or figure not in figures:
+        raise BudgetError(f"no {figure} of {variant} at {corner}")
+    return figures[figure]
+
+
+def contributor(runs, figure, kind, corner):
+    """(group, move) of the group whose own variant of kind moves the figure furthest toward better, or (None, None)
+    where none moves it toward better. Moves are compared as printed, and of two equal ones the group that comes
+    first in GROUPS is named, whatever the order of runs."""
+    base = figure_of(runs, "extracted", figure, corner)
+    best, best_gain, best_move = None, 0.0, None
+    for group in GROUPS:
+        move = figure_of(runs, f"{kind}_{group}", figure, corner) - base
+        gain = round(BETTER[figure] * move, DIGITS)
+        if gain > best_gain:
+            best, best_gain, best_move = group, gain, move
+    return best, best_move
+
+
+def ranking(runs, corner):
+    """{figure: {kind: (group, move)}} at one corner."""
+    return {figure: {kind: contributor(runs, figure, kind, corner) for kind in KINDS} for figure in FIGURES}
+
+
 # REPORT
 
-def report(found, path):
-    lines = [f".. Generated by ``{COMMAND}`` with locwell/lna/loss_budget.py from {path}.", ""]
+def report(found, path, command=COMMAND, commit=None):
+    source = f"{path}, the extraction of the layout at commit {commit}" if commit else path
+    lines = [f".. Generated by ``{command}`` with locwell/lna/loss_budget.py from {source}.", ""]
     for corner, runs in found.items():
         base = runs["extracted"]
         header = ["netlist"] + [f"{label} ({unit})" for label, unit, _ in FIGURES.values()]
@@ -167,11 +221,22 @@ def report(found, path):
             cells = [variant.describe()]
             for figure in FIGURES:
                 if variant.name == "extracted":
-                    cells.append(f"{figures[figure]:.3f}")
+                    cells.append(f"{figures[figure]:.{DIGITS}f}")
                 else:
-                    cells.append(f"{figures[figure]:.3f} ({figures[figure] - base[figure]:+.3f})")
+                    cells.append(f"{figures[figure]:.{DIGITS}f} ({figures[figure] - base[figure]:+.{DIGITS}f})")
             rows.append(cells)
         lines += [f"At {corner}:", "", list_table(header, rows)]
+
+        rows = []
+        for figure, kinds in ranking(runs, corner).items():
+            label, unit, _ = FIGURES[figure]
+            cells = [f"{label} ({unit})"]
+            for group, move in kinds.values():
+                cells.append("none" if group is None else f"{group} ({move:+.{DIGITS}f})")
+            rows.append(cells)
+        lines += [f"The largest contributor at {corner}, the net family whose own variant moves each figure furthest "
+                  f"toward better (none where no family's variant does):", "",
+                  list_table(["figure"] + [f"wiring {kind}" for kind in KINDS.values()], rows)]
     return "\n".join(lines)
 
 
@@ -189,6 +254,8 @@ def main(argv=None):
     parser.add_argument("netlist", help="the extracted netlist that signoff run simulated")
     parser.add_argument("values", help="the values.csv of that signoff run, which the extracted rows must match")
     parser.add_argument("--out", default=str(REPORT))
+    parser.add_argument("--commit", help="the commit of the layout, which the report's header names")
+    parser.add_argument("--command", default=COMMAND, help="the command that the report's header names")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--jobs", type=int, default=None)
@@ -198,10 +265,11 @@ def main(argv=None):
         found = budget(args.netlist, args.corners.split(","), Path(args.runs), args.jobs)
         finite_figures(found)
         compare(found, values)
+        text = report(found, args.netlist, args.command, args.commit)
     except (BudgetError, ExtractionError, FigureError, NetlistError, spice.SpiceError) as error:
         print(f"loss_budget: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(report(found, args.netlist))
+    Path(args.out).write_text(text)
     print(f"loss_budget: {args.out}")
     return 0
 
