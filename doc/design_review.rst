@@ -47,7 +47,8 @@ both are given.
        ``m2_width_halved_nf`` (3.79 dB at ss_hot) did not cross on the schematic. On the extracted layout (the faults check of ``signoff run signoff/lna.toml`` at commit
        cfd3b8b) ``rf_length_doubled_s11`` (S11 -5.91 dB) and ``m2_width_halved_nf`` (NF 4.14 dB at ss_hot) are caught, and after the closure rounds (S11 -5.95 dB, NF
        4.19 dB) too, while ``rf_length_doubled_bw`` and
-       ``m2_width_halved_s21_1g`` cannot catch while their rows fail without the fault; both stay pending. The via patch leaves out all 11 Via2 cuts at Rf's X end. It failed
+       ``m2_width_halved_s21_1g`` cannot catch while their rows fail without the fault; both stay pending. In patched copies the extracted rf bench gives 1.42 GHz and
+       9.20 dB at ss_hot with them, so every corner misses each row. The via patch leaves out all 11 Via2 cuts at Rf's X end. It failed
        LVS at nominal in a patched copy and is caught by the faults check (LNA design notes, Layout faults).
    * - 3
      - Supply current held at the wrong corner
@@ -95,14 +96,17 @@ both are given.
      - Real PMOS loads took the -3 dB frequency from 2.36 GHz to 2.1 to 2.2 GHz, and allowances of 120, 60 and 60 fF on IN, X and OUT took it to 2.00 GHz at ss_hot. Each 100 fF on X or
        G3 costs about 0.15 GHz, and a weak Cc of 0.2 pF passed the corner rule while S21 fell to 10.6 dB.
      - medium
-     - The budget gains a bandwidth line, and each sizing candidate carries the node allowances and the real bias and loads. M3 and Cc sit beside M1, the Cc and Rb3 corner is at most 10
-       MHz, and Cc is at least ten times the G3 capacitance.
+     - The budget gains a bandwidth line, and each sizing candidate carries the node allowances and the real bias and loads. The floorplan asks for M3 and Cc beside M1, the Cc and
+       Rb3 corner is at most 10 MHz, and Cc is at least ten times the G3 capacitance. The layout places M3 beside P1, one row above M1, and Cc in a band of its own two rows above M1,
+       which X reaches on an 18 um riser, because Cc is wider than M1 and P1 together and over other metal its plate would carry nine times its capacitance.
      - The sizing search's targets (bandwidth 2.3 GHz at tt and ss_hot with the node allowances, the Cc and Rb3 corner, Cc over the G3 capacitance), the tests of its
        bandwidth estimate (``test_one_pole_bandwidth_is_recovered``) and the full sweep in ``doc/lna_figures.rst``. The design point misses the 2.3 GHz margin at ss_hot
-       (2.25 GHz by the sweep), listed as ``locwell:lna:margins``. The rf bench holds the bw row on the schematic without the allowances, 2.84 GHz at ss_hot. The layout
-       does not place M3 and Cc beside M1 (``locwell:lna:floorplan``). On the first layout the bw row missed at tt and ss_hot (1.94 GHz and 1.81 GHz), with X at 152 fF
-       and OUT at 128 fF against the 60 fF allowances. The loss budget (``make loss-budget``), the layout mends and the search fed from the extraction took it to
-       2.11 GHz at tt and 1.98 GHz at ss_hot, where it still misses (``lna:spec:bw``, LNA design notes, Closure on the extraction).
+       (2.25 GHz by the sweep), listed as ``locwell:lna:margins``. The rf bench holds the bw row on the schematic without the allowances, 2.84 GHz at ss_hot. On the first
+       layout the bw row missed at tt and ss_hot (1.94 GHz and 1.81 GHz), with X at 152 fF and OUT at 128 fF against the 60 fF allowances. The loss budget (``make
+       loss-budget`` on the extraction of commit 6b4471d and on that of the last ``signoff run signoff/lna.toml``), the layout mends and the search fed from the extraction
+       took it to 2.11 GHz at tt and 1.98 GHz at ss_hot, where it still misses (``lna:spec:bw``, LNA design notes, Closure on the extraction). The floorplan's mends,
+       Cc's plates swapped, the IN bus away from the rail and the decoupling array left out, each drawn and run through DRC, LVS and ``signoff sim signoff/lna.toml rf``,
+       lost S21 or bandwidth or gained under 0.01 GHz (LNA design notes, Closure on the extraction, Floorplan), and stay listed as ``locwell:lna:floorplan``.
    * - 8
      - CI time budget counts the wrong items
      - On a stand-in with one device per finger and about 2,500 parasitics the rf bench took 1.4 s, but a two-tone transient took about 95 s per tone level at a 10 ps step. The plan had
