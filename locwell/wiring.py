@@ -1,0 +1,55 @@
+import argparse
+import os
+import sys
+
+from locwell.lna import netlist
+from locwell.lna.netlist import NetlistError
+
+# A command bench of signoff/primitives.toml. signoff runs it from the project's root once for each corner, as
+# python3 -m locwell.wiring CELL, with the extracted netlist in SIGNOFF_NETLIST, so it keeps to the standard library.
+
+NETS = ("G", "D", "S")
+
+
+def wiring_farads(capacitors, nets=NETS):
+    """The sum of every capacitor with at least one end on a piece of one of nets. A capacitor between two of them,
+    or between two pieces of one, is counted once. A net without a capacitor fails."""
+    named = [name.upper() for name in nets]
+    for name in named:
+        if not any(netlist.net(a) == name or netlist.net(b) == name for a, b, _ in capacitors):
+            raise NetlistError(f"no capacitor on net {name}")
+    return sum(value for a, b, value in capacitors if netlist.net(a) in named or netlist.net(b) in named)
+
+
+def cell_wiring(path, cell, nets=NETS):
+    """The wiring capacitance on nets of cell in the netlist at path, in farads. Each net must be a port."""
+    found = netlist.read(path, cell)
+    ports = [port.upper() for port in found.ports]
+    missing = [name for name in nets if name.upper() not in ports]
+    if missing:
+        raise NetlistError(f"{cell} has no port {', '.join(missing)}")
+    return wiring_farads(netlist.capacitors(found), nets)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Prints wiring_ff, the extracted capacitance on a cell's nets "
+                                                 "beyond its devices' own.")
+    parser.add_argument("cell")
+    parser.add_argument("nets", nargs="*", default=list(NETS))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the extracted netlist; SIGNOFF_NETLIST when not given")
+    args = parser.parse_args(argv)
+    if not args.netlist:
+        print("wiring: give --netlist or set SIGNOFF_NETLIST", file=sys.stderr)
+        return 2
+    try:
+        farads = cell_wiring(args.netlist, args.cell, args.nets)
+    except NetlistError as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    print(f"wiring_ff = {farads * 1e15:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
