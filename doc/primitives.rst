@@ -202,3 +202,105 @@ figures come from ``signoff sim signoff/primitives.toml rfmos --corner C``, on t
 
 Layout parasitics take about 10 % off fT at every corner. The extracted figures are those of ``signoff run
 signoff/primitives.toml`` with the columns as drawn now, which moved them by at most 0.1 GHz.
+
+RF transistor fmax, input resistance and wiring
+-----------------------------------------------
+
+Three goals of our own hold ``rf_nmos_w5_nf50`` beyond its fT, as stretch rows of ``signoff/primitives.toml``. They
+ask for an fmax of at least 55 GHz at the fT bench's bias, at most 1.5 ohm of input series resistance, Re(1/y11) at
+1 GHz with the drain AC-shorted, and at most 90 fF of wiring capacitance on G, D and S.
+
+The two-port bench ``benches/rfmos_twoport.sp`` biases one copy of the cell as the fT bench does, with 4 mA forced
+into the drain and the gate tied to it, and holds two more copies at that Vgs = Vds through VCVS. A 1 V AC source
+drives the gate of one copy and the drain of the other, so their port currents are the Y parameters with the source
+grounded. We use ideal sources in place of the fT bench's 1 F shorts, because the admittance of such a capacitor at
+hundreds of GHz leaves the small port currents to rounding. The sweep runs from 100 MHz to 1 THz at 40 points a
+decade. The post script ``python3 -m locwell.rfmos_post`` computes Mason's unilateral gain at every point,
+
+.. code-block:: text
+
+   U = |y21 - y12|^2 / (4 (Re y11 Re y22 - Re y12 Re y21))
+
+and gives fmax as the first frequency where U falls to 1, interpolated in log U against log frequency.
+The run fails if U never falls to 1 in the sweep, if it starts at or below 1, or if its denominator is not positive
+before the crossing. Re(1/y11) is read at the 1 GHz point of the same sweep.
+
+The wiring bench is a command, ``python3 -m locwell.wiring rf_nmos_w5_nf50``, that reads the extracted netlist. It
+sums every capacitor of the cell's subcircuit that has at least one end on G, D or S or on one of their pieces
+(``NET__*``). A capacitor between two of those nets, or between two pieces of one, is counted once. Capacitors to B
+are counted, because the ptap strip ties the substrate to B in this cell, so the capacitance of the nets to the
+substrate lands on B. The device's own capacitance is in the model (the overlap capacitance and the junctions of the
+extracted AD, AS, PD and PS) and not among the capacitors, so it is not counted. A missing netlist, a capacitor that
+does not read, a net that is not a port or a net without a capacitor fails the run, and so the bench fails on the
+schematic. The cell is extracted once, so the sum is the same at every corner.
+
+The extracted figures come from ``signoff run signoff/primitives.toml`` on the commit that adds the two benches, and
+the schematic ones from ``signoff sim signoff/primitives.toml rfmos_twoport --schematic --corner C``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fmax extracted (GHz)
+     - fmax schematic (GHz)
+     - Re(1/y11) extracted (ohm)
+     - Re(1/y11) schematic (ohm)
+     - wiring (fF)
+   * - tt
+     - 48.5
+     - 170.3
+     - 2.300
+     - 0.401
+     - 54.5
+   * - ss_hot
+     - 48.0
+     - 173.9
+     - 2.297
+     - 0.401
+     - 54.5
+   * - ff_cold
+     - 49.0
+     - 171.4
+     - 2.304
+     - 0.401
+     - 54.5
+
+The wiring goal is met, and fmax and Re(1/y11) miss theirs at every corner.
+
+Of the 54.5 fF of wiring, 27.5 fF lies between D and S along the fingers, 11.7 fF between the gate bars and B, 6.3 fF
+between G and S, 4.6 fF between G and D and 4.4 fF between D or S and B. The sum equals the wiring capacitance that
+signoff reports for the cell, since every capacitor of this cell touches G, D or S. ``tests/test_wiring.py`` holds
+the sum to a netlist of our own with one known capacitor of each kind.
+
+We took Re(1/y11) apart by rerunning the bench at tt on edited copies of the extracted netlist, which are not kept.
+
+- 1.67 ohm is the one resistor by which the extraction joins the G label to the gate node of all 50 fingers. With it
+  shorted, Re(1/y11) is 0.63 ohm and fmax 85 GHz.
+- 0.40 ohm is the model's own gate resistance, RINT of the kit's ``sg13g2_lv_nmos_psp`` over the area of a finger
+  (20.0 ohm a finger) with 50 in parallel. The schematic reads exactly this.
+- 0.23 ohm comes from the source and drain wiring, which take 0.17 ohm and 0.12 ohm off when each is shorted alone.
+
+The extracted figure is optimistic. The kit's Magic extraction style gives poly no sheet resistance, so neither the
+fingers nor the poly bars carry any resistance in it. By hand, with the kit's typical figures of ``sg13g2_typ.itf``
+(Metal1 0.110 ohm/sq, GatPoly 7.0 ohm/sq, 15 ohm a poly contact) and the drawn geometry, the gate network from the
+labelled strap is 3.12 ohm.
+
+- Each 0.2 um Metal1 gate bar is fed from the labelled strap alone, because the far strap joins two equal bars and
+  carries no current. A bar counts 0.40 ohm of lead to the first finger, 4.54 ohm for its 25 um span loaded evenly by
+  the fingers (about a third of the span's 14 ohm) and 0.20 ohm for its row of 74 contacts. The two bars in parallel
+  give 2.57 ohm.
+- Each finger is fed from both ends, which gives half of one 0.18 um endcap (4.85 ohm) and a twelfth of the finger
+  along the channel (22.4 ohm). The 50 fingers in parallel give 0.55 ohm.
+
+With the model's 0.40 ohm the gate comes to 3.52 ohm. The bench on the extracted netlist with 3.12 ohm in place of
+its 1.67 ohm gate resistor gives Re(1/y11) = 3.75 ohm and fmax = 38.6 GHz. ``tests/test_rfmos_bench.py`` computes the hand value
+from the drawn cell and the kit's files and holds the bench, run on the schematic behind a resistor of that value, to
+it within 1 %. Note that the LNA feeds both gate straps from its IN bus, which takes the bars' share by hand from
+2.57 ohm to 0.75 ohm there.
+
+By hand, fmax = fT / (2 sqrt(Rg (gds + 2 pi fT Cgd))) with fT = 24.3 GHz from the fT bench, Rg = 2.30 ohm and
+Cgd = 125.3 fF and gds = 2.53 mS at 1 GHz gives 54.4 GHz, and sqrt(fT / (8 pi Rg Cgd)) gives 57.9 GHz. The bench
+reads 11 % under the first, because the resistance of the drain wiring raises Re(y22) with frequency. With the drain
+wiring's resistors shorted the bench gives 54.2 GHz. The gate resistance costs most of fmax, and Cgd (120.5 fF in the
+device and 4.6 fF of wiring) comes next. The test holds the bench to the first formula within 10 % on the stand-in
+above, and the fT that the Y parameters give to that of the fT bench within 1 %.
