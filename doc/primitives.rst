@@ -304,3 +304,13 @@ reads 11 % under the first, because the resistance of the drain wiring raises Re
 wiring's resistors shorted the bench gives 54.2 GHz. The gate resistance costs most of fmax, and Cgd (120.5 fF in the
 device and 4.6 fF of wiring) comes next. The test holds the bench to the first formula within 10 % on the stand-in
 above, and the fT that the Y parameters give to that of the fT bench within 1 %.
+
+We drew the gate wiring that the breakdown points at, at the same area, and did not keep it. The upper Metal1 bar
+grew to the drain bus's edge (0.55 um), the lower one under the source bus (1.05 um), and each strap took Metal2
+and Via1 along its length. On ``rf_nmos_w5_nf50`` that gave 52.6 GHz and 1.80 ohm at the worst corner, with 59.3 fF
+of wiring, still short of both goals, and all eighteen cells passed DRC and LVS (``signoff run
+signoff/primitives.toml --only drc,lvs,pex,spec`` on the changed cells). In the LNA, whose IN bus already feeds both
+gate straps, the same cells cost 0.033 dB of S21 and 0.022 GHz of bandwidth at ss_hot, because the wider upper bar
+couples each gate to its drain, which multiplies on M1 and P1 (``signoff sim signoff/lna.toml rf`` on that layout).
+The lower bar alone cost 0.008 dB and 0.007 GHz. The wiring is kept as drawn, and the two goals stand in
+``signoff/pending`` with their figures.
