@@ -101,9 +101,9 @@ def test_poly_endcap_and_gate_contact_clearance():
     cell = RfTransistor("n", 1000, 2).draw()
     active = boxes(cell, "ndiff")[0]
     bars = [b for b in boxes(cell, "poly") if b.x2 - b.x1 > 130]
-    assert min(b.y1 for b in bars if b.y1 > 0) - active.y2 == tech.rule("poly_endcap")
+    assert active.y1 - max(b.y2 for b in bars if b.y2 < 0) == tech.rule("poly_endcap")
     gate_contacts = boxes(cell, "pc")
-    assert min(abs(b.y1 - active.y2) for b in gate_contacts if b.y1 > 0) >= tech.rule("polycont_space_active")
+    assert min(abs(b.y2 - active.y1) for b in gate_contacts) >= tech.rule("polycont_space_active")
 
 
 def test_metal1_columns_keep_their_spacing():
@@ -136,11 +136,29 @@ def test_pmos_well_and_tap():
     assert tap.y1 - well.y1 >= tech.rule("nwell_enclose_ntap")
 
 
-def test_every_finger_is_contacted_at_both_ends():
+def test_every_finger_is_contacted_at_the_source_side_alone():
     cell = RfTransistor("n", 1000, 6).draw()
     fingers = [b for b in boxes(cell, "poly") if b.x2 - b.x1 == 130 and b.y1 < 0 < 1000 < b.y2]
     bars = boxes(cell, "pc")
     assert len(fingers) == 6
+    for finger in fingers:
+        touching = [b for b in bars if b.x1 <= finger.x1 and b.x2 >= finger.x2]
+        assert [b.y1 > 0 for b in touching] == [False]
+        assert finger.y2 == 1000 + tech.rule("poly_endcap")
+
+
+def test_no_gate_metal_lies_between_the_fingers_and_the_drain_bus():
+    cell = RfTransistor("n", 2000, 8).draw()
+    drain = next(label for label in cell.labels if label.text == "D")
+    gate_metal = [b for b in boxes(cell, "m1") if b.x2 - b.x1 > 240 and b.y1 > 2000]
+    assert gate_metal == []
+    assert drain.y1 > 2000
+
+
+def test_a_column_tied_to_the_gate_keeps_the_upper_bar():
+    cell = RfTransistor("n", 1000, 2).draw_grid("tied", ["S", "G", "S"])
+    fingers = [b for b in boxes(cell, "poly") if b.x2 - b.x1 == 130 and b.y1 < 0 < 1000 < b.y2]
+    bars = boxes(cell, "pc")
     for finger in fingers:
         touching = [b for b in bars if b.x1 <= finger.x1 and b.x2 >= finger.x2]
         assert sorted(b.y1 > 0 for b in touching) == [False, True]

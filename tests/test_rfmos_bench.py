@@ -36,14 +36,15 @@ def model_rint():
 
 def drawn_gate_ohms(transistor):
     """The gate network of the drawn cell by hand, from its labelled strap to the channel, with the strap fed along
-    its height as the LNA feeds it. Each Metal1 bar is fed from that strap alone (the far strap joins two equal bars
-    and carries nothing) and carries half of every finger's current, so a segment counts with the square of the share
-    of fingers beyond it. The bar's row of contacts is in series. Each finger is fed from both ends through its
-    endcap, which gives half an endcap and a twelfth of the finger along the channel."""
+    its height as the LNA feeds it. Each Metal1 bar over a row of poly contacts is fed from that strap alone and
+    carries its share of every finger's current, so a segment counts with the square of the share of fingers beyond
+    it, and the bar's row of contacts is in series. A finger contacted at one end takes its endcap and a third of the
+    finger along the channel; one contacted at both ends takes half an endcap and a twelfth."""
     cell = transistor.draw()
     metal1, poly, contact = itf("CONDUCTOR", "Metal1", "RPSQ"), itf("CONDUCTOR", "GatPoly", "RPSQ"), \
         itf("VIA", "Cont", "RPV")
-    row = next(b for b in cell.boxes if b.layer == "pc")
+    rows = [b for b in cell.boxes if b.layer == "pc"]
+    row = rows[0]
     fingers = sorted((b for b in cell.boxes if b.layer == "poly" and b.x2 - b.x1 == transistor.length
                       and row.x1 <= b.x1 and b.x2 <= row.x2), key=lambda b: b.x1)
     bar = next(b for b in cell.boxes if b.layer == "m1" and b.x1 <= row.x1 and b.x2 >= row.x2
@@ -56,9 +57,11 @@ def drawn_gate_ohms(transistor):
     segment = metal1 * (centres[1] - centres[0]) / width
     contacts = (row.x2 - row.x1 - tech.rule("cont_size")) // (tech.rule("cont_size") + CONT_SPACE) + 1
     one_bar = lead + segment * sum(k * k for k in range(1, count)) / count ** 2 + contact / contacts
-    endcap = poly * tech.rule("poly_endcap") / transistor.length / 2
-    channel = poly * transistor.width / transistor.length / 12
-    return one_bar / 2 + (endcap + channel) / count
+    endcap = poly * tech.rule("poly_endcap") / transistor.length
+    channel = poly * transistor.width / transistor.length
+    if len(rows) == 2:
+        return one_bar / 2 + (endcap / 2 + channel / 12) / count
+    return one_bar + (endcap + channel / 3) / count
 
 
 def model_gate_ohms(transistor):
@@ -79,8 +82,8 @@ def drawn_gate(tmp_path_factory):
 
 
 def test_drawn_gate_network_by_hand():
-    # bars 2 x 5.14 ohm in parallel, and 50 fingers of 4.85 + 22.4 ohm
-    assert drawn_gate_ohms(device()) == pytest.approx(3.12, abs=0.01)
+    # one bar of 5.14 ohm on the source side, and 50 fingers of 9.69 + 89.7 ohm
+    assert drawn_gate_ohms(device()) == pytest.approx(7.13, abs=0.01)
     assert model_gate_ohms(device()) == pytest.approx(0.401, abs=0.001)
 
 

@@ -400,6 +400,8 @@ LEFT_BAND = BIAS_FEED + BAND_GAP    # right of the left VSS feed
 IN_BUS_Y = (RAIL + WIDE_SPACE, RAIL + WIDE_SPACE + IN_BUS)
 PG_LINE = 1000                      # the PG1 and PG2 lines above the bottom of the bias VSS bus
 PG1_X = 1000                        # PG1's riser on Metal3, over the left VSS feed
+PG1_RISER = 3000
+PG1_WIDTH = 2000                    # its run to P1's near strap
 # Cc takes the VDD bus and G3's island below it.
 CC_SPACE = BAND_GAP + RAIL + 800 + ISLAND + WIDE_SPACE + 200
 # The gate filter capacitors lie over the bias group, above the PG lines and their islands.
@@ -765,7 +767,8 @@ def route_bias(block, plan):
     block.paint("m2", 0, bias_vss[0], plan.rings["bias"][2], bias_vss[1])
 
     # Gate filter capacitors, plates to VDD
-    for cap, net_x in ((parts["cg1"], min(pg1_drops) - 2500), (parts["cg2"], max(pg2_drops) + 2500)):
+    # cg1 meets PG1 at its left end, nearest P1, and cg2 right of PG2's drops.
+    for cap, net_x in ((parts["cg1"], PG1_X), (parts["cg2"], max(pg2_drops) + 2500)):
         plate = cap.port("PLUS")
         left = min(max(net_x, plate.x1 + 400), plate.x2 - 400 - ISLAND)
         pad = (left, pg_line[0] - 200, left + ISLAND, pg_line[0] - 200 + ISLAND)
@@ -780,11 +783,18 @@ def route_bias(block, plan):
     block.paint("m3", PG1_X, pg_line[0], max(pg1_drops) + DROP // 2, pg_line[1])
     block.paint("m3", min(pg2_drops) - DROP // 2, pg_line[0], pg2_x + SIGNAL, pg_line[1])
 
-    # PG1 down the left edge to P1, PG2 down the right side to P2
-    p1_left, _ = gate_straps(parts["p1"])
+    # PG1 down the left edge to both gate straps of P1, PG2 down the right side to P2
+    # Only cg1 holds P1's gate against the X swing that P1's gate-drain capacitance couples onto it, so the line from
+    # cg1's left end to P1 is wide, and a second line over P1's sources, where it couples to VDD alone, feeds the
+    # far strap.
+    p1_left, p1_right = gate_straps(parts["p1"])
     pg1_foot = strap_stack(block, p1_left, 3)
-    block.paint("m3", PG1_X, pg1_foot[1], p1_left.x2, pg1_foot[3])
-    block.paint("m3", PG1_X, pg1_foot[1], PG1_X + SIGNAL, pg_line[1])
+    block.paint("m3", PG1_X, pg1_foot[1], p1_left.x2, pg1_foot[1] + PG1_WIDTH)
+    block.paint("m3", PG1_X, pg1_foot[1], PG1_X + PG1_RISER, pg_line[1])
+    far_foot = strap_stack(block, p1_right, 3)
+    over_sources = (parts["p1"].bbox[3] + 100, parts["p1"].bbox[3] + 100 + SIGNAL)
+    block.paint("m3", PG1_X, over_sources[0], far_foot[2] + RING_CLEARANCE, over_sources[1])
+    block.paint("m3", far_foot[0], far_foot[1], far_foot[2] + RING_CLEARANCE, over_sources[1])
     _, p2_right = gate_straps(parts["p2"])
     pg2_foot = strap_stack(block, p2_right, 3, y=p2_right.y2 - 500)
     block.paint("m3", p2_right.x1, pg2_foot[1], pg2_x + SIGNAL, pg2_foot[3])

@@ -117,21 +117,26 @@ class RfTransistor:
 
         # ACTIVE AND FINGERS
         cell.paint(diff, 0, 0, active_right, w)
-        for x in gates:
-            cell.paint("poly", x, -ENDCAP - BAR, x + length, w + ENDCAP + BAR)
-
         # GATE BARS
+        # The fingers are contacted from the source side alone, unless a column ties its drain to the gate. A bar
+        # beside the drain bus couples gate to drain, which the LNA's input stage and load multiply. One-sided
+        # fingers have four times the poly resistance of two-sided ones, which the kit's extraction leaves out.
+        upper = "G" in roles
+        for x in gates:
+            cell.paint("poly", x, -ENDCAP - BAR, x + length, w + ENDCAP + (BAR if upper else 0))
         pc_left = gates[0] + length // 2 - CONT // 2
         pc_right = gates[-1] + length // 2 + CONT // 2
         strap_left = columns[0] - COLUMN // 2 - STRAP_GAP - STRAP
         strap_right = columns[-1] + COLUMN // 2 + STRAP_GAP + STRAP
         bars = []
-        for y0 in (w + ENDCAP, -ENDCAP - BAR):
+        for y0, drawn in ((w + ENDCAP, upper), (-ENDCAP - BAR, True)):
+            bar = (y0 + POLY_ENC - SIDE, y0 + POLY_ENC + CONT + SIDE)
+            bars.append(bar)
+            if not drawn:
+                continue
             cell.paint("poly", pc_left - POLY_ENC, y0, pc_right + POLY_ENC, y0 + BAR)
             cell.paint("pc", pc_left, y0 + POLY_ENC, pc_right, y0 + POLY_ENC + CONT)
-            bar = (y0 + POLY_ENC - SIDE, y0 + POLY_ENC + CONT + SIDE)
             cell.paint("m1", strap_left, bar[0], strap_right, bar[1])
-            bars.append(bar)
         top_bar, bottom_bar = bars
         for x in (strap_left, strap_right - STRAP):
             cell.paint("m1", x, bottom_bar[0], x + STRAP, top_bar[1])
