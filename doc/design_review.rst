@@ -32,8 +32,9 @@ both are given.
        adds 1 GHz to the two band edges (the architecture, section Sizing method).
      - ``test_candidate_at_11_99_db_is_rejected``, ``test_candidate_at_12_01_ma_is_rejected`` and the ranking tests in ``tests/test_lna_sizing.py``; the full sweep of the
        design point at the four corners in ``doc/lna_figures.rst`` (``python -m locwell.lna.report``). The rf bench holds the S21 row on the schematic at the four corners,
-       12.67 dB at ss_hot (``signoff sim signoff/lna.toml rf --schematic``). After extraction it holds at tt, ff_cold and ff_hot and misses at ss_hot with 11.60 dB on
-       the first layout and 11.96 dB after the three closure rounds, listed as ``lna:spec:s21_1g`` (LNA design notes, Closure on the extraction).
+       12.67 dB at ss_hot (``signoff sim signoff/lna.toml rf --schematic``). After extraction it missed at ss_hot with 11.60 dB on the first layout and 11.96 dB after
+       the three closure rounds, and holds at the four corners after the gate and P1 feed mends, 12.04 dB at ss_hot (``signoff run signoff/lna.toml``, LNA design
+       notes, Closure on the extraction).
    * - 2
      - Planted patches miss their rows
      - With little cancellation (r about 0.2), halving M2 moved NF only from 2.35 to 2.50 dB against a 4 dB limit, while S21 fell from 13.1 to 11.2 dB. Doubling Rf left S11 at -8.3 dB
@@ -47,8 +48,8 @@ both are given.
        ``m2_width_halved_nf`` (3.79 dB at ss_hot) did not cross on the schematic. On the extracted layout (the faults check of ``signoff run signoff/lna.toml`` at commit
        cfd3b8b) ``rf_length_doubled_s11`` (S11 -5.91 dB) and ``m2_width_halved_nf`` (NF 4.14 dB at ss_hot) are caught, and after the closure rounds (S11 -5.95 dB, NF
        4.19 dB) too, while ``rf_length_doubled_bw`` and
-       ``m2_width_halved_s21_1g`` cannot catch while their rows fail without the fault; both stay pending. In patched copies the extracted rf bench gives 1.42 GHz and
-       9.20 dB at ss_hot with them, so every corner misses each row. The via patch leaves out all 11 Via2 cuts at Rf's X end. It failed
+       ``m2_width_halved_s21_1g`` could not catch while their rows failed without the fault. On the final layout, where those rows hold, both are caught (1.46 GHz and
+       9.28 dB at ss_hot). The via patch leaves out all 11 Via2 cuts at Rf's X end. It failed
        LVS at nominal in a patched copy and is caught by the faults check (LNA design notes, Layout faults).
    * - 3
      - Supply current held at the wrong corner
@@ -104,7 +105,8 @@ both are given.
        (2.25 GHz by the sweep), listed as ``locwell:lna:margins``. The rf bench holds the bw row on the schematic without the allowances, 2.84 GHz at ss_hot. On the first
        layout the bw row missed at tt and ss_hot (1.94 GHz and 1.81 GHz), with X at 152 fF and OUT at 128 fF against the 60 fF allowances. The loss budget (``make
        loss-budget`` on the extraction of commit 6b4471d and on that of the last ``signoff run signoff/lna.toml``), the layout mends and the search fed from the extraction
-       took it to 2.11 GHz at tt and 1.98 GHz at ss_hot, where it still misses (``lna:spec:bw``, LNA design notes, Closure on the extraction). The floorplan's mends,
+       took it to 2.11 GHz at tt and 1.98 GHz at ss_hot, and the gate and P1 feed mends to 2.18 GHz and 2.05 GHz, so the row holds at the four corners (``signoff run
+       signoff/lna.toml``, LNA design notes, Closure on the extraction). The floorplan's mends,
        Cc's plates swapped, the IN bus away from the rail and the decoupling array left out, each drawn and run through DRC, LVS and ``signoff sim signoff/lna.toml rf``,
        lost S21 or bandwidth or gained under 0.01 GHz (LNA design notes, Closure on the extraction, Floorplan), and stay listed as ``locwell:lna:floorplan``.
    * - 8

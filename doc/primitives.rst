@@ -5,15 +5,20 @@ RF transistor
 -------------
 
 The RF transistor is a row of gate fingers over one active area, with shared source and drain diffusion between
-them. Every finger runs into a poly gate bar at each end, and each bar carries a continuous row of contacts under a
-Metal1 bar. A Metal1 strap on each side joins the two bars, so each finger is fed from both ends and the gate
-resistance of a finger is a quarter of that of a finger contacted at one end. Source and drain columns are contacted
+them. Every finger runs into a poly gate bar on the source side, which carries a continuous row of contacts under a
+Metal1 bar, and ends 0.18 um past the active area on the drain side (Gat.c). A Metal1 strap at each end of the bar
+carries the gate port. A gate bar on the drain side would couple each gate to its drain: in the LNA's M1 it carried
+2.6 of the 5.1 fF between gate and drain wiring, and in P1 2.5 of 6.2 fF (extractions of the cells alone, not kept),
+which the input stage and the load multiply. The finger fed from one end has four times the poly resistance of one
+fed from both, which the kit's extraction does not see (section RF transistor fmax, input resistance and wiring). A
+cell with a drain column tied to the gate, such as the mirror, keeps a bar at each end. Source and drain columns are contacted
 over the full finger width. Each rises through two Via1 cuts to Metal2 at the end that faces its bus, and beyond
 them its Metal1 narrows to the contact's width, so that a source and a drain column face each other on narrow Metal1
 alone along the finger. That halves the drain-to-source capacitance that the extraction finds in the columns (49.0 fF
 to 19.3 fF in ``rf_nmos_w2_nf79``, an extraction of the cell alone that is not kept). The source columns run down to
-a source bus below the lower gate bar and the drain columns run up to a drain bus above the upper one. Each bus is
-kept 0.3 um clear of the gate bar beside it to hold the gate-to-drain coupling low.
+a source bus 0.3 um below the gate bar and the drain columns run up to a drain bus above the fingers. The drain bus
+sits where it would stand 0.3 um above a second bar, so a cell has the same size whether a column is tied to its
+gate or not.
 
 The contacts sit at exactly the minimum distance to the gate (Cnt.f), so the finger pitch is the gate length plus
 0.38 um. A finger must be at least 0.42 um wide, so that its Metal1 column meets the area rule (M1.d). With dummies, a poly line is drawn 0.07 um
@@ -74,7 +79,7 @@ Figures
 -------
 
 Area and wiring capacitance come from ``signoff run signoff/primitives.toml`` with RC extraction, on the commit that
-adds the passive arrays and the mirror.
+contacts the RF transistor's fingers from the source side alone.
 
 .. list-table::
    :header-rows: 1
@@ -84,31 +89,31 @@ adds the passive arrays and the mirror.
      - wiring capacitance (fF)
    * - ``rf_nmos_w1_nf4``
      - 14.2
-     - 3.8
+     - 2.9
    * - ``rf_nmos_w2_nf8``
      - 28.2
-     - 10.6
+     - 6.5
    * - ``rf_nmos_w5_nf50``
      - 221.8
-     - 106.1
+     - 49.0
    * - ``rf_pmos_w1_nf4``
      - 20.3
-     - 3.8
+     - 3.0
    * - ``rf_pmos_w2_nf8``
      - 37.0
-     - 10.7
+     - 6.6
    * - ``rf_pmos_w4_nf24``
      - 116.3
-     - 44.6
+     - 22.5
    * - ``ring_rf_nmos_w1_nf4``
      - 27.6
-     - 3.9
+     - 3.0
    * - ``ring_rf_nmos_w5_nf50``
      - 269.0
-     - 106.7
+     - 49.6
    * - ``ring_rf_pmos_w2_nf8``
      - 76.2
-     - 11.1
+     - 7.0
    * - ``rppd_w2_l6_p2``
      - 85.4
      - 9.6
@@ -129,13 +134,13 @@ adds the passive arrays and the mirror.
      - 28.0
    * - ``mirror_nmos_w1_l1_nf4_x1``
      - 57.8
-     - 9.8
+     - 9.6
    * - ``mirror_pmos_w2_l1_nf2_x2``
      - 71.1
-     - 10.3
+     - 9.7
    * - ``mirror_pmos_w4_l0p3_nf2_x16``
      - 206.3
-     - 51.6
+     - 36.4
 
 The values of the passive arrays are compared with the hand values in the tests. The simulated figures below come
 from the schematic of each cell in ngspice with the kit's typical models, using the decks of the tests (a DC current
@@ -188,20 +193,21 @@ figures come from ``signoff sim signoff/primitives.toml rfmos --corner C``, on t
      - fT extracted (GHz)
      - fT schematic (GHz)
    * - tt
-     - 0.559
-     - 24.3
+     - 0.560
+     - 24.8
      - 26.9
    * - ss_hot
      - 0.584
-     - 23.6
+     - 24.0
      - 26.6
    * - ff_cold
      - 0.541
-     - 24.9
+     - 25.4
      - 27.0
 
-Layout parasitics take about 10 % off fT at every corner. The extracted figures are those of ``signoff run
-signoff/primitives.toml`` with the columns as drawn now, which moved them by at most 0.1 GHz.
+Layout parasitics take 8 to 10 % off fT at every corner. The extracted figures are those of ``signoff run
+signoff/primitives.toml`` with the fingers contacted from the source side alone, which raised them by 0.4 to 0.5 GHz
+against the cell with two gate bars.
 
 RF transistor fmax, input resistance and wiring
 -----------------------------------------------
@@ -234,8 +240,9 @@ extracted AD, AS, PD and PS) and not among the capacitors, so it is not counted.
 does not read, a net that is not a port or a net without a capacitor fails the run, and so the bench fails on the
 schematic. The cell is extracted once, so the sum is the same at every corner.
 
-The extracted figures come from ``signoff run signoff/primitives.toml`` on the commit that adds the two benches, and
-the schematic ones from ``signoff sim signoff/primitives.toml rfmos_twoport --schematic --corner C``.
+The extracted figures come from ``signoff run signoff/primitives.toml`` on the commit that contacts the fingers from
+the source side alone, and the schematic ones from ``signoff sim signoff/primitives.toml rfmos_twoport --schematic
+--corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -247,70 +254,65 @@ the schematic ones from ``signoff sim signoff/primitives.toml rfmos_twoport --sc
      - Re(1/y11) schematic (ohm)
      - wiring (fF)
    * - tt
-     - 48.5
+     - 38.3
      - 170.3
-     - 2.300
+     - 3.921
      - 0.401
-     - 54.5
-   * - ss_hot
-     - 48.0
-     - 173.9
-     - 2.297
-     - 0.401
-     - 54.5
-   * - ff_cold
      - 49.0
-     - 171.4
-     - 2.304
+   * - ss_hot
+     - 38.0
+     - 173.9
+     - 3.919
      - 0.401
-     - 54.5
+     - 49.0
+   * - ff_cold
+     - 38.6
+     - 171.4
+     - 3.924
+     - 0.401
+     - 49.0
 
-The wiring goal is met, and fmax and Re(1/y11) miss theirs at every corner.
+The wiring goal is met, and fmax and Re(1/y11) miss theirs at every corner. With two gate bars, the drawing before
+this one, the cell gave 48.0 to 49.0 GHz, 2.30 ohm and 54.5 fF. The bar on the drain side was taken out for the LNA,
+where it coupled each gate to its drain (LNA design notes, Closure on the extraction), and the cell's own figures
+were not held against that.
 
-Of the 54.5 fF of wiring, 27.5 fF lies between D and S along the fingers, 11.7 fF between the gate bars and B, 6.3 fF
-between G and S, 4.6 fF between G and D and 4.4 fF between D or S and B. The sum equals the wiring capacitance that
+Of the 49.0 fF of wiring, 27.5 fF lies between D and S along the fingers, 8.5 fF between the gate bar and B, 5.5 fF
+between G and S, 2.7 fF between G and D and 5.0 fF between D or S and B. The sum equals the wiring capacitance that
 signoff reports for the cell, since every capacitor of this cell touches G, D or S. ``tests/test_wiring.py`` holds
 the sum to a netlist of our own with one known capacitor of each kind.
 
-We took Re(1/y11) apart by rerunning the bench at tt on edited copies of the extracted netlist, which are not kept.
-
-- 1.67 ohm is the one resistor by which the extraction joins the G label to the gate node of all 50 fingers. With it
-  shorted, Re(1/y11) is 0.63 ohm and fmax 85 GHz.
-- 0.40 ohm is the model's own gate resistance, RINT of the kit's ``sg13g2_lv_nmos_psp`` over the area of a finger
-  (20.0 ohm a finger) with 50 in parallel. The schematic reads exactly this.
-- 0.23 ohm comes from the source and drain wiring, which take 0.17 ohm and 0.12 ohm off when each is shorted alone.
+The extraction joins the G label to the gate node of all 50 fingers by one resistor, 3.27 ohm. With it shorted, the
+bench gives Re(1/y11) = 0.65 ohm and fmax = 84 GHz (a run of the bench on an edited copy of the extracted netlist,
+not kept). The rest is the model's own gate resistance, 0.40 ohm (RINT of the kit's ``sg13g2_lv_nmos_psp`` over the
+area of a finger, 20.0 ohm a finger, with 50 in parallel), which the schematic reads exactly, and about 0.25 ohm from
+the source and drain wiring.
 
 The extracted figure is optimistic. The kit's Magic extraction style gives poly no sheet resistance, so neither the
-fingers nor the poly bars carry any resistance in it. By hand, with the kit's typical figures of ``sg13g2_typ.itf``
+fingers nor the poly bar carry any resistance in it. By hand, with the kit's typical figures of ``sg13g2_typ.itf``
 (Metal1 0.110 ohm/sq, GatPoly 7.0 ohm/sq, 15 ohm a poly contact) and the drawn geometry, the gate network from the
-labelled strap is 3.12 ohm.
+labelled strap is 7.13 ohm.
 
-- Each 0.2 um Metal1 gate bar is fed from the labelled strap alone, because the far strap joins two equal bars and
-  carries no current. A bar counts 0.40 ohm of lead to the first finger, 4.54 ohm for its 25 um span loaded evenly by
-  the fingers (about a third of the span's 14 ohm) and 0.20 ohm for its row of 74 contacts. The two bars in parallel
-  give 2.57 ohm.
-- Each finger is fed from both ends, which gives half of one 0.18 um endcap (4.85 ohm) and a twelfth of the finger
-  along the channel (22.4 ohm). The 50 fingers in parallel give 0.55 ohm.
+- The 0.2 um Metal1 gate bar on the source side is fed from the labelled strap alone. It counts 0.40 ohm of lead to
+  the first finger, 4.54 ohm for its 25 um span loaded evenly by the fingers and 0.20 ohm for its row of 74
+  contacts, 5.14 ohm in all.
+- Each finger is fed from that end alone, through one 0.18 um endcap (9.69 ohm) and a third of the finger along the
+  channel (89.7 ohm). The 50 fingers in parallel give 1.99 ohm.
 
-With the model's 0.40 ohm the gate comes to 3.52 ohm. The bench on the extracted netlist with 3.12 ohm in place of
-its 1.67 ohm gate resistor gives Re(1/y11) = 3.75 ohm and fmax = 38.6 GHz. ``tests/test_rfmos_bench.py`` computes the hand value
-from the drawn cell and the kit's files and holds the bench, run on the schematic behind a resistor of that value, to
-it within 1 %. Note that the LNA feeds both gate straps from its IN bus, which takes the bars' share by hand from
-2.57 ohm to 0.75 ohm there.
+``tests/test_rfmos_bench.py`` computes the hand value from the drawn cell and the kit's files and holds the bench,
+run on the schematic behind a resistor of that value, to it within 1 %. Note that the LNA feeds both gate straps of
+M1 and M2 from its IN bus, which quarters the bar's share there.
 
-By hand, fmax = fT / (2 sqrt(Rg (gds + 2 pi fT Cgd))) with fT = 24.3 GHz from the fT bench, Rg = 2.30 ohm and
-Cgd = 125.3 fF and gds = 2.53 mS at 1 GHz gives 54.4 GHz, and sqrt(fT / (8 pi Rg Cgd)) gives 57.9 GHz. The bench
-reads 11 % under the first, because the resistance of the drain wiring raises Re(y22) with frequency. With the drain
-wiring's resistors shorted the bench gives 54.2 GHz. The gate resistance costs most of fmax, and Cgd (120.5 fF in the
-device and 4.6 fF of wiring) comes next. The test holds the bench to the first formula within 10 % on the stand-in
-above, and the fT that the Y parameters give to that of the fT bench within 1 %.
+By hand, fmax = fT / (2 sqrt(Rg (gds + 2 pi fT Cgd))) with fT = 24.8 GHz from the fT bench, Rg = 3.92 ohm,
+Cgd = 123.2 fF (120.5 fF in the device and 2.7 fF of wiring) and gds = 2.53 mS gives 42.5 GHz. The bench reads 10 %
+under it, because the resistance of the drain wiring raises Re(y22) with frequency. The gate resistance costs most
+of fmax. The test holds the bench to this formula within 10 % on the schematic stand-in above, and the fT that the Y
+parameters give to that of the fT bench within 1 %.
 
-We drew the gate wiring that the breakdown points at, at the same area, and did not keep it. The upper Metal1 bar
-grew to the drain bus's edge (0.55 um), the lower one under the source bus (1.05 um), and each strap took Metal2
-and Via1 along its length. On ``rf_nmos_w5_nf50`` that gave 52.6 GHz and 1.80 ohm at the worst corner, with 59.3 fF
-of wiring, still short of both goals, and all eighteen cells passed DRC and LVS (``signoff run
-signoff/primitives.toml --only drc,lvs,pex,spec`` on the changed cells). In the LNA, whose IN bus already feeds both
-gate straps, the same cells cost 0.033 dB of S21 and 0.022 GHz of bandwidth at ss_hot, because the wider upper bar
-couples each gate to its drain, which multiplies on M1 and P1 (``signoff sim signoff/lna.toml rf`` on that layout).
-The lower bar alone cost 0.008 dB and 0.007 GHz. The wiring is kept as drawn, and the two goals stand in
-``signoff/pending`` with their figures.
+We drew wider gate wiring on the cell with two bars, at the same area, and did not keep it. The upper Metal1 bar grew
+to the drain bus's edge (0.55 um), the lower one under the source bus (1.05 um), and each strap took Metal2 and Via1
+along its length. That gave 52.6 GHz and 1.80 ohm at the worst corner, with 59.3 fF of wiring, still short of both
+goals, and all eighteen cells passed DRC and LVS (``signoff run signoff/primitives.toml --only drc,lvs,pex,spec`` on
+the changed cells). In the LNA the same cells cost 0.033 dB of S21 and 0.022 GHz of bandwidth at ss_hot, because the
+wider upper bar coupled each gate to its drain more, and the lower bar alone cost 0.008 dB and 0.007 GHz (``signoff
+sim signoff/lna.toml rf`` on those layouts, not kept). The two goals stand in ``signoff/pending`` with their figures.

@@ -45,4 +45,4 @@ The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by i
 
 ## Sign-off
 
-`signoff/primitives.toml` holds the eighteen cells with RC extraction and three benches on `rf_nmos_w5_nf50`. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased, and `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. fT is a row of the specification, and fmax, Re(1/y11), the wiring and the area are stretch goals. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. It holds the LNA's layout and schematic, with RC extraction, and three benches. `benches/rf.sp` computes every small-signal row at a corner (supply current, S-parameters, the -3 dB frequency, NF, the figure of merit and mu), `benches/yield.sp` gives S21, NF and the pass flag of one mismatch sample, and `benches/startup.sp` ramps the supply from 0 V and compares the settled current with the operating point. The rf bench's post script, `python3 -m locwell.lna.rf_post`, runs with the `python3` on the path and needs only its standard library. Seven `[[fault]]` entries plant the patches of `tests/faults/`: the Rf length and M2 width patches, each on its named row and a second row, the removed start-up device, the opened feedback via (on LVS) and the cut spacing (on DRC). Each rebuilds the LNA with `make lna`. The benches run on the extracted netlist at the four corners. The rows that the extraction breaks, the fault entries that cannot catch, and everything else that the specification names and that is not built yet stand in `signoff/pending` with their figures.
+`signoff/primitives.toml` holds the eighteen cells with RC extraction and three benches on `rf_nmos_w5_nf50`. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased, and `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. fT is a row of the specification, and fmax, Re(1/y11), the wiring and the area are stretch goals. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. It holds the LNA's layout and schematic, with RC extraction, and three benches. `benches/rf.sp` computes every small-signal row at a corner (supply current, S-parameters, the -3 dB frequency, NF, the figure of merit and mu), `benches/yield.sp` gives S21, NF and the pass flag of one mismatch sample, and `benches/startup.sp` ramps the supply from 0 V and compares the settled current with the operating point. The rf bench's post script, `python3 -m locwell.lna.rf_post`, runs with the `python3` on the path and needs only its standard library. Seven `[[fault]]` entries plant the patches of `tests/faults/`: the Rf length and M2 width patches, each on its named row and a second row, the removed start-up device, the opened feedback via (on LVS) and the cut spacing (on DRC). Each rebuilds the LNA with `make lna`. The benches run on the extracted netlist at the four corners. Every binding row holds after extraction at the four corners. The fault entry that is not caught, the stretch rows and goals that miss, and everything else that the specification names and that is not built yet stand in `signoff/pending` with their figures.
