@@ -289,9 +289,9 @@ area of a finger, 20.0 ohm a finger, with 50 in parallel), which the schematic r
 the source and drain wiring.
 
 The extracted figure is optimistic. The kit's Magic extraction style gives poly no sheet resistance, so neither the
-fingers nor the poly bar carry any resistance in it. By hand, with the kit's typical figures of ``sg13g2_typ.itf``
-(Metal1 0.110 ohm/sq, GatPoly 7.0 ohm/sq, 15 ohm a poly contact) and the drawn geometry, the gate network from the
-labelled strap is 7.13 ohm.
+fingers nor the poly bar carry any resistance in it. The hand value of the gate network from the labelled strap,
+from the kit's typical figures of ``sg13g2_typ.itf`` (Metal1 0.110 ohm/sq, GatPoly 7.0 ohm/sq, 15 ohm a poly
+contact) and the drawn geometry, is 7.13 ohm.
 
 - The 0.2 um Metal1 gate bar on the source side is fed from the labelled strap alone. It counts 0.40 ohm of lead to
   the first finger, 4.54 ohm for its 25 um span loaded evenly by the fingers and 0.20 ohm for its row of 74
@@ -303,7 +303,7 @@ labelled strap is 7.13 ohm.
 run on the schematic behind a resistor of that value, to it within 1 %. Note that the LNA feeds both gate straps of
 M1 and M2 from its IN bus, which quarters the bar's share there.
 
-By hand, fmax = fT / (2 sqrt(Rg (gds + 2 pi fT Cgd))) with fT = 24.8 GHz from the fT bench, Rg = 3.92 ohm,
+The hand formula fmax = fT / (2 sqrt(Rg (gds + 2 pi fT Cgd))) with fT = 24.8 GHz from the fT bench, Rg = 3.92 ohm,
 Cgd = 123.2 fF (120.5 fF in the device and 2.7 fF of wiring) and gds = 2.53 mS gives 42.5 GHz. The bench reads 10 %
 under it, because the resistance of the drain wiring raises Re(y22) with frequency. The gate resistance costs most
 of fmax. The test holds the bench to this formula within 10 % on the schematic stand-in above, and the fT that the Y

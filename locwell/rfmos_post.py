@@ -1,10 +1,9 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 from locwell.lna.figures import ROUNDING, FigureError
-from locwell.lna.rf_post import read_table
+from locwell.lna.rf_post import read_table, run
 
 # The post script of benches/rfmos_twoport.sp. signoff runs it from the project's root after each run of the deck,
 # as python3 -m locwell.rfmos_post, so it keeps to the standard library.
@@ -73,19 +72,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("rfmos_post: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        found = figures(folder)
-    except FigureError as error:
-        print(f"rfmos_post: {error}", file=sys.stderr)
-        return 1
-    for name in PRINTED:
-        print(f"{name} = {found[name]:.6g}")
-    return 0
+    return run("rfmos_post", figures, PRINTED, argv)
 
 
 if __name__ == "__main__":

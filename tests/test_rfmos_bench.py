@@ -35,8 +35,8 @@ def model_rint():
 
 
 def drawn_gate_ohms(transistor):
-    """The gate network of the drawn cell by hand, from its labelled strap to the channel, with the strap fed along
-    its height as the LNA feeds it. Each Metal1 bar over a row of poly contacts is fed from that strap alone and
+    """The hand value of the drawn cell's gate network, from its labelled strap to the channel, with the strap fed
+    along its height as the LNA feeds it. Each Metal1 bar over a row of poly contacts is fed from that strap alone and
     carries its share of every finger's current, so a segment counts with the square of the share of fingers beyond
     it, and the bar's row of contacts is in series. A finger contacted at one end takes its endcap and a third of the
     finger along the channel; one contacted at both ends takes half an endcap and a twelfth."""

@@ -132,20 +132,26 @@ def figures(folder):
     return found
 
 
-def main(argv=None):
+def run(program, figures, printed, argv=None):
+    """A post script's command line: the figures of the run folder, given or in SIGNOFF_DIR, printed as signoff reads
+    them. A run whose figures cannot be read prints why and exits 1."""
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("rf_post: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"{program}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
         found = figures(folder)
     except FigureError as error:
-        print(f"rf_post: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
-    for name in PRINTED:
+    for name in printed:
         print(f"{name} = {found[name]:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run("rf_post", figures, PRINTED, argv)
 
 
 if __name__ == "__main__":
