@@ -117,6 +117,7 @@ class RfTransistor:
 
         # ACTIVE AND FINGERS
         cell.paint(diff, 0, 0, active_right, w)
+
         # GATE BARS
         # The fingers are contacted from the source side alone, unless a column ties its drain to the gate. A bar
         # beside the drain bus couples gate to drain, which the LNA's input stage and load multiply. One-sided
