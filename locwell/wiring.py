@@ -11,16 +11,6 @@ from locwell.lna.netlist import NetlistError
 NETS = ("G", "D", "S")
 
 
-def wiring_farads(capacitors, nets=NETS):
-    """The sum of every capacitor with at least one end on a piece of one of nets. A capacitor between two of them,
-    or between two pieces of one, is counted once. A net without a capacitor fails."""
-    named = [name.upper() for name in nets]
-    for name in named:
-        if not any(netlist.net(a) == name or netlist.net(b) == name for a, b, _ in capacitors):
-            raise NetlistError(f"no capacitor on net {name}")
-    return sum(value for a, b, value in capacitors if netlist.net(a) in named or netlist.net(b) in named)
-
-
 def cell_wiring(path, cell, nets=NETS):
     """The wiring capacitance on nets of cell in the netlist at path, in farads. Each net must be a port."""
     found = netlist.read(path, cell)
@@ -28,7 +18,7 @@ def cell_wiring(path, cell, nets=NETS):
     missing = [name for name in nets if name.upper() not in ports]
     if missing:
         raise NetlistError(f"{cell} has no port {', '.join(missing)}")
-    return wiring_farads(netlist.capacitors(found), nets)
+    return netlist.farads_on(netlist.capacitors(found), nets)
 
 
 def main(argv=None):

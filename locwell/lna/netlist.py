@@ -113,3 +113,14 @@ def capacitors(netlist):
             raise NetlistError(f"{netlist.path}:{number}: capacitor {words[0]} has the value {words[3]}")
         found.append((words[1], words[2], farads))
     return found
+
+
+def farads_on(capacitors, nets):
+    """The sum of every capacitor with an end on a piece of one of nets. A capacitor between two of them, or between
+    two pieces of one, is counted once and not as zero, because the wire resistance between the pieces keeps it from
+    being shorted. A net without a capacitor fails."""
+    named = {name.upper() for name in nets}
+    for name in sorted(named):
+        if not any(net(a) == name or net(b) == name for a, b, _ in capacitors):
+            raise NetlistError(f"no capacitor on net {name}")
+    return sum(farads for a, b, farads in capacitors if net(a) in named or net(b) in named)

@@ -15,17 +15,8 @@ def read_capacitors(path, cell=CELL):
 
 # SUMS
 
-def on_node(node, net):
-    return netlist.net(node) == net.upper()
-
-
 def node_farads(capacitors, node):
-    # A capacitor between two pieces of the node is counted once, not as zero, because the wire resistance between
-    # the pieces keeps it from being shorted.
-    touching = [value for a, b, value in capacitors if on_node(a, node) or on_node(b, node)]
-    if not touching:
-        raise NetlistError(f"no capacitor on net {node}")
-    return sum(touching)
+    return netlist.farads_on(capacitors, (node,))
 
 
 def report(capacitors, model):
