@@ -10,6 +10,8 @@ from locwell.magic import pdk_root
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
+ONE_THREAD = "set num_threads=1\n"
+
 # Model sections of the kit at its typical corner
 TYPICAL = {"cornerMOSlv.lib": "mos_tt", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"}
 
@@ -52,17 +54,26 @@ def read_printed(text, names):
     return found
 
 
-def run(deck, folder, names, kit=tech.KIT, timeout=300):
-    """Runs deck in batch ngspice in its own folder with the kit's .spiceinit and one thread."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SpiceError("ngspice is not on PATH")
+def write_spiceinit(folder, kit=tech.KIT):
+    """The kit's .spiceinit in folder, behind a line that holds ngspice to one thread. ngspice runs two threads
+    whatever OMP_NUM_THREADS says, and two runs side by side on two cores then wait on each other's spinning
+    threads, which made each twenty times slower."""
     spiceinit = pdk_root() / kit / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise SpiceError(f"no .spiceinit for kit {kit!r} at {spiceinit}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(ONE_THREAD + spiceinit.read_text())
+    return folder / ".spiceinit"
+
+
+def run(deck, folder, names, kit=tech.KIT, timeout=300):
+    """Runs deck in batch ngspice in its own folder with the kit's .spiceinit and one thread."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    write_spiceinit(folder, kit)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,

@@ -49,3 +49,8 @@ def test_wrong_kit_fails(tmp_path):
         spice.run(DECK, tmp_path, ["amps"], kit="nokit")
     with pytest.raises(SpiceError, match="nokit"):
         spice.model_lines(kit="nokit")
+
+
+def test_run_holds_ngspice_to_one_thread(tmp_path):
+    deck = "threads\nR1 a 0 1\nV1 a 0 1\n.control\nop\necho threads = $num_threads\n.endc\n.end\n"
+    assert spice.run(deck, tmp_path, ["threads"]) == {"threads": 1}

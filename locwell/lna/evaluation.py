@@ -15,7 +15,7 @@ from locwell import spice, tech
 from locwell.build import environment
 from locwell.lna.design import render
 from locwell.lna.figures import BAND, NOISE_BAND, RS, FigureError, at, largest, noise_figure, upper_3db
-from locwell.magic import ROOT, pdk_root
+from locwell.magic import ROOT
 from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.rf_transistor import RfTransistor
 
@@ -311,7 +311,7 @@ def prepare(folder, chosen, text, model=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(pdk_root() / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    spice.write_spiceinit(folder)
     (folder / "lna.spice").write_text(render(chosen, ["X", "G3"], source="an evaluated design",
                                              extracted=model.extracted))
     (folder / "deck.sp").write_text(text)
