@@ -20,7 +20,10 @@ set opplot = $curplot
 * RAMP IN 1 US
 * Without uic each transient starts from the operating point at 0 V, as a real power-up does.
 * Each run lasts 20 us past its ramp, and drift_fast and drift_slow print how much the current moves over the last 10 us.
-tran 20n 21u 0 20n
+* The step only bounds the time step, which the truncation error sets through the ramp and the start-up. A bound of a
+* fifth and a hundredth of the ramp gives the final current of ten times finer bounds within 1e-5 (design notes,
+* Bench timing), in a fifth of the time.
+tran 200n 21u
 meas tran idd_mid_fast find i(vsup) at=11u
 meas tran idd_end_fast find i(vsup) at=21u
 let ratio_fast = idd_end_fast / -{$opplot}.idd_op
@@ -32,7 +35,7 @@ set fastplot = $curplot
 * RAMP IN 100 US
 alterparam tramp=100u
 reset
-tran 100n 120u 0 100n
+tran 1u 120u
 meas tran idd_mid_slow find i(vsup) at=110u
 meas tran idd_end_slow find i(vsup) at=120u
 let ratio_slow = idd_end_slow / -{$opplot}.idd_op

@@ -6,10 +6,10 @@ from locwell.magic import ROOT
 BENCHES = ROOT / "benches"
 
 
-def deck(name, cells, temp=27, vdd=1.2, models=""):
-    """benches/NAME.sp laid out as signoff runs it: the bench's title line, then the models, the temperature, the
-    supply and the cells that stand for the DUT, then the rest of the bench."""
-    path = BENCHES / f"{name}.sp"
+def deck(name, cells, temp=27, vdd=1.2, models="", path=None):
+    """benches/NAME.sp, or the deck at path, laid out as signoff runs it: the bench's title line, then the models,
+    the temperature, the supply and the cells that stand for the DUT, then the rest of the bench."""
+    path = Path(path) if path else BENCHES / f"{name}.sp"
     if not path.is_file():
         raise spice.SpiceError(f"no bench {path}")
     title, _, body = path.read_text().partition("\n")
