@@ -77,6 +77,32 @@ def read(path, cell=CELL):
     return Netlist(path, cell, ports, elements, before, after)
 
 
+def subcircuits(path):
+    """{name: (ports, elements)} of every subcircuit in a netlist, names in lower case. A missing or empty file, a
+    subcircuit inside another or one without .ends fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise NetlistError(f"{path} is empty")
+    found, inside = {}, None
+    for number, words in statements(text, path):
+        card = words[0].lower()
+        if card == ".subckt":
+            if inside is not None or len(words) < 2:
+                raise NetlistError(f"{path}:{number}: a .subckt inside {inside} or without a name")
+            inside = words[1].lower()
+            found[inside] = (words[2:], [])
+        elif card == ".ends":
+            inside = None
+        elif inside is not None:
+            found[inside][1].append((number, words))
+    if inside is not None:
+        raise NetlistError(f"{path}: subcircuit {inside} has no .ends")
+    return found
+
+
 def net(node):
     """The net that a node belongs to. Magic names the pieces of a net NET__..., and case does not count."""
     return node.split("__")[0].upper()
