@@ -2,6 +2,7 @@ import pytest
 
 from locwell.lna import extraction
 from locwell.lna.extraction import ExtractionError
+from locwell.lna.values import ValuesError
 
 LIMITS = """
 [[corner]]
@@ -114,26 +115,26 @@ def test_binding_row_missing_from_the_extracted_run_fails(tmp_path):
 
 
 def test_garbled_value_fails(tmp_path):
-    with pytest.raises(ExtractionError, match="not a number"):
+    with pytest.raises(ValuesError, match="not a number"):
         extraction.read_values(write(tmp_path, "e.csv", EXTRACTED.replace("12.1,", "12.1x,")))
 
 
 def test_value_that_is_not_finite_fails(tmp_path):
-    with pytest.raises(ExtractionError, match="nan"):
+    with pytest.raises(ValuesError, match="nan"):
         extraction.read_values(write(tmp_path, "e.csv", EXTRACTED.replace("12.1,", "nan,")))
 
 
 def test_repeated_value_fails(tmp_path):
-    with pytest.raises(ExtractionError, match="twice"):
+    with pytest.raises(ValuesError, match="twice"):
         extraction.read_values(write(tmp_path, "e.csv", EXTRACTED + "s21_1g,tt,12.2,dB,layout\n"))
 
 
 def test_missing_or_empty_values_file_fails(tmp_path):
-    with pytest.raises(ExtractionError, match="no values file"):
+    with pytest.raises(ValuesError, match="no values file"):
         extraction.read_values(tmp_path / "none.csv")
-    with pytest.raises(ExtractionError, match="no row, where and value"):
+    with pytest.raises(ValuesError, match="no row, where and value"):
         extraction.read_values(write(tmp_path, "e.csv", ""))
-    with pytest.raises(ExtractionError, match="holds no values"):
+    with pytest.raises(ValuesError, match="holds no values"):
         extraction.read_values(write(tmp_path, "e.csv", "row,where,value,unit,netlist\n"))
 
 

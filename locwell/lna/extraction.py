@@ -1,53 +1,16 @@
 import argparse
-import csv
-import math
 import sys
-import tomllib
 from pathlib import Path
 
+from locwell.lna.values import LIMITS, ValuesError, limit_text, meets, read_limits, read_values
 from locwell.magic import ROOT
 from locwell.rst import list_table
 
-LIMITS = ROOT / "signoff" / "lna.limits.toml"
 COMMAND = "make extraction"
 
 
 class ExtractionError(RuntimeError):
     pass
-
-
-# READING
-
-def read_values(path):
-    """{(row, where): value} from a values.csv that signoff run or signoff sim wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractionError(f"no values file at {path}")
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ExtractionError(f"{path} has no row, where and value columns")
-        for number, record in enumerate(reader, 2):
-            key = (record["row"], record["where"])
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ExtractionError(f"{path}:{number}: {record['row']} at {record['where']} is "
-                                      f"{record['value']!r}, not a number") from None
-            if not math.isfinite(value):
-                raise ExtractionError(f"{path}:{number}: {record['row']} at {record['where']} is {value}")
-            if key in values:
-                raise ExtractionError(f"{path}:{number}: {record['row']} at {record['where']} appears twice")
-            values[key] = value
-    if not values:
-        raise ExtractionError(f"{path} holds no values")
-    return values
-
-
-def read_limits(path=LIMITS):
-    data = tomllib.loads(Path(path).read_text())
-    return data["spec"], [corner["name"] for corner in data["corner"]]
 
 
 # TABLE
@@ -69,21 +32,6 @@ def span(found, digits):
     if low == high:
         return f"{low:.{digits}g}"
     return f"{low:.{digits}g} to {high:.{digits}g}"
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
-    return " and ".join(parts)
-
-
-def meets(spec, found):
-    """Whether every value holds the row's limits; a yield row is a mean and holds as one."""
-    return all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
-               for value in found)
 
 
 def table(extracted, schematic, specs, corners, digits=4):
@@ -139,7 +87,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = report(args.extracted, args.schematic)
-    except ExtractionError as error:
+    except (ExtractionError, ValuesError) as error:
         parser.exit(1, f"extraction: {error}\n")
     Path(args.out).write_text(text)
     print(f"extraction: {args.out}")
