@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives lna sizing mc-full sweep picture node-caps extraction loss-budget parasitics test check clean
+.PHONY: all primitives lna sizing mc-full sweep crossings supply-lead picture node-caps extraction loss-budget parasitics test check clean
 
 all: primitives lna
 
@@ -46,6 +46,16 @@ mc-full: all
 sweep: $(SETUP)
 	$(PYTHON) -m locwell.lna.study sweep
 	$(PYTHON) -m locwell.lna.study report
+
+# The rf and headroom benches at each crossing of the operating range that the locked corners leave out, and the
+# startup bench at the first two, on the extraction; rewrites doc/lna_crossings.rst.
+crossings: all
+	$(PYTHON) -m locwell.lna.crossings run
+
+# The rf and startup benches with 1 nH and 0.2 ohm in each supply lead, beside the same benches without, at tt and
+# ss_hot on the extraction; rewrites doc/lna_supply_lead.rst.
+supply-lead: all
+	$(PYTHON) -m locwell.lna.supply_lead run
 
 # The layout's picture for the design notes.
 picture: lna
