@@ -29,16 +29,20 @@ lna: $(SETUP)
 sizing: $(SETUP)
 	$(PYTHON) -m locwell.lna.sizing
 
-# 500 mismatch samples of the yield bench at 1.08 V; rewrites doc/yield_mc_full.rst.
-# signoff sim exits 1 when the yield row is missed, and the report is written all the same.
+# 500 mismatch samples of the yield bench at 1.08 V, on the extraction and then on the schematic with the same
+# seeds; rewrites doc/yield_mc_full.rst from both. signoff sim exits 1 when the yield row is missed, so the other
+# run and the report go ahead all the same, and the status says so at the end.
 MC_SAMPLES := 500
+MC_SIM := signoff sim signoff/lna.toml yield --corner tt --samples $(MC_SAMPLES) --at vdd=1.08 -j $$(nproc)
 mc-full: all
-	@status=0; \
-	signoff sim signoff/lna.toml yield --corner tt --samples $(MC_SAMPLES) --at vdd=1.08 -j $$(nproc) \
-	  --out build/mc-full > build/mc-full.out 2>&1 || status=1; \
-	tail -n 3 build/mc-full.out; \
-	$(PYTHON) -m locwell.lna.mc_full build/mc-full/spec --samples $(MC_SAMPLES) --out doc/yield_mc_full.rst \
-	  || status=1; \
+	@status=0; commit=$$(git describe --always --dirty); \
+	rm -rf build/mc-full; mkdir -p build/mc-full; \
+	$(MC_SIM) --out build/mc-full/layout > build/mc-full/layout.out 2>&1 || status=1; \
+	tail -n 3 build/mc-full/layout.out; \
+	$(MC_SIM) --schematic --out build/mc-full/schematic > build/mc-full/schematic.out 2>&1 || status=1; \
+	tail -n 3 build/mc-full/schematic.out; \
+	$(PYTHON) -m locwell.lna.mc_full --layout build/mc-full/layout/spec --schematic build/mc-full/schematic/spec \
+	  --samples $(MC_SAMPLES) --commit $$commit --out doc/yield_mc_full.rst || status=1; \
 	exit $$status
 
 # The path-gain ratio study: rewrites doc/path_ratio_study.csv, then the report and its plot from it.

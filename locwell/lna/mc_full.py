@@ -13,6 +13,7 @@ COMMAND = "make mc-full"
 S21_MIN = 10.0    # dB, the yield row's sample limits
 NF_MAX = 4.5      # dB
 WORST = 5
+NETLISTS = {"layout": "extracted layout", "schematic": "schematic"}    # as values.csv names them
 SAMPLE = re.compile(r"_sample_(\d+)$")
 SEED = re.compile(r"^\.option\s+seed=(\d+)\s*$", re.MULTILINE)
 
@@ -65,6 +66,8 @@ def read_sample(folder):
 
 def read_samples(folder, count):
     folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"no folder {folder}")
     runs = sorted((path for path in folder.glob("*_sample_*") if SAMPLE.search(path.name)),
                   key=lambda path: int(SAMPLE.search(path.name).group(1)))
     numbers = [int(SAMPLE.search(path.name).group(1)) for path in runs]
@@ -73,7 +76,7 @@ def read_samples(folder, count):
     samples = [read_sample(path) for path in runs]
     seeds = [sample["seed"] for sample in samples]
     if len(set(seeds)) != len(seeds):
-        raise ReportError("two samples ran with the same seed")
+        raise ReportError(f"{folder}: two samples ran with the same seed")
     return samples
 
 
@@ -88,50 +91,131 @@ def netlist(spec_folder):
     return rows[0]["netlist"]
 
 
-def write(samples, simulated):
-    measured = [sample for sample in samples if sample["s21"] is not None and sample["nf"] is not None]
-    if len(measured) < 2:
-        raise ReportError("fewer than two samples gave figures")
+def read_runs(folders, count):
+    """The samples of each netlist, keyed as values.csv names it. Each folder must hold the netlist it is given
+    as, and the two must have run the same seed sample for sample, so that their figures can be set side by side."""
+    runs = {}
+    for name, folder in folders.items():
+        if not Path(folder).is_dir():
+            raise ReportError(f"no {NETLISTS[name]} run in {folder}")
+        found = netlist(folder)
+        if found != name:
+            raise ReportError(f"{folder} holds a run on the {found} netlist, not the {name}")
+        try:
+            runs[name] = read_samples(Path(folder) / "yield", count)
+        except ReportError as error:
+            raise ReportError(f"{NETLISTS[name]}: {error}") from None
+    layout, schematic = runs["layout"], runs["schematic"]
+    for number, (first, second) in enumerate(zip(layout, schematic), start=1):
+        if first["seed"] != second["seed"]:
+            raise ReportError(f"sample {number} ran seed {first['seed']} on the extracted layout and seed "
+                              f"{second['seed']} on the schematic")
+    return runs
+
+
+def measured(sample):
+    return sample["s21"] is not None and sample["nf"] is not None
+
+
+def summary(samples, name):
+    """One column of the summary table."""
+    figures = [sample for sample in samples if measured(sample)]
+    if len(figures) < 2:
+        raise ReportError(f"fewer than two samples gave figures on the {NETLISTS[name]}")
     failed = [sample for sample in samples if not sample["passed"]]
     passed = len(samples) - len(failed)
-    title = f"Yield at 1.08 V, {len(samples)} samples"
+    return [
+        str(len(samples)),
+        f"{min(s['seed'] for s in samples)} to {max(s['seed'] for s in samples)}",
+        f"{passed} ({100 * passed / len(samples):.1f} %)",
+        str(sum(sample["void"] for sample in samples)),
+        f"{statistics.mean(s['s21'] for s in figures):.3f} and {statistics.stdev(s['s21'] for s in figures):.3f}",
+        f"{statistics.mean(s['nf'] for s in figures):.3f} and {statistics.stdev(s['nf'] for s in figures):.3f}",
+        ", ".join(str(s["seed"]) for s in failed) or "none",
+    ]
+
+
+def worst(samples):
+    """The lowest-S21 and highest-NF tables of one netlist, ties going to the lower seed."""
+    orders = {"Lowest S21": lambda s: (s["s21"], s["seed"]), "Highest NF": lambda s: (-s["nf"], s["seed"])}
+    return {heading: [[str(s["seed"]), f"{s['s21']:.3f}", f"{s['nf']:.3f}", "yes" if s["passed"] else "no"]
+                      for s in sorted(filter(measured, samples), key=order)[:WORST]]
+            for heading, order in orders.items()}
+
+
+def shifts(runs):
+    """Layout minus schematic for each seed that gave figures on both, largest S21 shift first."""
+    pairs = [(layout, schematic) for layout, schematic in zip(runs["layout"], runs["schematic"])
+             if measured(layout) and measured(schematic)]
+    return sorted(({"seed": layout["seed"], "s21": (layout["s21"], schematic["s21"]),
+                    "shift": layout["s21"] - schematic["s21"], "nf": layout["nf"] - schematic["nf"]}
+                   for layout, schematic in pairs), key=lambda s: (-abs(s["shift"]), s["seed"]))
+
+
+def correlation(moved):
+    layout, schematic = zip(*(s["s21"] for s in moved))
+    try:
+        return (f"The correlation of S21 between the two netlists over the seeds is "
+                f"{statistics.correlation(layout, schematic):.2f}.")
+    except statistics.StatisticsError:
+        return "S21 does not vary over the seeds on one of the netlists, so the two have no correlation."
+
+
+def write(runs, count, commit):
+    moved = shifts(runs)
+    if len(moved) < 2:
+        raise ReportError("fewer than two seeds gave figures on both netlists")
+    title = f"Yield at 1.08 V, {count} samples"
+    labels = ["samples", "seeds", "passed", "void runs", "S21 at 1 GHz, mean and sigma (dB)",
+              "largest NF, mean and sigma (dB)", "seeds of the failing samples"]
+    columns = [summary(runs[name], name) for name in NETLISTS]
+    table = [[label] + [column[row] for column in columns] for row, label in enumerate(labels)]
     lines = [
         title, "=" * len(title), "",
-        f"Generated by ``{COMMAND}`` (``python -m locwell.lna.mc_full``) from the sample runs of ``signoff sim "
-        f"signoff/lna.toml yield --corner tt --samples {len(samples)} --at vdd=1.08``, on the {simulated} netlist of "
-        "the LNA. Each sample draws the kit's mismatch models with its own seed. A sample passes when S21 at 1 GHz is "
-        f"at least {S21_MIN:g} dB and NF from 0.2 to 2 GHz at most {NF_MAX:g} dB. A void run counts as a failure.",
+        f"Generated by ``{COMMAND}`` (``python -m locwell.lna.mc_full``) on the design of commit {commit}, from the "
+        f"sample runs of ``signoff sim signoff/lna.toml yield --corner tt --samples {count} --at vdd=1.08`` on the "
+        "extracted layout of the LNA and of the same command with ``--schematic`` on its schematic. Each sample draws "
+        "the kit's mismatch models with its own seed, and both netlists ran the same seed sample for sample. A sample "
+        f"passes when S21 at 1 GHz is at least {S21_MIN:g} dB and NF from 0.2 to 2 GHz at most {NF_MAX:g} dB. A void "
+        "run counts as a failure.",
         "",
-        list_table(["figure", "value"], [
-            ["samples", str(len(samples))],
-            ["seeds", f"{min(s['seed'] for s in samples)} to {max(s['seed'] for s in samples)}"],
-            ["passed", f"{passed} ({100 * passed / len(samples):.1f} %)"],
-            ["void runs", str(sum(sample["void"] for sample in samples))],
-            ["S21 at 1 GHz, mean and sigma (dB)", f"{statistics.mean(s['s21'] for s in measured):.3f} and "
-                                                  f"{statistics.stdev(s['s21'] for s in measured):.3f}"],
-            ["largest NF, mean and sigma (dB)", f"{statistics.mean(s['nf'] for s in measured):.3f} and "
-                                                f"{statistics.stdev(s['nf'] for s in measured):.3f}"],
-            ["seeds of the failing samples", ", ".join(str(s["seed"]) for s in failed) or "none"],
-        ]),
+        list_table(["figure"] + list(NETLISTS.values()), table),
     ]
-    worst_first = {"Lowest S21": lambda s: (s["s21"], s["seed"]), "Highest NF": lambda s: (-s["nf"], s["seed"])}
-    for heading, order in worst_first.items():
-        rows = [[str(s["seed"]), f"{s['s21']:.3f}", f"{s['nf']:.3f}", "yes" if s["passed"] else "no"]
-                for s in sorted(measured, key=order)[:WORST]]
-        lines += [heading, "~" * len(heading), "",
-                  list_table(["seed", "S21 at 1 GHz (dB)", "largest NF (dB)", "pass"], rows)]
+    header = ["seed", "S21 at 1 GHz (dB)", "largest NF (dB)", "pass"]
+    for name, label in NETLISTS.items():
+        for heading, rows in worst(runs[name]).items():
+            heading = f"{heading} on the {label}"
+            lines += [heading, "~" * len(heading), "", list_table(header, rows)]
+    heading = "Largest shift from schematic to layout"
+    rows = [[str(s["seed"]), f"{s['s21'][0]:.3f}", f"{s['s21'][1]:.3f}", f"{s['shift']:+.3f}", f"{s['nf']:+.3f}"]
+            for s in moved[:WORST]]
+    s21 = [s["shift"] for s in moved]
+    nf = [s["nf"] for s in moved]
+    lines += [heading, "~" * len(heading), "",
+              f"Over the {len(moved)} seeds that gave figures on both netlists, S21 on the extracted layout lies "
+              f"{statistics.mean(s21):+.3f} dB from the schematic on average (sigma {statistics.stdev(s21):.3f} dB), "
+              f"and NF {statistics.mean(nf):+.3f} dB (sigma {statistics.stdev(nf):.3f} dB). The extraction splits "
+              "each transistor into its fingers, and each finger draws its own mismatch, so a seed does not give the "
+              f"same draw on both netlists. {correlation(moved)} A single seed's shift holds the change of draw as "
+              "well as the wiring. The seeds whose S21 moves most are these, with each shift taken as layout minus "
+              "schematic.", "",
+              list_table(["seed", "S21 on the layout (dB)", "S21 on the schematic (dB)", "S21 shift (dB)",
+                          "NF shift (dB)"], rows)]
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Writes the report of the yield bench's mismatch samples.")
-    parser.add_argument("spec", help="the spec folder of the signoff sim run, which holds yield/ and values.csv")
+    parser = argparse.ArgumentParser(description="Writes the report of the yield bench's mismatch samples on the "
+                                                 "extracted layout and on the schematic.")
+    parser.add_argument("--layout", required=True, help="the spec folder of the signoff sim run on the extraction")
+    parser.add_argument("--schematic", required=True, help="the spec folder of the signoff sim --schematic run")
     parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--commit", required=True, help="the commit of the design, which the report names")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        samples = read_samples(Path(args.spec) / "yield", args.samples)
-        text = write(samples, netlist(args.spec))
+        runs = read_runs({"layout": args.layout, "schematic": args.schematic}, args.samples)
+        text = write(runs, args.samples, args.commit)
     except ReportError as error:
         print(f"mc_full: {error}", file=sys.stderr)
         return 1
