@@ -33,7 +33,9 @@ sizing: $(SETUP)
 # seeds; rewrites doc/yield_mc_full.rst from both. signoff sim exits 1 when the yield row is missed, so the other
 # run and the report go ahead all the same, and the status says so at the end.
 MC_SAMPLES := 500
-MC_SIM := signoff sim signoff/lna.toml yield --corner tt --samples $(MC_SAMPLES) --at vdd=1.08 -j $$(nproc)
+# nproc reads OMP_NUM_THREADS, which is 1 here, so it is left out of nproc's environment to count the cores.
+MC_SIM := signoff sim signoff/lna.toml yield --corner tt --samples $(MC_SAMPLES) --at vdd=1.08 \
+  -j $$(env -u OMP_NUM_THREADS nproc)
 mc-full: all
 	@status=0; commit=$$(git describe --always --dirty); \
 	rm -rf build/mc-full; mkdir -p build/mc-full; \
