@@ -8,7 +8,7 @@ Locwell is a Python library of layout primitives for the IHP SG13G2 1.2 V device
 make          # builds every primitive (GDS, .mag and SPICE schematic) and the LNA's schematic and layout into build/
 make check    # builds, runs pytest, runs signoff on both configurations and make node-caps, prints signoff/pending
 make sizing   # reruns the LNA sizing search and rewrites design/lna.toml
-make mc-full  # runs the yield bench on 500 mismatch samples and rewrites doc/yield_mc_full.rst
+make mc-full  # runs the yield bench on 500 mismatch samples, extracted and schematic, and rewrites doc/yield_mc_full.rst
 make sweep    # runs the path-gain ratio study and rewrites doc/path_ratio_study.csv, .rst and .png
 make node-caps   # extracts the LNA and prints the capacitance on IN, X, G3 and OUT against the sizing's model
 make extraction  # after signoff run: every row per corner, extracted beside schematic, into doc/lna_extracted.rst
@@ -41,7 +41,7 @@ The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by i
 
 ## LNA
 
-`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. The search is fed from the extraction: `design/parasitics.toml`, written by `python -m locwell.lna.parasitics` (`make parasitics`) from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts, and the evaluation gives each transistor the form that the extraction writes. The search takes about four minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells, and `python -m locwell.lna.layout` draws `build/gds/lna.gds` from the same design point, placed from a table of rows and device groups and routed one net family a function: every device as its primitive cell, a ptap ring around each device group and one around the block, supply rails and lines sized for 12 mA from the current-density table of the SG13G2 process specification, and a cap_cmim decoupling array over the output devices. `python -m locwell.lna.node_caps` sums the extracted capacitance on IN, X, G3 and OUT from `signoff extract`, `python -m locwell.lna.extraction` writes the table of every row per corner from the values files of `signoff run` and `signoff sim --schematic`, and `python -m locwell.lna.picture` draws the layout's PNG with KLayout. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there, and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `make mc-full` runs the yield bench on 500 mismatch samples through `signoff sim` and writes `doc/yield_mc_full.rst` with the yield, the worst samples and the seeds. `make sweep` runs the path-gain ratio study, `python -m locwell.lna.study sweep` and then `report`: about 45 s on 8 cores for 45 re-sized points and the design point. The sweep writes `doc/path_ratio_study.csv`, and the report step writes `doc/path_ratio_study.rst` and its plot from that file and fails on a missing or garbled point. A test reruns the sweep and compares the file, and another regenerates the report. The thesis relations sit in `locwell/lna/relations.py`, the decks and raw-file reading that the sizing, the report and the study share sit in `locwell/lna/evaluation.py`, and the reading of an extracted netlist that the node script, the loss budget and the parasitics share sits in `locwell/lna/netlist.py`. `make loss-budget` (`locwell/lna/loss_budget.py`) runs the rf bench on the last extraction as it is, with its wiring capacitance and resistance taken out, in all and net by net, and with each net family's capacitance halved, names the family that moves each figure most, and fails unless its extracted row equals signoff's. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, the start-up, the sign-off benches with their second methods, the faults of the design point, the study's outcome, the layout with its figures after extraction, its node capacitance, its faults and the bench times, and the three rounds of the closure on the extraction.
+`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. The search is fed from the extraction: `design/parasitics.toml`, written by `python -m locwell.lna.parasitics` (`make parasitics`) from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts, and the evaluation gives each transistor the form that the extraction writes. The search takes about four minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells, and `python -m locwell.lna.layout` draws `build/gds/lna.gds` from the same design point, placed from a table of rows and device groups and routed one net family a function: every device as its primitive cell, a ptap ring around each device group and one around the block, supply rails and lines sized for 12 mA from the current-density table of the SG13G2 process specification, and a cap_cmim decoupling array over the output devices. `python -m locwell.lna.node_caps` sums the extracted capacitance on IN, X, G3 and OUT from `signoff extract`, `python -m locwell.lna.extraction` writes the table of every row per corner from the values files of `signoff run` and `signoff sim --schematic`, and `python -m locwell.lna.picture` draws the layout's PNG with KLayout. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there, and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `make mc-full` runs the yield bench on 500 mismatch samples through `signoff sim`, on the extracted layout and then on the schematic with the same seeds, and writes `doc/yield_mc_full.rst` with the yield of each, their worst samples and seeds, and the shift between the two. `make sweep` runs the path-gain ratio study, `python -m locwell.lna.study sweep` and then `report`: about 45 s on 8 cores for 45 re-sized points and the design point. The sweep writes `doc/path_ratio_study.csv`, and the report step writes `doc/path_ratio_study.rst` and its plot from that file and fails on a missing or garbled point. A test reruns the sweep and compares the file, and another regenerates the report. The thesis relations sit in `locwell/lna/relations.py`, the decks and raw-file reading that the sizing, the report and the study share sit in `locwell/lna/evaluation.py`, and the reading of an extracted netlist that the node script, the loss budget and the parasitics share sits in `locwell/lna/netlist.py`. `make loss-budget` (`locwell/lna/loss_budget.py`) runs the rf bench on the last extraction as it is, with its wiring capacitance and resistance taken out, in all and net by net, and with each net family's capacitance halved, names the family that moves each figure most, and fails unless its extracted row equals signoff's. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, the start-up, the sign-off benches with their second methods, the faults of the design point, the study's outcome, the layout with its figures after extraction, its node capacitance, its faults and the bench times, and the three rounds of the closure on the extraction.
 
 ## Sign-off
 
