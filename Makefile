@@ -3,6 +3,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
+# nproc reads OMP_NUM_THREADS, which is 1 here, so it is left out of nproc's environment to count the cores.
+CORES := $(shell env -u OMP_NUM_THREADS nproc)
+
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
@@ -33,9 +36,7 @@ sizing: $(SETUP)
 # seeds; rewrites doc/yield_mc_full.rst from both. signoff sim exits 1 when the yield row is missed, so the other
 # run and the report go ahead all the same, and the status says so at the end.
 MC_SAMPLES := 500
-# nproc reads OMP_NUM_THREADS, which is 1 here, so it is left out of nproc's environment to count the cores.
-MC_SIM := signoff sim signoff/lna.toml yield --corner tt --samples $(MC_SAMPLES) --at vdd=1.08 \
-  -j $$(env -u OMP_NUM_THREADS nproc)
+MC_SIM := signoff sim signoff/lna.toml yield --corner tt --samples $(MC_SAMPLES) --at vdd=1.08 -j $(CORES)
 mc-full: all
 	@status=0; commit=$$(git describe --always --dirty); \
 	rm -rf build/mc-full; mkdir -p build/mc-full; \
@@ -106,10 +107,10 @@ parasitics: $(SETUP)
 # status is left aside, and the table fails on any values file that a run did not write.
 extraction: lna
 	rm -rf build/schematic
-	signoff sim signoff/lna.toml rf --schematic -j $$(nproc) --out build/schematic/rf > build/schematic-rf.out 2>&1 || true
-	signoff sim signoff/lna.toml yield --schematic --corner tt --samples 40 --at vdd=1.08 -j $$(nproc) \
+	signoff sim signoff/lna.toml rf --schematic -j $(CORES) --out build/schematic/rf > build/schematic-rf.out 2>&1 || true
+	signoff sim signoff/lna.toml yield --schematic --corner tt --samples 40 --at vdd=1.08 -j $(CORES) \
 	  --out build/schematic/yield > build/schematic-yield.out 2>&1 || true
-	signoff sim signoff/lna.toml startup --schematic -j $$(nproc) --out build/schematic/startup \
+	signoff sim signoff/lna.toml startup --schematic -j $(CORES) --out build/schematic/startup \
 	  > build/schematic-startup.out 2>&1 || true
 	$(PYTHON) -m locwell.lna.extraction build/signoff/lna/spec/values.csv build/schematic/rf/spec/values.csv \
 	  build/schematic/yield/spec/values.csv build/schematic/startup/spec/values.csv --out doc/lna_extracted.rst
