@@ -37,12 +37,65 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 
 Every RF transistor has its gate contacted at both ends of every finger, with Metal1 gate bars joined by a strap on each side. Source and drain columns rise to Metal2 through two Via1 cuts at the end that faces their bus, and narrow to the contact's width beyond them, so that they face each other on Metal1 alone along the finger; they join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
 
-The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), and a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. `doc/primitives.rst` describes each cell and gives its figures.
+The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), and a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. The notes Layout primitives describe each cell, and their section Figures gives the cells' figures.
 
 ## LNA
 
-`design/lna.toml` is the LNA's design point, written by `python -m locwell.lna.sizing` (`make sizing`), a bounded search of 480 candidates from a fixed seed that simulates each candidate at four corners in a process pool sized from the machine's cores. The search is fed from the extraction: `design/parasitics.toml`, written by `python -m locwell.lna.parasitics` (`make parasitics`) from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts, and the evaluation gives each transistor the form that the extraction writes. The search takes about four minutes on 8 cores. A test reruns it and checks that the file comes out unchanged. `make lna` writes `build/spice/lna.spice` from the design point, with each device one of the primitive cells, and `python -m locwell.lna.layout` draws `build/gds/lna.gds` from the same design point, placed from a table of rows and device groups and routed one net family a function: every device as its primitive cell, a ptap ring around each device group and one around the block, supply rails and lines sized for 12 mA from the current-density table of the SG13G2 process specification, and a cap_cmim decoupling array over the output devices. `python -m locwell.lna.node_caps` sums the extracted capacitance on IN, X, G3 and OUT from `signoff extract`, `python -m locwell.lna.extraction` writes the table of every row per corner from the values files of `signoff run` and `signoff sim --schematic`, and `python -m locwell.lna.picture` draws the layout's PNG with KLayout. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there, and writes `doc/lna_figures.rst`, which a test also regenerates and compares. `make mc-full` runs the yield bench on 500 mismatch samples through `signoff sim`, on the extracted layout and then on the schematic with the same seeds, and writes `doc/yield_mc_full.rst` with the yield of each, their worst samples and seeds, and the shift between the two. `make sweep` runs the path-gain ratio study, `python -m locwell.lna.study sweep` and then `report`: about 45 s on 8 cores for 45 re-sized points and the design point. The sweep writes `doc/path_ratio_study.csv`, and the report step writes `doc/path_ratio_study.rst` and its plot from that file and fails on a missing or garbled point. A test reruns the sweep and compares the file, and another regenerates the report. The thesis relations sit in `locwell/lna/relations.py`, the decks and raw-file reading that the sizing, the report and the study share sit in `locwell/lna/evaluation.py`, and the reading of an extracted netlist that the node script, the loss budget and the parasitics share sits in `locwell/lna/netlist.py`. `make loss-budget` (`locwell/lna/loss_budget.py`) runs the rf bench on the last extraction as it is, with its wiring capacitance and resistance taken out, in all and net by net, and with each net family's capacitance halved, names the family that moves each figure most, and fails unless its extracted row equals signoff's. `doc/lna_design.rst` gives the design, the bias decision, the sizing method and its results, the start-up, the sign-off benches with their second methods, the faults of the design point, the study's outcome, the layout with its figures after extraction, its node capacitance, its faults and the bench times, and the three rounds of the closure on the extraction.
+The LNA is an inductorless noise-cancelling amplifier for a wideband receive input, with the ports IN, OUT, VDD and VSS. M1 with the rppd feedback resistor Rf and the PMOS load P1 forms the input stage at X. The auxiliary M2 runs from IN to OUT, and the follower M3 is fed from X through Cc, with Rb3 from VDD and P2 at OUT. A constant-gm core biases P1 and P2, and a start-up branch brings the core up from a supply ramp. Every device is one of the primitive cells.
+
+The design point is `design/lna.toml`, which `make sizing` (`python -m locwell.lna.sizing`) writes. The sizing is a bounded search of 480 candidates from a fixed seed, and each candidate is simulated at tt, ss_hot, ff_hot and ff_cold in a process pool sized from the machine's cores. A test reruns the search and checks that the file comes out unchanged.
+
+The search is fed from the extraction. `design/parasitics.toml`, which `make parasitics` writes from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts. The evaluation gives each transistor the form that the extraction writes.
+
+`make lna` writes the schematic and the layout from the design point. The layout generator places the block from a table of rows and device groups and routes it one net family a function. Each device group has a ptap ring, and another ring runs around the block. The supply rails and lines are sized for 12 mA from the current-density table of the SG13G2 process specification, and a cap_cmim decoupling array is stacked over the output devices. The LNA design notes give the floorplan and the lines in section Layout.
+
+The thesis relations are held in `locwell/lna/relations.py`. The decks and raw-file reading that the sizing, the report and the study share are in `locwell/lna/evaluation.py`, and the reading of an extracted netlist that the node script, the loss budget and the parasitics share is in `locwell/lna/netlist.py`. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there and writes the figures of the design point, which a test regenerates and compares.
+
+The figures are in the LNA design notes, which include the tables that the studies write. Section Figures of the design point holds the report, and section Layout holds the rows after extraction beside the schematic's (Figures after extraction), the crossings of the operating range (Crossings) and the benches with a supply lead (Supply lead). The 500-sample yield on the extraction and on the schematic is the report Yield at 1.08 V, 500 samples, which section Figures on the schematic sums up. The loss budget is in section Closure on the extraction, Loss budget. The notes also give the bias decision, the sizing method, the start-up, the second methods of the benches, the faults, the path-gain ratio study and the three rounds of the closure.
 
 ## Sign-off
 
-`signoff/primitives.toml` holds the eighteen cells with RC extraction and three benches on `rf_nmos_w5_nf50`. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased, and `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. fT is a row of the specification, and fmax, Re(1/y11), the wiring and the area are stretch goals. `signoff/lna.toml` includes the locked specification `signoff/lna.limits.toml`, copied unchanged from the project's lock. It holds the LNA's layout and schematic, with RC extraction, and three benches. `benches/rf.sp` computes every small-signal row at a corner (supply current, S-parameters, the -3 dB frequency, NF, the figure of merit and mu), `benches/yield.sp` gives S21, NF and the pass flag of one mismatch sample, and `benches/startup.sp` ramps the supply from 0 V and compares the settled current with the operating point. The rf bench's post script, `python3 -m locwell.lna.rf_post`, runs with the `python3` on the path and needs only its standard library. Seven `[[fault]]` entries plant the patches of `tests/faults/`: the Rf length and M2 width patches, each on its named row and a second row, the removed start-up device, the opened feedback via (on LVS) and the cut spacing (on DRC). Each rebuilds the LNA with `make lna`. The benches run on the extracted netlist at the four corners. Every binding row holds after extraction at the four corners. The fault entry that is not caught, the stretch rows and goals that miss, and everything else that the specification names and that is not built yet stand in `signoff/pending` with their figures.
+`make check` runs `signoff run` on two configurations side by side, `signoff/primitives.toml` and `signoff/lna.toml`. Each run prints its verdict on its last line, and section Tools says which verdict is signed off. `signoff help` describes the configuration keys, the checks and the verdicts.
+
+`signoff/primitives.toml` holds the eighteen cells with RC extraction at tt, ss_hot and ff_cold, and three benches on `rf_nmos_w5_nf50`. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. fT is a row of the specification, and fmax, Re(1/y11), the wiring and the area are stretch goals. This configuration carries its own corners and rows, since the lock holds no limits file for the primitives.
+
+`signoff/lna.toml` includes `signoff/lna.limits.toml`, the locked specification of the LNA with its corners, binding rows, start-up rows and stretch rows. That file is an unchanged copy of the project's lock and is not edited here. When the lock changes, the copy is renewed from the project's root with `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` does not name the lock's folder. The lock check of `signoff run` compares the copy with the lock, and `signoff lock` makes the same comparison alone. The configuration adds the LNA's layout and schematic with RC extraction, the benches below and the fault entries.
+
+| bench | deck or command | gives |
+|---|---|---|
+| `rf` | `benches/rf.sp`, post script `python3 -m locwell.lna.rf_post` | every small-signal row at a corner (supply current, S-parameters, the -3 dB frequency, NF, the figure of merit and mu) |
+| `yield` | `benches/yield.sp` | S21, NF and the pass flag of one mismatch sample |
+| `startup` | `benches/startup.sp` | the settled current after a supply ramp from 0 V, against the operating point |
+| `supply_lead`, `supply_lead_startup` | `benches/supply_lead.sp`, `benches/supply_lead_startup.sp` | the rf and startup benches with a pad and bond wire in each supply lead, read by `make supply-lead` alone |
+| `headroom` | `python3 -m locwell.lna.headroom` | Vds less Vdsat of each transistor of the signal path and the bias cell at the rf bench's operating point, read by `make crossings` alone |
+
+The rows read the rf, yield and startup benches. They run on the extracted netlist at the four locked corners (tt, ss_hot, ff_cold and ff_hot), the yield row at tt alone. The rf bench's post script runs with the `python3` on the path and needs only Python's standard library. After extraction every binding row holds at the four corners (`signoff run signoff/lna.toml` on the final layout, in the LNA design notes, section Figures after extraction).
+
+Seven `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuilds the LNA with `make lna`. The Rf length and M2 width patches each have an entry on their named row and one on a second row. The removed start-up device is entered on `startup_settle`, the opened feedback via on LVS and the cut spacing on DRC.
+
+`signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the five crossing corners that `make crossings` needs. Only that target reads it, and nothing gates on it.
+
+`signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan and the node capacitance that the final layout misses, the crossings and the supply lead that miss their rows, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
+
+### Make targets
+
+| target | runs | writes | in CI |
+|---|---|---|---|
+| `all` | `primitives` and `lna` | as those two | yes |
+| `primitives` | `python -m locwell.build` on the catalog | `build/gds/`, `build/mag/` and `build/spice/` for every cell | yes |
+| `lna` | `python -m locwell.lna.design` and `python -m locwell.lna.layout` on `design/lna.toml` | `build/spice/lna.spice`, `build/gds/lna.gds`, `build/mag/lna.mag` | yes |
+| `sizing` | `python -m locwell.lna.sizing`, the search fed from `design/parasitics.toml` | `design/lna.toml`, runs in `build/runs/sizing/` | no (a test reruns the search) |
+| `mc-full` | the yield bench on 500 mismatch samples at tt and 1.08 V through `signoff sim`, on the extraction and then on the schematic with the same seeds | `build/mc-full/`, `doc/yield_mc_full.rst` with the yield of each, their worst samples and seeds, and the shift between the two | no |
+| `sweep` | the path-gain ratio study on 45 re-sized points and the design point (`python -m locwell.lna.study sweep`), then its report, which fails on a missing or garbled point | `doc/path_ratio_study.csv`, `.rst` and `.png`, runs in `build/runs/study/` | no (tests rerun the sweep and the report) |
+| `crossings` | the rf and headroom benches at each crossing of `signoff/lna_crossings.toml` and the startup bench at the first two, on the extraction | `build/crossings/`, `doc/lna_crossings.rst` | no |
+| `supply-lead` | the rf and startup benches with 1 nH and 0.2 ohm in each supply lead, beside the same benches without, at tt and ss_hot on the extraction | `build/supply-lead/`, `doc/lna_supply_lead.rst` | no |
+| `picture` | `python -m locwell.lna.picture` through KLayout's layout view | `doc/lna_layout.png` | no |
+| `node-caps` | `signoff extract signoff/lna.toml lna`, then the capacitance on IN, X, G3 and OUT against the sizing's model, printed (only a netlist that cannot be read fails) | `build/extracted/lna.spice`, logs in `build/node-caps/` | yes |
+| `extraction` | after a sign-off run, the rf, yield and startup benches on the schematic through `signoff sim --schematic`, then `python -m locwell.lna.extraction` on both values files for every row per corner, extracted beside schematic | `build/schematic/`, `doc/lna_extracted.rst` | no |
+| `loss-budget` | after a sign-off run, the rf bench on the extraction as it is, with its wiring capacitance and resistance taken out in all and net by net, and with each net family's capacitance halved. It names the family that moves each figure most and fails unless its extracted row equals signoff's. `FIRST=folder` budgets the first layout instead, and `JOBS` caps the simulations | `build/runs/loss_budget/`, `doc/lna_loss_budget.rst` (`doc/lna_loss_budget_first.rst` with `FIRST`) | no |
+| `parasitics` | after a sign-off run, `python -m locwell.lna.parasitics` on the extraction for the lumped parasitics that feed the sizing | `design/parasitics.toml` | no |
+| `test` | pytest | nothing | no (`check` runs the same pytest) |
+| `check` | `all`, pytest, `signoff run` on both configurations, `make node-caps`, then prints `signoff/pending` | `build/signoff-primitives.out`, `build/signoff-lna.out`, `build/signoff/primitives/`, `build/signoff/lna/` | yes |
+| `clean` | removes `build/` | nothing | no |
+
+`make check` is the project's test command, and `.ci/run` calls it. It fails when pytest, a sign-off run or `make node-caps` fails. We run the longer studies (`mc-full`, `sweep`, `crossings` and `supply-lead`) outside CI, and `sizing` and `picture` as well. The closure targets `extraction`, `loss-budget` and `parasitics` read the last sign-off run of the LNA in `build/signoff/lna/`, so they follow a `signoff run signoff/lna.toml` or a `make check`.
