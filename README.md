@@ -35,7 +35,7 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 | `cmim_w6_l6_1x2`, `cmim_w10_l10_2x2`, `cmim_w18_l18_2x2` | cap_cmim units on one Metal5 plate under one TopMetal1 plate, about 0.11, 0.6 and 2 pF |
 | `mirror_nmos_w1_l1_nf4_x1`, `mirror_pmos_w2_l1_nf2_x2`, `mirror_pmos_w4_l0p3_nf2_x16` | current mirrors on one finger grid, ratio 1, 2 and 16 by finger count |
 
-Every RF transistor has its gate contacted at both ends of every finger, with Metal1 gate bars joined by a strap on each side. Source and drain columns rise to Metal2 through two Via1 cuts at the end that faces their bus, and narrow to the contact's width beyond them, so that they face each other on Metal1 alone along the finger; they join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
+Every RF transistor has its fingers contacted from the source side alone, on a Metal1 gate bar joined to a strap. A cell with a column tied to the gate, such as the mirror, keeps a gate bar at both ends. Source and drain columns rise to Metal2 through two Via1 cuts at the end that faces their bus, and narrow to the contact's width beyond them, so that they face each other on Metal1 alone along the finger; they join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
 
 The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), and a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. The notes Layout primitives describe each cell, and their section Figures gives the cells' figures.
 
