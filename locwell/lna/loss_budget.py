@@ -8,7 +8,7 @@ from pathlib import Path
 from locwell import spice
 from locwell.lna import benches, netlist, rf_post
 from locwell.lna.evaluation import corners, workers
-from locwell.lna.extraction import ExtractionError, read_values
+from locwell.lna.values import ValuesError, read_values
 from locwell.lna.figures import FigureError
 from locwell.lna.netlist import NetlistError, net, terminals, value
 from locwell.magic import BUILD, ROOT
@@ -266,7 +266,7 @@ def main(argv=None):
         finite_figures(found)
         compare(found, values)
         text = report(found, args.netlist, args.command, args.commit)
-    except (BudgetError, ExtractionError, FigureError, NetlistError, spice.SpiceError) as error:
+    except (BudgetError, ValuesError, FigureError, NetlistError, spice.SpiceError) as error:
         print(f"loss_budget: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
