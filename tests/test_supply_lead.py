@@ -79,7 +79,7 @@ def test_figure_just_past_its_limit_is_bold(tmp_path, figure, value, bold):
     assert (f"**{value:.4g}**" in text) == bold
 
 
-# BENCH BY HAND
+# SUPPLY CURRENT AGAINST A HAND VALUE
 # A 10 ohm stand-in across the supply draws 1.2 V over 10.4 ohm through the two leads.
 
 STAND_IN = """.subckt lna IN OUT VDD VSS

@@ -49,15 +49,21 @@ class Netlist:
     after: list           # statements behind it
 
 
-def read(path, cell=CELL):
-    """The subcircuit cell of an extracted netlist with the statements around it. A missing or empty file, a
-    missing subcircuit or one without .ends fails."""
+def netlist_text(path):
+    """The path and text of a netlist file. A missing or empty file fails."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist at {path}")
     text = path.read_text(errors="replace")
     if not text.strip():
         raise NetlistError(f"{path} is empty")
+    return path, text
+
+
+def read(path, cell=CELL):
+    """The subcircuit cell of an extracted netlist with the statements around it. A missing or empty file, a
+    missing subcircuit or one without .ends fails."""
+    path, text = netlist_text(path)
     before, elements, after, ports = [], [], [], None
     state = "before"
     for number, words in statements(text, path):
@@ -80,12 +86,7 @@ def read(path, cell=CELL):
 def subcircuits(path):
     """{name: (ports, elements)} of every subcircuit in a netlist, names in lower case. A missing or empty file, a
     subcircuit inside another or one without .ends fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"no netlist at {path}")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise NetlistError(f"{path} is empty")
+    path, text = netlist_text(path)
     found, inside = {}, None
     for number, words in statements(text, path):
         card = words[0].lower()
