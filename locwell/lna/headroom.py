@@ -58,8 +58,7 @@ def devices(path, cell=CELL):
     out = []
 
     def walk(name, prefix, nets):
-        ports, elements = found[name]
-        for number, words in elements:
+        for number, words in found[name][1]:
             if words[0][0].lower() != "x":
                 continue
             nodes, rest = netlist.terminals(words)
@@ -109,8 +108,7 @@ def roles(schematic, cell=CELL):
     for _, words in found[cell.lower()][1]:
         model = netlist.terminals(words)[1][0].lower() if words[0][0].lower() == "x" else ""
         if model in found:
-            ports, inner = found[model]
-            mos = [w for _, w in inner if w[0][0].lower() == "x" and netlist.terminals(w)[1][0].lower() in MODELS]
+            mos = [w for _, w in found[model][1] if w[0][0].lower() == "x" and netlist.terminals(w)[1][0].lower() in MODELS]
             if len(mos) > 1:
                 for element in mos:
                     cell_ports[f"{words[0].lower()}.{element[0].lower()}"] = element[1].lower()
