@@ -118,9 +118,10 @@ both are given.
        fault has a narrow rebuild, and no binding corner or row is dropped.
      - The timing table in the LNA design notes (section Layout, Bench timing): rf 5.1 s, yield 2.1 to 2.9 s a sample and startup 50 to 62 s a point on the extracted
        netlist at tt, against the planning estimate of 1.4 s for rf. ``signoff run signoff/lna.toml`` took 17 minutes at commit cfd3b8b, of which the faults check ran the
-       start-up fault's 16 points one after another for about 13 minutes. ``.ci/run`` on a clean clone of commit 46dc98e printed a CI wall time of 1,559 s, and on one of commit 7a81ab6,
-       the final layout, 1,305 s on 8 cores, with 356 s of pytest and 807 s for the LNA's faults check, against the
-       budget of 60 minutes. It has not been measured on two cores. No corner or row is dropped.
+       start-up fault's 16 points one after another for about 13 minutes. ``.ci/run`` on a clean clone of commit 7a81ab6, the final layout, took 1,305 s on 8 cores.
+       The startup bench's coarser step bound (39.0 s to 8.2 s a point, the settle ratio within 5e-6) and one ngspice thread in the project's own runs
+       then brought ``.ci/run`` to 444 s on 8 cores (commit 0d7aec0) and 898 s pinned to two cores (commit 98c26a7), against the budget of 60 minutes
+       (LNA design notes, Layout, Bench timing). No corner, row, sample or fault is dropped.
    * - 9
      - Follower bias cannot hold OUT at 1.08 V
      - With body effect the gate-source voltage of M3 is 0.67 to 0.72 V, so an output window of 0.35 to 0.6 V would need a gate bias of 1.02 to 1.3 V, above the 1.08 V rail.
