@@ -2,7 +2,7 @@ import pytest
 
 from locwell.lna import crossings
 from locwell.lna.crossings import Crossing, CrossingError
-from locwell.lna.values import ValuesError
+from locwell.lna.values import ValuesError, marked
 
 LIMITS = crossings.rows()
 RF_VALUES = {"s21_1g": 12.5, "bw": 2.2, "s11": -10.0, "nf": 3.2, "idd": 8.1, "s22": -11.4, "s12": -30.2,
@@ -35,7 +35,8 @@ ONE = Crossing("ss_cold", 1.08, -40, False, "ss, -40 C, wcs")
     ("bw", float("nan"), True),
 ])
 def test_value_just_past_a_limit_misses(row, value, missed):
-    assert crossings.misses(value, LIMITS[row]) == missed
+    assert crossings.missed_rows({row: value}, LIMITS, bool(LIMITS[row].get("stretch"))) == ([row] if missed else [])
+    assert marked(value, LIMITS[row]).startswith("**") == missed
 
 
 def test_limits_file_without_a_row_fails(tmp_path):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from locwell.lna import headroom
-from locwell.lna.values import LIMITS, ValuesError, limit_text, meets, read_limits, read_values
+from locwell.lna.values import LIMITS, ValuesError, limit_text, marked, meets, read_limits, read_values
 from locwell.magic import ROOT
 from locwell.rst import list_table
 
@@ -70,11 +70,6 @@ def rows(path=LIMITS):
     if missing:
         raise CrossingError(f"{path} has no row {', '.join(missing)}")
     return found
-
-
-def misses(value, spec):
-    """Whether value misses the row's limits; a NaN misses."""
-    return not meets(spec, [value])
 
 
 # RUNS
@@ -154,13 +149,9 @@ def read(crossings, folder, limits):
 # REPORT
 
 def missed_rows(figures, limits, stretch):
+    """The rows of one kind that the figures miss; a NaN misses."""
     return [name for name, value in figures.items()
-            if bool(limits[name].get("stretch")) == stretch and misses(value, limits[name])]
-
-
-def cell(value, name, limits):
-    text = f"{value:.4g}" if name not in ("s21_1g", "bw", "s11", "nf", "idd") else f"{value:.2f}"
-    return f"**{text}**" if misses(value, limits[name]) else text
+            if bool(limits[name].get("stretch")) == stretch and not meets(limits[name], [value])]
 
 
 def write(found, limits):
@@ -174,7 +165,7 @@ def write(found, limits):
     body = []
     for crossing, figures, devices in found:
         name, least = headroom.least(devices)
-        body.append([crossing.label, crossing.what, *(cell(figures[row], row, limits) for row in RF_COLUMNS),
+        body.append([crossing.label, crossing.what, *(marked(figures[row], limits[row]) for row in RF_COLUMNS),
                      f"{least:.1f} ({name})", ", ".join(missed_rows(figures, limits, False)) or "none",
                      ", ".join(missed_rows(figures, limits, True)) or "none"])
     lines += [list_table(header, body), ""]
@@ -188,7 +179,7 @@ def write(found, limits):
     lines += [heading, "-" * len(heading), ""]
     startup = [(crossing, figures) for crossing, figures, _ in found if crossing.startup]
     lines += [list_table(["crossing", *(f"{row} ({limit_text(limits[row])})" for row in STARTUP_ROWS)],
-                         [[crossing.label, *(cell(figures[row], row, limits) for row in STARTUP_ROWS)]
+                         [[crossing.label, *(marked(figures[row], limits[row]) for row in STARTUP_ROWS)]
                           for crossing, figures in startup]), ""]
     return "\n".join(lines)
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from locwell import spice
-from locwell.lna.values import LIMITS, ValuesError, limit_text, meets, read_limits
+from locwell.lna.values import LIMITS, ValuesError, limit_text, marked, read_limits
 from locwell.magic import ROOT
 from locwell.rst import list_table
 from locwell.spice import SpiceError
@@ -99,10 +99,6 @@ def read(folder=FOLDER, limits=LIMITS):
 
 # REPORT
 
-def cell(value, spec):
-    return f"**{value:.4g}**" if not meets(spec, [value]) else f"{value:.4g}"
-
-
 def write(specs, names, rf, startup):
     title = "LNA with its supply leads"
     lines = [title, "=" * len(title), "",
@@ -114,7 +110,7 @@ def write(specs, names, rf, startup):
     for key in sorted(rf[PAIRS["rf"][0]]):
         for bench, leads in zip(PAIRS["rf"], ("none", "VDD and VSS")):
             found = rf[bench][key]
-            body.append([key[0], leads, *(cell(found[names[row]], specs[row]) for row in RF_ROWS)])
+            body.append([key[0], leads, *(marked(found[names[row]], specs[row]) for row in RF_ROWS)])
     lines += [list_table(header, body), ""]
     heading = "Start-up"
     lines += [heading, "-" * len(heading), ""]
@@ -124,7 +120,7 @@ def write(specs, names, rf, startup):
     body = []
     for key in sorted(startup[PAIRS["startup"][0]]):
         body.append([key[0], f"{key[1]:g}", f"{key[2]:g}",
-                     *(cell(startup[bench][key][names[row]], specs[row]) for row in STARTUP_ROWS
+                     *(marked(startup[bench][key][names[row]], specs[row]) for row in STARTUP_ROWS
                        for bench in PAIRS["startup"])])
     lines += [list_table(header, body), ""]
     return "\n".join(lines)

@@ -70,3 +70,9 @@ def meets(spec, found):
     """Whether every value holds the row's limits; a yield row is a mean and holds as one."""
     return all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
                for value in found)
+
+
+def marked(value, spec, digits=4):
+    """value for a report's table, in bold where it misses the row's limits. A NaN misses."""
+    text = f"{value:.{digits}g}"
+    return text if meets(spec, [value]) else f"**{text}**"
