@@ -114,16 +114,6 @@ def test_highest_noise_figure_comes_first_wherever_it_lies(tmp_path, netlist, or
     assert rows(text, f"Highest NF on the {TITLES[netlist]}")[:3] == [seeds[4.0], seeds[3.5], seeds[3.0]]
 
 
-def test_largest_s21_shift_comes_first_whatever_its_sign(tmp_path):
-    layout = [(1, log(12.0, 3.0, 1)), (2, log(11.0, 3.0, 1)), (3, log(12.5, 3.0, 1))]
-    schematic = [(1, log(12.2, 3.0, 1)), (2, log(12.0, 3.0, 1)), (3, log(12.0, 3.0, 1))]
-    code, text = report(tmp_path, layout, schematic)
-    assert code == 0
-    assert rows(text, "Largest shift from schematic to layout") == [2, 3, 1]
-    assert "     - -1.000\n" in text and "     - +0.500\n" in text
-    assert "lies -0.233 dB from the schematic on average" in text
-
-
 def test_sample_on_both_limits_passes(tmp_path):
     code, text = report(tmp_path, [(1, log(10.0, 4.5, 1)), (2, log(12.0, 3.0, 1))])
     assert code == 0

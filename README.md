@@ -85,7 +85,7 @@ Seven `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 | `primitives` | `python -m locwell.build` on the catalog | `build/gds/`, `build/mag/` and `build/spice/` for every cell | yes |
 | `lna` | `python -m locwell.lna.design` and `python -m locwell.lna.layout` on `design/lna.toml` | `build/spice/lna.spice`, `build/gds/lna.gds`, `build/mag/lna.mag` | yes |
 | `sizing` | `python -m locwell.lna.sizing`, the search fed from `design/parasitics.toml` | `design/lna.toml`, runs in `build/runs/sizing/` | no (a test reruns the search) |
-| `mc-full` | the yield bench on 500 mismatch samples at tt and 1.08 V through `signoff sim`, on the extraction and then on the schematic with the same seeds | `build/mc-full/`, `doc/yield_mc_full.rst` with the yield of each, their worst samples and seeds, and the shift between the two | no |
+| `mc-full` | the yield bench on 500 mismatch samples at tt and 1.08 V through `signoff sim`, on the extraction and then on the schematic with the same seeds | `build/mc-full/`, `doc/yield_mc_full.rst` with the yield of each, their worst samples and seeds | no |
 | `sweep` | the path-gain ratio study on 45 re-sized points and the design point (`python -m locwell.lna.study sweep`), then its report, which fails on a missing or garbled point | `doc/path_ratio_study.csv`, `.rst` and `.png`, runs in `build/runs/study/` | no (tests rerun the sweep and the report) |
 | `crossings` | the rf and headroom benches at each crossing of `signoff/lna_crossings.toml` and the startup bench at the first two, on the extraction | `build/crossings/`, `doc/lna_crossings.rst` | no |
 | `supply-lead` | the rf and startup benches with 1 nH and 0.2 ohm in each supply lead, beside the same benches without, at tt and ss_hot on the extraction | `build/supply-lead/`, `doc/lna_supply_lead.rst` | no |
