@@ -103,8 +103,8 @@ parasitics: $(SETUP)
 	$(PYTHON) -m locwell.lna.parasitics $(SIGNED)/netlists/lna.spice
 
 # Every row per corner, extracted beside schematic: reads the values of the last signoff run of the LNA and runs
-# the three benches on the schematic. Rewrites doc/lna_extracted.rst. signoff sim exits 1 on a missed row, so its
-# status is left aside, and the table fails on any values file that a run did not write.
+# the five benches of the rows on the schematic. Rewrites doc/lna_extracted.rst. signoff sim exits 1 on a missed row,
+# so its status is left aside, and the table fails on any values file that a run did not write.
 extraction: lna
 	rm -rf build/schematic
 	signoff sim signoff/lna.toml rf --schematic -j $(CORES) --out build/schematic/rf > build/schematic-rf.out 2>&1 || true
@@ -112,8 +112,11 @@ extraction: lna
 	  --out build/schematic/yield > build/schematic-yield.out 2>&1 || true
 	signoff sim signoff/lna.toml startup --schematic -j $(CORES) --out build/schematic/startup \
 	  > build/schematic-startup.out 2>&1 || true
+	signoff sim signoff/lna.toml twotone compression --schematic --corner tt -j $(CORES) \
+	  --out build/schematic/large_signal > build/schematic-large_signal.out 2>&1 || true
 	$(PYTHON) -m locwell.lna.extraction build/signoff/lna/spec/values.csv build/schematic/rf/spec/values.csv \
-	  build/schematic/yield/spec/values.csv build/schematic/startup/spec/values.csv --out doc/lna_extracted.rst
+	  build/schematic/yield/spec/values.csv build/schematic/startup/spec/values.csv \
+	  build/schematic/large_signal/spec/values.csv --out doc/lna_extracted.rst
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from locwell.lna.figures import ROUNDING, FigureError
-from locwell.lna.rf_post import read_table, run
+from locwell.lna.post import read_table, run
 
 # The post script of benches/rfmos_twoport.sp. signoff runs it from the project's root after each run of the deck,
 # as python3 -m locwell.rfmos_post, so it keeps to the standard library.

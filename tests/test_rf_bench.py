@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from locwell import spice
-from locwell.lna import benches, design, figures, rf_post
+from locwell.lna import benches, figures, post, rf_post
 
 # STAND-INS
 # Ideal two-ports in place of the LNA, whose figures follow in closed form. Each has a 1 kohm load on the supply.
@@ -79,7 +79,7 @@ def test_source_resistor_at_instance_temperature_fails_the_series_resistor_check
     deck = deck.replace("Rs1 source1 port1 50 noisy=0", "Rs1 source1 port1 50 temp=16.85")
     assert "temp=16.85" in deck
     spice.run(deck, tmp_path, [])
-    noise = rf_post.read_table(tmp_path / "noise.txt", [("frequency", False), ("inoise_spectrum", False)])
+    noise = post.read_table(tmp_path / "noise.txt", [("frequency", False), ("inoise_spectrum", False)])
     textbook = max(10 * math.log10(value ** 2 / (4 * figures.BOLTZMANN * figures.T0 * figures.RS))
                    for value in noise["inoise_spectrum"])
     assert textbook - 10 * math.log10(1 + (temp + 273.15) / 290) > 0.1
@@ -171,11 +171,6 @@ wrdata gain.txt v(port2)
 
 
 @pytest.fixture(scope="module")
-def lna_cells():
-    return design.render(design.load())
-
-
-@pytest.fixture(scope="module")
 def lna_figures(lna_cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("rf")
     benches.run("rf", lna_cells, folder, models=spice.model_lines())
@@ -190,8 +185,8 @@ def test_s21_and_s11_of_the_lna_agree_with_sp_at_1_ghz(tmp_path, lna_cells, lna_
 
 def test_noise_figure_of_the_lna_agrees_with_output_noise_over_gain(tmp_path, lna_cells, lna_figures):
     spice.run(GAIN_DECK.format(models=spice.model_lines(), cells=lna_cells), tmp_path, [])
-    onoise = rf_post.read_table(tmp_path / "onoise.txt", [("frequency", False), ("onoise_spectrum", False)])
-    gain = rf_post.read_table(tmp_path / "gain.txt", [("frequency", False), ("v(port2)", True)])
+    onoise = post.read_table(tmp_path / "onoise.txt", [("frequency", False), ("onoise_spectrum", False)])
+    gain = post.read_table(tmp_path / "gain.txt", [("frequency", False), ("v(port2)", True)])
     assert gain["frequency"] == onoise["frequency"]
     referred = [noise / abs(value) for noise, value in zip(onoise["onoise_spectrum"], gain["v(port2)"])]
     expected = max(figures.noise_figure(value) for value in referred)

@@ -1,16 +1,11 @@
 import pytest
 
 from locwell import spice
-from locwell.lna import benches, design
+from locwell.lna import benches
 from locwell.magic import ROOT
 
 PRESENT = ROOT / "tests" / "cases" / "startup_present.sp"
 PRINTED = ["idd_op_ma", "branch_ratio", "ratio_fast", "ratio_slow", "settle_ratio"]
-
-
-@pytest.fixture(scope="module")
-def lna_cells():
-    return design.render(design.load())
 
 
 # CHEAPER STEP AGAINST THE BENCH IT REPLACED

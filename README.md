@@ -66,10 +66,12 @@ The figures are in the LNA design notes, which include the tables that the studi
 | `rf` | `benches/rf.sp`, post script `python3 -m locwell.lna.rf_post` | every small-signal row at a corner (supply current, S-parameters, the -3 dB frequency, NF, the figure of merit and mu) |
 | `yield` | `benches/yield.sp` | S21, NF and the pass flag of one mismatch sample |
 | `startup` | `benches/startup.sp` | the settled current after a supply ramp from 0 V, against the operating point |
+| `twotone` | `benches/twotone.sp`, post script `python3 -m locwell.lna.twotone_post` | IIP3 from two tones at 1.5 and 1.51 GHz at -30 and -25 dBm each, with a coherent transform, and the slope of the third-order products between the two levels |
+| `compression` | `benches/compression.sp`, post script `python3 -m locwell.lna.compression_post` | the input 1 dB compression point at 1.5 GHz from one tone stepped in level during one transient |
 | `supply_lead`, `supply_lead_startup` | `benches/supply_lead.sp`, `benches/supply_lead_startup.sp` | the rf and startup benches with a pad and bond wire in each supply lead, read by `make supply-lead` alone |
 | `headroom` | `python3 -m locwell.lna.headroom` | Vds less Vdsat of each transistor of the signal path and the bias cell at the rf bench's operating point, read by `make crossings` alone |
 
-The rows read the rf, yield and startup benches. They run on the extracted netlist at the four locked corners (tt, ss_hot, ff_cold and ff_hot), the yield row at tt alone. The rf bench's post script runs with the `python3` on the path and needs only Python's standard library. After extraction every binding row holds at the four corners (`signoff run signoff/lna.toml` on the final layout, in the LNA design notes, section Figures after extraction).
+The rows read the rf, yield, startup, twotone and compression benches. They run on the extracted netlist at the four locked corners (tt, ss_hot, ff_cold and ff_hot), the yield row and the stretch rows `iip3` and `p1db` at tt alone. The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row holds at the four corners (`signoff run signoff/lna.toml` on the final layout, in the LNA design notes, section Figures after extraction).
 
 Seven `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuilds the LNA with `make lna`. The Rf length and M2 width patches each have an entry on their named row and one on a second row. The removed start-up device is entered on `startup_settle`, the opened feedback via on LVS and the cut spacing on DRC.
 
@@ -91,7 +93,7 @@ Seven `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 | `supply-lead` | the rf and startup benches with 1 nH and 0.2 ohm in each supply lead, beside the same benches without, at tt and ss_hot on the extraction | `build/supply-lead/`, `doc/lna_supply_lead.rst` | no |
 | `picture` | `python -m locwell.lna.picture` through KLayout's layout view | `doc/lna_layout.png` | no |
 | `node-caps` | `signoff extract signoff/lna.toml lna`, then the capacitance on IN, X, G3 and OUT against the sizing's model, printed (only a netlist that cannot be read fails) | `build/extracted/lna.spice`, logs in `build/node-caps/` | yes |
-| `extraction` | after a sign-off run, the rf, yield and startup benches on the schematic through `signoff sim --schematic`, then `python -m locwell.lna.extraction` on both values files for every row per corner, extracted beside schematic | `build/schematic/`, `doc/lna_extracted.rst` | no |
+| `extraction` | after a sign-off run, the rf, yield, startup, twotone and compression benches on the schematic through `signoff sim --schematic`, then `python -m locwell.lna.extraction` on the values files for every row per corner, extracted beside schematic | `build/schematic/`, `doc/lna_extracted.rst` | no |
 | `loss-budget` | after a sign-off run, the rf bench on the extraction as it is, with its wiring capacitance and resistance taken out in all and net by net, and with each net family's capacitance halved. It names the family that moves each figure most and fails unless its extracted row equals signoff's. `FIRST=folder` budgets the first layout instead, and `JOBS` caps the simulations | `build/runs/loss_budget/`, `doc/lna_loss_budget.rst` (`doc/lna_loss_budget_first.rst` with `FIRST`) | no |
 | `parasitics` | after a sign-off run, `python -m locwell.lna.parasitics` on the extraction for the lumped parasitics that feed the sizing | `design/parasitics.toml` | no |
 | `test` | pytest | nothing | no (`check` runs the same pytest) |
