@@ -80,6 +80,9 @@ Figures
 
 Area and wiring capacitance come from ``signoff run signoff/primitives.toml`` with RC extraction, on the commit that
 contacts the RF transistor's fingers from the source side alone.
+The rows of the decoupling arrays come from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on the
+commit that adds their resistor column. Their wiring capacitance lies mostly between the gate buses and the VSS
+wiring around them, in parallel with the gates.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +144,15 @@ contacts the RF transistor's fingers from the source side alone.
    * - ``mirror_pmos_w4_l0p3_nf2_x16``
      - 206.3
      - 36.4
+   * - ``decap_w10_l1_nf16_r1_rppd_w8_l1p38_p2``
+     - 618.3
+     - 87.8
+   * - ``decap_w10_l1_nf40_r2_rppd_w8_l1p145_p2``
+     - 1989.4
+     - 356.0
+   * - ``decap_w10_l1_nf80_r5_rppd_w10_l0p5_p9``
+     - 7940.9
+     - 1774.5
 
 The values of the passive arrays are compared with the hand values in the tests. The simulated figures below come
 from the schematic of each cell in ngspice with the kit's typical models, using the decks of the tests (a DC current
@@ -316,3 +328,257 @@ goals, and all eighteen cells passed DRC and LVS (``signoff run signoff/primitiv
 the changed cells). In the LNA the same cells cost 0.033 dB of S21 and 0.022 GHz of bandwidth at ss_hot, because the
 wider upper bar coupled each gate to its drain more, and the lower bar alone cost 0.008 dB and 0.007 GHz (``signoff
 sim signoff/lna.toml rf`` on those layouts, not kept). The two goals stand in ``signoff/pending`` with their figures.
+
+Decoupling array
+----------------
+
+The decoupling array holds the LNA's supply against the 1 nH and 0.2 ohm of each probed supply lead. Its
+capacitance is the gate of thin-oxide ``sg13_lv_nmos`` fingers, with source, drain and bulk on VSS, and its damping
+is a set of rppd in parallel between VDD and the gates of every row. cap_cmim gives 1.5 fF/um2, and the 51 pF cell
+below gives 6.5 fF/um2 of its own area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - drawn as
+   * - VDD
+     - bus along the top edge, the full width of the cell, on Metal2, Metal3 and Metal4
+   * - VSS
+     - bus along the bottom edge, the same
+
+The cell is a clean rectangle with its lower left corner at the origin, so that the LNA can place it flat as a band
+between its bias row and its top VDD rail. The parameters are the finger width W, the gate length L, the fingers per
+row n (even), the rows, the width w and length l of each rppd, the rppd per row p and the bus height (3 um unless
+given). The width is n (L + 0.38 um) + w + 3.56 um, and the height is rows (W + 1.42 um) + 2 bus + 0.96 um.
+
+Each row is split into two halves of n/2 fingers with a column of rppd between them, in the middle of the cell. A
+half is, from the bottom, a poly gate bar of 0.3 um with a row of contacts under a Metal1 bar, the fingers over one
+active area W high, and a ptap strip 0.3 um high, 0.4 um above the active area. The Metal1 bar carries a row of Via1
+along its length to the row's Metal2 gate bus, which covers the whole row from the bar to 0.16 um past the active
+area and from 0.3 um inside the left edge of the cell to 0.3 um inside the right. The source and drain columns are
+contacted along the finger and run up on Metal1 into the ptap strip's Metal1, so every N+ area lies within W + 0.4 um
+of a substrate tie, and every row above the first has a second strip below it.
+
+The column holds p rppd bodies of w along the row and l across it, stacked in the middle of the gate bus. Their pads
+alternate between the gate and VDD, from a gate pad at the bottom. A pad between two bodies is 0.56 um high and holds
+a single row of contacts, 0.2 um from the body on either side (Rppd.c), so two bodies share it. Every pad carries a
+Metal1 strip and a row of Via1 along its length. The gate pads land on the gate bus. Each VDD pad lands on a Metal2
+island 0.71 um high that the gate bus clears by 0.24 um (M2.e), and the island rises through two rows of Via2 to the
+VDD spine. The spine is Metal3 and Metal4 over the column, w + 0.36 um wide, from the VDD bus down to the lowest row.
+It lies under the middle of the VDD bus, where Magic puts the port. The column must fit in the gate bus: p l + (p - 1)
+0.56 um + 0.86 um, plus 0.645 um for the island and the gate's Metal2 above it when p is odd and the top pad is VDD,
+may not exceed W + 0.64 um. At W = 10 um and l = 0.5 um that allows nine rppd a row.
+
+An EXTBlock rectangle covers the column and keeps 1 um from every active area. Each half row carries one Metal3 VSS
+strap, 6 um wide, for every 8 um of its length, evenly spaced, and each strap lands on every ptap strip of its half
+through a Via1 and Via2 pad and runs down into the VSS bus. The buses keep 0.6 um from the rows and the spine from
+the VSS bus, because a gate bus is wider than 10 um at W = 10 um, and so is the spine of the 51 pF cell (M2.f,
+M3.f).
+
+The schematic gives each row as one ``sg13_lv_nmos`` of n fingers and its p rppd as instances with their bulk on VSS.
+Magic writes one device per finger, and LVS matches them after it merges the fingers of a row and the rppd of a row,
+and compares the sizes of both kinds of device.
+
+Choices and hand figures
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We draw W = 10 um. A row loses 1.42 um of height to the gate bar, the tap strip and the Metal2 space, so the active
+area fills 87.6 % of the row pitch at 10 um against 77.9 % at 5 um, and the farthest N+ point lies 10.4 um from its
+strip, about half of LU.b. The finger pitch is L + 0.38 um, so L = 1 um puts 72 % of the row length under gate, and
+the channel and the poly add little resistance.
+
+The LNA needs about 50 pF behind 1 ohm, and a single rppd at each end of a row cannot reach that. At its shortest
+(0.5 um, Rppd.e) and as wide as the row, an rppd is 19 ohm, so five rows give 1.9 ohm before any wiring. Shared pads
+pack the bodies at a pitch of l + 0.56 um, whether they are stacked along the row or across it. We stack them across
+the row in one column in the middle for three reasons:
+
+- Each gate pad runs straight into the gate bus on both sides, and each VDD pad straight up into the spine, so
+  neither net needs a Metal2 comb or a line back to a spine at the side of the cell.
+- The spine lies under the port. In the earlier layout, with an rppd at each end of every row and a spine down each
+  side, Magic's port in the middle of the VDD bus cost about 0.29 ohm of run along the bus to the two spines.
+- One column and one spine take less width than two. The 51 pF cell is 123.96 um wide for 80 fingers a row, within
+  the 115 to 125 um band in which the LNA places it.
+
+The VSS straps are 6 um wide instead of 2 um. In the earlier layout that took the VSS share of the 50 pF cell from
+0.34 to 0.13 ohm (an extraction with the wider straps, not kept), at no cost in area.
+
+- Channel. The inverted channel has a sheet resistance of 1/(u C (Vg - Vt)). With u = 0.0456 m2/Vs (UO of the
+  model card, the low-field mobility), C = 13.0 fF/um2 and Vg - Vt = 1.2 - 0.22 V (Vt of a 10 um by 1 um finger at
+  tt in ngspice), it is 1721 ohm/sq. A finger fed from both edges along its length takes a twelfth of its 0.1 square,
+  14.3 ohm, or 28.7 ohm at half that mobility. The 400 fingers of the 51 pF cell give 0.036 to 0.072 ohm. The kit's
+  quasi-static PSP model leaves this resistance out. It gives a finger only RINT over its area, 1.30 ohm, and one
+  finger in ngspice shows 1.34 ohm of Re(Z) at 1 GHz.
+- Poly. GatPoly of 7.0 ohm/sq over a finger fed from its bar takes a third of 10 squares and its 0.18 um endcap,
+  24.6 ohm a finger and 0.062 ohm for the 400. Magic's extraction gives poly no resistance.
+- Together the channel and the poly add 0.10 to 0.13 ohm to the 51 pF cell that neither the schematic nor the
+  extraction holds. That is 10 to 13 % of its 1 ohm, so its true series resistance at tt is likely 1.10 to 1.14 ohm.
+  They add 8 to 11 % to the 2 pF cell and 4 to 5 % to the 10 pF cell.
+- Time constant. 53 ohm of channel and poly over the 130 fF of a finger is 7 ps, so the array is a lumped capacitor
+  at 1 GHz.
+- Capacitance. Cox is 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from TOXO and EPSROXO of ``sg13g2_lv_nmos_psp``, which gives
+  2.466, 12.33 and 61.65 pF over the drawn gate areas of 160, 800 and 4000 um2. The model gives a 10 um by 1 um finger
+  129.7 fF at 1.2 V, 12.97 fF/um2 or 0.84 Cox with its overlaps.
+- Series resistance. Each rppd is 260 ohm per square of body and 35 ohm um at each end over its width, the kit's
+  figures at tt, and all of them are in parallel: 53.60, 45.96 and 20.00 ohm a unit, 26.80, 11.49 and 0.4444 ohm
+  for the three cells.
+
+The series resistance of the 2 pF and 10 pF cells is about 1.3 sqrt(L / C) with the 1 nH of the lead: 30 ohm for
+2 pF and 13 ohm for 10 pF. The 51 pF cell is held at 1 ohm instead, from the study of the LNA on its probed tile
+(``make decoupling``). Each ohm costs about 0.018 dB of S21 at 1 GHz at ss_hot there, and with much less than its
+0.44 ohm of rppd the lead resonance is not damped enough (LNA design notes, Supply lead).
+
+Cells and bench figures
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width x height (um)
+     - gate area (um2)
+     - hand rppd (ohm)
+   * - ``decap_w10_l1_nf16_r1_rppd_w8_l1p38_p2``
+     - 33.64 x 18.38
+     - 160
+     - 26.80
+   * - ``decap_w10_l1_nf40_r2_rppd_w8_l1p145_p2``
+     - 66.76 x 29.80
+     - 800
+     - 11.49
+   * - ``decap_w10_l1_nf80_r5_rppd_w10_l0p5_p9``
+     - 123.96 x 64.06
+     - 4000
+     - 0.4444
+
+The benches ``benches/decap_2p.sp``, ``decap_10p.sp`` and ``decap_lna.sp`` hold each cell between a source at {vdd}
+and ground. The analyses in ``benches/decap_analyses.inc`` write the DC current and the impedance Z between VDD and
+VSS at 1 GHz, once at the supply and once after the source is set to 1.08 V. The post script ``python3 -m
+locwell.decap_post`` gives C = -1 / (2 pi f Im Z) and the series resistance Re Z, the capacitance at 1.08 V over
+that at the supply, and the leakage. A missing or garbled record, a value that is not finite, a record away from 1
+GHz, a reactance that is not capacitive, a resistance or a leakage that is not positive fails the run.
+
+The figures below come from ``signoff sim signoff/primitives.toml decap_2p decap_10p decap_lna`` on the extracted
+cells. The leakage row runs at 1.32 V and 85 C with each corner's process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - C (pF)
+     - series R (ohm)
+     - C(1.08 V) / C(1.2 V)
+     - leakage at 1.32 V, 85 C (uA)
+   * - ``decap_2p``
+     - tt
+     - 2.061
+     - 30.00
+     - 0.992
+     - 0.198
+   * - ``decap_2p``
+     - ss_hot
+     - 1.975
+     - 32.26
+     - 0.991
+     - 0.053
+   * - ``decap_2p``
+     - ff_cold
+     - 2.156
+     - 27.85
+     - 0.994
+     - 0.718
+   * - ``decap_10p``
+     - tt
+     - 10.25
+     - 12.99
+     - 0.992
+     - 0.988
+   * - ``decap_10p``
+     - ss_hot
+     - 9.82
+     - 13.92
+     - 0.991
+     - 0.265
+   * - ``decap_10p``
+     - ff_cold
+     - 10.72
+     - 12.11
+     - 0.994
+     - 3.59
+   * - ``decap_lna``
+     - tt
+     - 51.31
+     - 1.003
+     - 0.992
+     - 4.94
+   * - ``decap_lna``
+     - ss_hot
+     - 49.19
+     - 1.027
+     - 0.991
+     - 1.33
+   * - ``decap_lna``
+     - ff_cold
+     - 53.69
+     - 0.982
+     - 0.994
+     - 17.9
+
+Every row of ``signoff/primitives.toml`` on these benches is met at every corner. The capacitance ratio at 1.08 V
+binds at 0.9 and the others are goals of our own: at least 90 % of the nominal capacitance, the series resistance
+within 25 % of 30 and 13 ohm and within 10 % of 1 ohm, and a leakage of at most 0.5 uA per pF of 2, 10 and 50 pF.
+The ss_hot corner leaks least because the model's ss oxide is 4 % thicker.
+
+On the schematic (the same command with ``--schematic --corner tt``) the capacitance is 2.019, 10.07 and 50.37 pF
+and the series resistance 26.79, 11.48 and 0.4467 ohm. The extraction reads about 2 % more capacitance, because
+Magic writes a device per finger, which the model reads 3.0 % above one device of n fingers, less the overlap that
+the kit's post-layout switch takes off. Its wiring adds 3.21, 1.51 and 0.557 ohm, most of it in Magic's contact and
+via resistance at the pads and the tap strips. In the 51 pF cell, shorting the extracted resistors of one net at a
+time in the bench's deck takes 0.19 ohm off for VDD, 0.16 ohm for the gate nets and 0.23 ohm for VSS (edited copies
+of the extracted netlist, not kept), so the rppd carry 45 % of its series resistance. About 0.1 ohm of the VSS share
+is the run along the VSS bus to the port in its middle (by hand, 62 um each way of 3 um Metal2 to Metal4 at Magic's
+0.088 ohm/sq, fed evenly along its length). The LNA joins the buses to its rails along their length, so it will see
+less of it. We set the rppd sizes for the tt figures on the extraction.
+
+A bench on the extracted 51 pF cell at tt (``signoff sim signoff/primitives.toml decap_lna --corner tt -j 1``) takes
+4.7 s, with the extraction and both runs of the deck, at 1.2 V and 27 C and at 1.32 V and 85 C. One run of ngspice
+takes 0.5 s. The 2 pF and 10 pF benches take 1.9 s and 2.6 s.
+
+Second methods
+~~~~~~~~~~~~~~
+
+``tests/test_decap.py`` runs the three benches on the schematics at tt, at 1.2 V and 27 C and at 1.32 V and 85 C.
+
+- Capacitance against Cox times the drawn gate area, both read from the kit's files when the test runs, within 15
+  %. This misses: the benches give 0.816 to 0.819 of it, 18 % under, and the test stands as an expected failure. The
+  model's capacitance in inversion lies under Cox by the poly depletion and the depth of the inversion charge. The
+  SG13G2 Process Specification gives the oxide as 2.65 nm (TGOXPW, section 2.16, measured from Cox), which gives
+  13.03 fF/um2, near the model's 12.97.
+- Capacitance against one 10 um by 1 um finger in ngspice times the finger count, within 5 %. This holds at 0.970 to
+  0.973. The rest is the model's reading of n fingers as one device.
+- Series resistance against the hand value of the rppd above, within 5 %. This holds within 0.1 % for the 2 pF and
+  10 pF cells and at 0.5 % over it for the 51 pF cell, whose rppd are at the shortest length.
+- Leakage at 1.32 V and 85 C against a 10 um by 10 um device in ngspice at the same point, 1.047 nA/um2, scaled to
+  the drawn gate area, within a factor of 2 either way. The benches give 1.18 times the scaled figure for all three
+  cells, because a 1 um finger has ten times the gate edge per area of the square device and the model's gate current
+  includes the overlaps.
+- The decks on a stand-in of 1 ohm in series with 50 pF beside 1 Mohm give exactly that impedance and 1.2 uA.
+
+The tests of the post script cover a reactance and a resistance just on either side of zero in each record, a
+leakage likewise, the ratio with the higher capacitance at either voltage, a record off 1 GHz by more than the
+rounding, each record missing, with a short row, a word, a NaN or an infinity, two rows or none, and another header.
+
+Inversion at 1.08 V
+~~~~~~~~~~~~~~~~~~~
+
+Vt of a finger is 0.22 V at tt, so at 1.08 V the gate stays 0.86 V above it. The capacitance at 1.08 V is 0.991 to
+0.994 of that at 1.2 V at every corner on the extraction, well within the 10 % of the row.
+
+Oxide rating at 1.32 V
+~~~~~~~~~~~~~~~~~~~~~~
+
+The SG13G2 Process Specification, Rev. 1.2 (``libs.doc/doc/SG13G2_os_process_spec.pdf`` in the kit), section 2.1
+NMOS, heads the thin-oxide NMOS table with VGS of at most 1.65 V at 125 C, as do sections 2.2 PMOS and 2.3 iNMOS.
+Section 1 gives the thin oxide for 1.2 V logic. The gate at 1.32 V and 85 C is within that rating, at 80 % of its
+voltage. The document gives no lifetime for the oxide at a voltage.

@@ -1,5 +1,6 @@
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
+from locwell.primitives.decap import Decap
 from locwell.primitives.guard_ring import GuardRing
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
@@ -37,6 +38,12 @@ CURRENT_MIRRORS = [
     CurrentMirror("p", 4000, 300, 2, 16),   # the scale of the P1 mirror
 ]
 
+DECAPS = [
+    Decap(10000, 1000, 16, 1, 8000, 1380, 2),   # about 2 pF behind 30 ohm
+    Decap(10000, 1000, 40, 2, 8000, 1145, 2),   # about 10 pF behind 13 ohm
+    Decap(10000, 1000, 80, 5, 10000, 500, 9),   # about 51 pF behind 1 ohm, the LNA's supply decoupling
+]
+
 
 def cells():
-    return RF_TRANSISTORS + GUARD_RINGS + RPPD_ARRAYS + CAP_CMIM_ARRAYS + CURRENT_MIRRORS
+    return RF_TRANSISTORS + GUARD_RINGS + RPPD_ARRAYS + CAP_CMIM_ARRAYS + CURRENT_MIRRORS + DECAPS
