@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives lna sizing mc-full sweep crossings supply-lead picture node-caps extraction loss-budget parasitics test check clean
+.PHONY: all primitives lna sizing mc-full sweep crossings supply-lead decoupling picture node-caps extraction loss-budget parasitics test check clean
 
 all: primitives lna
 
@@ -59,10 +59,17 @@ sweep: $(SETUP)
 crossings: all
 	$(PYTHON) -m locwell.lna.crossings run
 
-# The rf and startup benches with 1 nH and 0.2 ohm in each supply lead, beside the same benches without, at tt and
-# ss_hot on the extraction; rewrites doc/lna_supply_lead.rst.
+# The rf bench with 1 nH and 0.2 ohm in each supply lead, on the probed tile and with the ports on the board's ground,
+# beside the rf bench without leads at the four corners, and the startup bench with and without the leads at tt and
+# ss_hot, on the extraction; rewrites doc/lna_supply_lead.rst.
 supply-lead: all
 	$(PYTHON) -m locwell.lna.supply_lead run
+
+# The probed tile with an ideal capacitor and series resistor across the supply, swept, and with the netlists of
+# candidate decoupling arrays added, at tt and ss_hot on the extraction; rewrites doc/lna_decoupling.rst. The study
+# sizes the array, so its committed report comes from the layout before the array was drawn (the report names it).
+decoupling: all
+	$(PYTHON) -m locwell.lna.decoupling run --commit $$(git describe --always --dirty)
 
 # The layout's picture for the design notes.
 picture: lna

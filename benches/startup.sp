@@ -7,6 +7,10 @@ R1 port1 0 50
 Cb2 out port2 1n
 R2 port2 0 50
 Xdut in out vdd 0 lna
+
+* KLU solves the extracted netlist, with its decoupling array, about twice as fast as the default solver, and
+* the printed figures agree.
+.options klu
 .control
 * OPERATING POINT
 op

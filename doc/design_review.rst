@@ -163,8 +163,9 @@ carries a fix for each.
        then oscillate.
      - On-chip VDD-to-VSS decoupling in cap_cmim and the P1 and P2 gate filters returned to VDD, written into the LNA design notes. The datasheet states the largest supply-lead
        inductance, and the rf bench and a transient run include that inductance.
-     - The rf bench and the transient run with the stated lead inductance. The rf bench exists, but neither it nor a transient is run with a lead inductance yet. Held
-       open by ``locwell:bench:supply_lead``.
+     - The supply-lead benches on the probed tile: ``supply_lead`` (the rf analyses with 1 nH and 0.2 ohm in each lead) is run by ``signoff run signoff/lna.toml``
+       at the four corners, and ``supply_lead_startup`` by ``make supply-lead`` on both ramps. The decoupling is now a damped array of gate capacitance (third review
+       below, finding 11). The datasheet's lead inductance waits for the datasheet (``locwell:view:datasheet``).
    * - 2
      - Slow, cold silicon at 1.08 V is checked for neither gain nor headroom. The headroom targets apply at the worst corner at 1.08 V, but no bench prints them. The crossings run ss at
        -40 C without 1.08 V and 1.08 V only with ff at 85 C, and the yield row runs at tt. The startup rows only compare the ramped current with the ``op`` current, so a bias starved in
@@ -173,3 +174,58 @@ carries a fix for each.
        Bias).
      - The crossings run with these cases and the printed margins. The report prints the margins at ss, -40 C, wcs and 1.08 V (``doc/lna_figures.rst``), but the crossings
        are not run with the rf bench yet. Held open by ``locwell:study:crossings``.
+
+Review of the changes for the crossings, the supply lead, the pair and the views
+--------------------------------------------------------------------------------
+
+One reviewer read the requirements and the changed plan and worked five cases through it. The LNA design notes and
+the tests named below cover finding 11. The others belong to parts that are not built yet, and each stays open on a
+row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Undamped decoupling resonates inside the band
+     - The two 1 nH leads and an ideal 50 pF across the supply resonate at 0.49 GHz. A sweep of 10 MHz steps held the rows, but one of 1 MHz steps showed S21 0.75 dB
+       below the case without leads. Any decoupling from about 3 pF to 1 nF puts the resonance in the band.
+     - high
+     - The decoupling is damped. The supply-impedance limit is found first with an ideal capacitor and resistor, the array is drawn from thin-oxide gate units behind rppd,
+       and the probed bench resolves the resonance with 1 MHz steps from 0.3 to 1 GHz, holding S21 within 0.5 dB of S21 with the leads shorted.
+     - The row ``lead_flatness`` of ``signoff run signoff/lna.toml`` at the four corners (largest departure 0.34 dB at ss_hot on the drawn layout), the study
+       ``make decoupling`` (``doc/lna_decoupling.rst``, where an undamped 50 pF departs 0.75 dB), and ``tests/test_lead_post.py``: a departure of 0.51 dB fails and
+       0.49 dB passes, as a peak and as a dip, the larger of two corners is reported in both orders, and a closed-form stand-in gives the departure of a series
+       resonance within 2e-3 dB.
+   * - 12
+     - The bias schemes pull the two missing crossings in opposite directions
+     - S21 misses at ss, bcs, 85 C and the bandwidth at ss, wcs, -40 C. More Rf buys the first and costs the second, and a reference whose current goes as 1/RB narrows
+       the current spread but lowers gm1 Rf with bcs passives.
+     - high
+     - The bias study judges each scheme on both crossings at equal supply current at ff_hot, and a crossing still short after three recorded rounds is listed with its
+       best figure.
+     - Not built. The bias study and the re-sizing over the crossings are still to come, and the crossings stay open as ``locwell:crossing:*``.
+   * - 13
+     - CI never runs the crossing rows
+     - Rows kept in ``signoff/lna_crossings.toml`` run only under ``make crossings``, so a met crossing could fall below its limit while CI stays green.
+     - medium
+     - A crossing that holds becomes a corner of ``signoff/lna.toml``.
+     - Not built. No crossing holds yet, and each stays open as ``locwell:crossing:*``.
+   * - 14
+     - The datasheet check compares figures that CI does not produce
+     - CI runs the transient stretch rows at tt only, so a datasheet with IIP3 and P1dB at every corner would fail or skip six figures.
+     - medium
+     - CI compares only the figures that it produces, and longer runs are compared with their own committed reports.
+     - Not built. Open as ``locwell:view:datasheet``.
+   * - 15
+     - One-row ABBA pairs get unequal drains, and dummies can be counted as devices
+     - With single shared-diffusion fingers one device gets two drain strips and both end dummies, and a checker that assigns fingers by drain net counts the dummies.
+     - medium
+     - Each letter is a unit of two fingers with its drain in the middle, and the checker assigns fingers by gate net and confirms by drain net.
+     - Not built. Open as ``locwell:primitive:diff_pair`` and ``locwell:check:geometry``.

@@ -90,6 +90,11 @@ def test_extracted_fingers_take_the_schematic_roles_whichever_way_round(tmp_path
         "m1": ["x0", "x1"], "m2": ["x2", "x3"], "p1": ["x4"]}
 
 
+def test_gate_capacitor_with_drain_and_source_on_pieces_of_one_net_is_no_transistor():
+    assert headroom.capacitor(Device("xdecap.m1", "sg13_lv_nmos", "VSS__12", "g1", "vss__3", 1e-6, 80))
+    assert not headroom.capacitor(Device("xm2.m1", "sg13_lv_nmos", "OUT__1", "IN", "VSS__2", 0.13e-6, 87))
+
+
 def test_lna_schematic_names_the_sizing_roles(tmp_path):
     path = written(tmp_path, "lna.spice", design.render(design.load()))
     names = {name for name, _ in headroom.roles(path).values()}
@@ -187,7 +192,7 @@ def test_headroom_agrees_with_the_models_own_margin_on_the_schematic(tmp_path):
     folder = tmp_path / "headroom"
     spice.write_spiceinit(folder)
     found = headroom.measure(netlist, netlist, header, folder)
-    roles = headroom.assign(headroom.roles(netlist), headroom.devices(netlist))
+    roles = headroom.assign(headroom.roles(netlist), headroom.transistors(netlist))
     names = {role: f"vsat_{index}" for index, role in enumerate(found)}
     prints = "\n".join(f"let {names[role]} = {headroom.vector(roles[role][0])}[vsat]\nprint {names[role]}"
                        for role in found)

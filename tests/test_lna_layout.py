@@ -14,7 +14,7 @@ from locwell.magic import ROOT, LayoutError
 # GDS layer and datatype of the drawn shapes that the tests read back
 ACTIV, GATPOLY, POLYRES, MIM = (1, 0), (5, 0), (128, 0), (36, 0)
 VIA1, VIA2 = (19, 0), (29, 0)
-METAL_NUMBERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67}
+METAL_NUMBERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "m6": 126}
 
 
 @pytest.fixture(scope="module")
@@ -53,7 +53,7 @@ def texts(gds_layout):
 
 # PORTS
 
-def test_ports_sit_on_their_edges_and_metals(built):
+def test_signal_and_vss_ports_sit_on_their_edges_and_metals(built):
     _, gds_layout, drawn, _ = built
     x1, y1, x2, y2 = drawn.extent
     labels = {text: (layer, x, y) for text, layer, x, y in texts(gds_layout) if text in ("IN", "OUT", "VDD", "VSS")}
@@ -61,16 +61,26 @@ def test_ports_sit_on_their_edges_and_metals(built):
     edge = layout.RAIL
     assert labels["IN"][1] - x1 <= edge and labels["IN"][0] >= METAL_NUMBERS["m3"]
     assert x2 - labels["OUT"][1] <= edge and labels["OUT"][0] >= METAL_NUMBERS["m3"]
-    assert y2 - labels["VDD"][2] <= edge and labels["VDD"][0] == METAL_NUMBERS[layout.TOP_SUPPLY]
     assert labels["VSS"][2] - y1 <= edge and labels["VSS"][0] == METAL_NUMBERS[layout.TOP_SUPPLY]
 
 
-def test_port_labels_touch_the_edges_of_the_block(built):
+def test_vdd_port_sits_on_the_top_rail_that_carries_the_decoupling_bus(built):
+    _, gds_layout, drawn, _ = built
+    layer = [layer for text, layer, _, _ in texts(gds_layout) if text == "VDD"]
+    assert layer == [METAL_NUMBERS[layout.TOP_SUPPLY]]
+    port = {lab.text: lab for lab in drawn.cell.labels if lab.port}["VDD"]
+    bus = drawn.parts["decap"].port("VDD")
+    assert port.y2 - port.y1 == layout.RAIL
+    assert port.y1 < bus.y1 and port.y2 == bus.y2
+    assert port.x1 >= bus.x2
+
+
+def test_signal_and_vss_port_labels_touch_the_edges_of_the_block(built):
     _, _, drawn, _ = built
     x1, y1, x2, y2 = drawn.extent
     ports = {lab.text: lab for lab in drawn.cell.labels if lab.port}
     assert ports["IN"].x1 == x1 and ports["OUT"].x2 == x2
-    assert ports["VDD"].y2 == y2 and ports["VSS"].y1 == y1
+    assert ports["VSS"].y1 == y1
 
 
 # FEEDBACK PATH

@@ -8,6 +8,7 @@ from locwell.build import environment, schematic
 from locwell.magic import BUILD, ROOT, LayoutError
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
+from locwell.primitives.decap import Decap
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
 
@@ -18,6 +19,7 @@ PRIMITIVES = {
     "rppd_array": RppdArray,
     "cap_cmim_array": CapCmimArray,
     "current_mirror": CurrentMirror,
+    "decap": Decap,
 }
 
 # Each role of the schematic, with the primitive and polarity it must be
@@ -44,7 +46,7 @@ ROLES = {
     "sense": ("rf_transistor", "n"),
     "pullup": ("rf_transistor", "p"),
     "rs": ("rppd_array", None),
-    "decap": ("cap_cmim_array", None),
+    "decap": ("decap", None),
 }
 
 

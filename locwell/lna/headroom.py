@@ -20,6 +20,7 @@ MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # The start-up circuit is a switch and its sense once the core runs, so saturation does not apply to it.
 START_UP = ("su", "sense", "pullup")
+# Nor does it to the decoupling array's gate capacitors, whose drain and source are both on VSS.
 
 # The rf bench's fixture at DC: the supply, and the 1 nF blocks to the 50 ohm ports.
 FIXTURE = """Vsup vdd 0 {vdd}
@@ -90,6 +91,14 @@ def signature(device):
             frozenset((netlist.net(device.drain), netlist.net(device.source))))
 
 
+def capacitor(device):
+    return netlist.net(device.drain) == netlist.net(device.source)
+
+
+def transistors(path, cell=CELL):
+    return [device for device in devices(path, cell) if not capacitor(device)]
+
+
 def role_name(device, cell_ports):
     """The instance name without its x and a repeat's _N, and the drain port where the cell holds more than one
     transistor (the mirror's ref and out)."""
@@ -102,7 +111,7 @@ def roles(schematic, cell=CELL):
     """{signature: (role, fingers)} from the schematic. Two roles with one signature fail, since the extraction
     could not tell them apart."""
     found = netlist.subcircuits(schematic)
-    listed = devices(schematic, cell)
+    listed = transistors(schematic, cell)
     # The drain port of each transistor in a cell with more than one
     cell_ports = {}
     for _, words in found[cell.lower()][1]:
@@ -204,7 +213,7 @@ def by_role(placed_roles, points):
 
 
 def measure(schematic, netlist_path, header, folder):
-    extracted = devices(netlist_path)
+    extracted = transistors(netlist_path)
     placed = assign(roles(schematic), extracted)
     order = [device for role in placed for device in placed[role]]
     folder = Path(folder)

@@ -55,6 +55,19 @@ KELVIN = 800          # rs's own return on Metal5
 KELVIN_X = 1500       # its run along the left edge, clear of Cc's plate
 KELVIN_LOW = 1000     # its run over the VSS rail
 BRANCH_VDD_X = 3000        # the VDD line of the output branch along the left edge, on Metal4
+VSS_PORT_IN = 740          # the VSS port's middle right of M2's left end, where rs's return lands
+
+# SUPPLY DECOUPLING
+# The array's VSS returns to the VSS port on TopMetal1, from a strip over its whole VSS bus, down the left edge and
+# over the VSS rail, and lands on the rail in one stack beside the port: stacks along the rail as well tied the
+# return to the rail's far end and cost S21. The block's right edge stays where the trunk sets it, because a longer
+# OUT line costs S21.
+DECAP_X = 1800
+RETURN_X = 400
+RETURN = 6000             # 1.7 um from the TopMetal1 of Cc and cg1 (TM1.b)
+LANDING = 6000
+VSS_RUN = (400, RAIL - 400)
+STACK_LOW = KELVIN_LOW + KELVIN + WIDE_SPACE      # above rs's return along the rail
 
 # VIAS
 # Magic cuts a via area into 0.19 um squares 0.22 um apart inside a 5 nm border, and TopVia1 into 0.42 um squares
@@ -511,24 +524,28 @@ def place(block, cells, plan):
             else:
                 place_bias(block, plan, cells, x, base)
             x = plan.rings[group.name][2] + BAND_GAP
-    # The gate filter cg1 lies over the bias group, and the decoupling array over the output section.
+    # The gate filter cg1 lies over the bias group.
     bias_vss = plan.bases["bias"] - WIDE_SPACE - BIAS_VSS
     block.add(make_part("cg1", cells["cg1"], "R0", plan.bias["x"], block.parts["cg2"].bbox[1]))
-    block.add(make_part("decap", cells["decap"], "R0", block.parts["m3"].bbox[0] - 6000, 500))
     plan.bias["vss"] = (bias_vss, bias_vss + BIAS_VSS)
     plan.bias["pg_line"] = (bias_vss + PG_LINE, bias_vss + PG_LINE + SIGNAL)
 
 
-def frame(block, plan):
+def frame(block, cells, plan):
     """The block's width and height, and the VDD trunk and bus. Right of the rows and of the band of Cc and Rb3: the
-    OUT line, then the VDD trunk and the outer ring."""
+    OUT line, then the VDD trunk and the outer ring. Above the top rail: the decoupling array, turned so that its
+    VDD bus lies on the rail, and its VSS bus along the top edge."""
     rings = plan.rings
     plan.trunk_x = max(rings["input"][2], rings["output"][2], rings["rb3"][2]) + BAND_GAP
-    plan.width = plan.trunk_x + RAIL + BAND_GAP
     vdd_low = max(rings["load"][3], rings["output"][3]) + BAND_GAP
     plan.vdd_bus = (vdd_low, vdd_low + RAIL)
     plan.top = max(rings["bias"][3], rings["filters"][3]) + BAND_GAP
-    plan.height = plan.top + RAIL
+    plan.rail = plan.top + RAIL
+    decap = make_part("decap", cells["decap"], "MX", DECAP_X, 0)
+    bus = decap.port("VDD").y2 - decap.bbox[1]
+    decap = block.add(make_part("decap", cells["decap"], "MX", DECAP_X, plan.rail - bus))
+    plan.width = plan.trunk_x + RAIL + BAND_GAP
+    plan.height = decap.bbox[3] + BAND_GAP
 
 
 # ROUTING, ONE NET FAMILY A FUNCTION
@@ -578,8 +595,9 @@ def route_supply(block, plan):
     # Top rail, trunk and bus
     # The bus leaves Metal4 open where X and G3 cross it, and Metal3 where PG2 does.
     pg2_x = plan.trunk_x - BAND_GAP
-    stacked(block, SUPPLY_METALS, 0, height - RAIL, width, height)
-    stacked(block, SUPPLY_METALS, plan.trunk_x, plan.vdd_bus[0], plan.trunk_x + RAIL, height - RAIL)
+    rail = plan.rail
+    stacked(block, SUPPLY_METALS, 0, rail - RAIL, width, rail)
+    stacked(block, SUPPLY_METALS, plan.trunk_x, plan.vdd_bus[0], plan.trunk_x + RAIL, rail - RAIL)
     riser, g3 = x_riser(block), g3_x(block)
     crossings = {"m4": [(riser - SIGNAL, riser + SIGNAL), (g3 - SIGNAL, g3 + SIGNAL)],
                  "m3": [(pg2_x - 500, pg2_x + SIGNAL + 500)]}
@@ -605,15 +623,17 @@ def route_supply(block, plan):
 
     # Ports
     # Each supply port is labelled where its current enters: VSS on the bottom edge under M2's left end, where rs's
-    # return lands, VDD on the top edge above the trunk. Magic ties the port to the net at its label, so a label along
-    # a whole rail would put the rail's length between the port and the devices.
+    # return lands, VDD on the top rail above the trunk, under the decoupling array's band. Magic ties the port to the
+    # net at its label, so a label along a whole rail would put the rail's length between the port and the devices,
+    # and one on a line to the top edge, or on TopMetal1 above the rail, that line's or the vias' resistance. Each
+    # cost S21 (design notes, Decoupling).
     vss_x = vss_port_x(block)
     block.label("VSS", TOP_SUPPLY, (vss_x - RAIL // 2, 0, vss_x + RAIL // 2, RAIL))
-    block.label("VDD", TOP_SUPPLY, (plan.trunk_x, height - RAIL, plan.trunk_x + RAIL, height))
+    block.label("VDD", TOP_SUPPLY, (plan.trunk_x, rail - RAIL, plan.trunk_x + RAIL, rail))
 
 
 def vss_port_x(block):
-    return block.parts["decap"].bbox[0] - WIDE_SPACE - SIGNAL - RAIL // 2
+    return block.parts["m2"].bbox[0] + VSS_PORT_IN
 
 
 def route_input(block, plan):
@@ -838,16 +858,21 @@ def route_bias(block, plan):
 
 
 def decouple(block, plan):
-    """The decoupling array's Metal5 plate meets the VSS rail, and its TopMetal1 plate reaches the VDD bus through an
-    island at its right end."""
-    decap = block.parts["decap"]
-    vss_tab = decap.port("MINUS")
-    block.stack(4, 5, vss_tab.x1 + 300, vss_tab.y1 + 200, vss_tab.x2 - 300, vss_tab.y2 - 200)
-    plate = decap.port("PLUS")
-    island = (plate.x2 - ISLAND - 600, decap.bbox[3] + WIDE_SPACE, plate.x2 - 600, decap.bbox[3] + WIDE_SPACE + ISLAND)
-    block.via(5, *island)
-    block.paint("m6", island[0] - TOPVIA_PAD, plate.y2 - 1000, island[2] + TOPVIA_PAD, island[3] + TOPVIA_PAD)
-    block.stack(4, 5, island[0] + 15, island[1] + 15, island[2] - 15, island[3] - 15)
+    """The decoupling array's VSS bus along the top edge returns to the VSS rail on TopMetal1, down the left edge
+    and over the rail to the VSS port. A TopMetal1 strip over the whole bus joins it through one long stack of Via4
+    and TopVia1 areas, and the landing beside the port stands on another, whose Metal5 keeps above rs's return."""
+    vss = block.parts["decap"].port("VSS")
+    x1, x2 = RETURN_X, RETURN_X + RETURN
+    block.paint("m6", x1, VSS_RUN[0], x2, vss.y2 - 100)
+    run_right = vss_port_x(block) - SIGNAL // 2 - WIDE_SPACE
+    block.paint("m6", x1, VSS_RUN[0], run_right, VSS_RUN[1])
+    landing = run_right - LANDING
+    landing -= landing % tech.GRID
+    block.paint("m6", vss.x1, vss.y2 - 100 - RETURN, vss.x2, vss.y2 - 100)
+    stacks = [(vss.x1, vss.y1 + 100, vss.x2, vss.y2 - 100), (landing, STACK_LOW, landing + LANDING, VSS_RUN[1])]
+    for box in stacks:
+        block.via(4, box[0] + 100, box[1] + 100, box[2] - 100, box[3] - 100)
+        block.via(5, box[0] + 400, box[1] + 400, box[2] - 400, box[3] - 400)
 
 
 # THE BLOCK
@@ -864,7 +889,7 @@ def draw(placements):
     cells = {role: placement.cell.draw() for role, placement in placements.items()}
     plan = Plan(count)
     place(block, cells, plan)
-    frame(block, plan)
+    frame(block, cells, plan)
     route_supply(block, plan)
     route_input(block, plan)
     route_x_g3(block, plan)

@@ -12,6 +12,7 @@ from locwell.lna.relations import relations
 from locwell.magic import BUILD, ROOT
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
+from locwell.primitives.decap import Decap
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
 from locwell.rst import list_table as table
@@ -66,6 +67,9 @@ def describe(cell, count):
         text = f"{cell.nominal_ohms():.0f} ohm"
     elif isinstance(cell, CapCmimArray):
         text = f"{cell.nominal_ff() / 1000:.3g} pF"
+    elif isinstance(cell, Decap):
+        text = (f"{cell.rows} rows of {cell.fingers} gate fingers of {cell.width / 1000:g} um, "
+                f"L {cell.length / 1000:g} um, behind {cell.nominal_ohms():.2f} ohm of rppd")
     else:
         raise ReportError(f"no description for {cell!r}")
     return text + (f", {count} cells" if count > 1 else "")

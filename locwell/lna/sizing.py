@@ -15,6 +15,7 @@ from locwell.lna.evaluation import LIMITS, corners, pool, worker_folder
 from locwell.lna.figures import RS, figure_of_merit
 from locwell.lna.relations import cancelling_gm2, relations
 from locwell.magic import BUILD
+from locwell.primitives import catalog
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.rf_transistor import RfTransistor
@@ -74,7 +75,7 @@ FIXED = {
     "su": Placement(RfTransistor("n", 1000, 2)),
     "sense": Placement(RfTransistor("n", 2000, 4)),
     "pullup": Placement(RfTransistor("p", 500, 1, 20000)),
-    "decap": Placement(CapCmimArray(12000, 12000, 2, 4)),
+    "decap": Placement(catalog.DECAPS[-1]),
 }
 
 # SEARCHED SIZES

@@ -34,6 +34,7 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 | `rppd_w2_l6_p2`, `rppd_w1_l19_s2`, `rppd_w1_l20_s4` | rppd units in parallel or series with a shorted dummy at each end, about 0.4, 10 and 21 kohm |
 | `cmim_w6_l6_1x2`, `cmim_w10_l10_2x2`, `cmim_w18_l18_2x2` | cap_cmim units on one Metal5 plate under one TopMetal1 plate, about 0.11, 0.6 and 2 pF |
 | `mirror_nmos_w1_l1_nf4_x1`, `mirror_pmos_w2_l1_nf2_x2`, `mirror_pmos_w4_l0p3_nf2_x16` | current mirrors on one finger grid, ratio 1, 2 and 16 by finger count |
+| `decap_w10_l1_nf16_r1_rppd_w8_l1p38_p2`, `decap_w10_l1_nf40_r2_rppd_w8_l1p145_p2`, `decap_w10_l1_nf80_r5_rppd_w10_l0p5_p9` | sg13_lv_nmos gate capacitance between VDD and VSS, fingers of 10 um at L = 1 um in rows fed through 2, 2 and 9 parallel rppd a row from a column in the middle, about 2, 10 and 51 pF behind 30, 13 and 1 ohm |
 
 Every RF transistor has its fingers contacted from the source side alone, on a Metal1 gate bar joined to a strap. A cell with a column tied to the gate, such as the mirror, keeps a gate bar at both ends. Source and drain columns rise to Metal2 through two Via1 cuts at the end that faces their bus, and narrow to the contact's width beyond them, so that they face each other on Metal1 alone along the finger; they join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
 
@@ -47,7 +48,7 @@ The design point is `design/lna.toml`, which `make sizing` (`python -m locwell.l
 
 The search is fed from the extraction. `design/parasitics.toml`, which `make parasitics` writes from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts. The evaluation gives each transistor the form that the extraction writes.
 
-`make lna` writes the schematic and the layout from the design point. The layout generator places the block from a table of rows and device groups and routes it one net family a function. Each device group has a ptap ring, and another ring runs around the block. The supply rails and lines are sized for 12 mA from the current-density table of the SG13G2 process specification, and a cap_cmim decoupling array is stacked over the output devices. The LNA design notes give the floorplan and the lines in section Layout.
+`make lna` writes the schematic and the layout from the design point. The layout generator places the block from a table of rows and device groups and routes it one net family a function. Each device group has a ptap ring, and another ring runs around the block. The supply rails and lines are sized for 12 mA from the current-density table of the SG13G2 process specification. The LNA-scale decoupling array lies as a band along the top edge, with its VDD bus on the top rail, and its VSS returns to the VSS port on TopMetal1. The LNA design notes give the floorplan and the lines in section Layout.
 
 The thesis relations are held in `locwell/lna/relations.py`. The decks and raw-file reading that the sizing, the report and the study share are in `locwell/lna/evaluation.py`, and the reading of an extracted netlist that the node script, the loss budget and the parasitics share is in `locwell/lna/netlist.py`. `python -m locwell.lna.report` simulates the design point at every corner, runs the rf bench there and writes the figures of the design point, which a test regenerates and compares.
 
@@ -57,7 +58,7 @@ The figures are in the LNA design notes, which include the tables that the studi
 
 `make check` runs `signoff run` on two configurations side by side, `signoff/primitives.toml` and `signoff/lna.toml`. Each run prints its verdict on its last line, and section Tools says which verdict is signed off. `signoff help` describes the configuration keys, the checks and the verdicts.
 
-`signoff/primitives.toml` holds the eighteen cells with RC extraction at tt, ss_hot and ff_cold, and three benches on `rf_nmos_w5_nf50`. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. fT is a row of the specification, and fmax, Re(1/y11), the wiring and the area are stretch goals. This configuration carries its own corners and rows, since the lock holds no limits file for the primitives.
+`signoff/primitives.toml` holds the twenty-one cells with RC extraction at tt, ss_hot and ff_cold, three benches on `rf_nmos_w5_nf50` and one on each decoupling array. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. The decoupling benches `benches/decap_2p.sp`, `decap_10p.sp` and `decap_lna.sp` share `benches/decap_analyses.inc`, and their post script `python3 -m locwell.decap_post` gives the capacitance and series resistance at 1 GHz from the impedance between VDD and VSS, the capacitance at 1.08 V over that at the supply, and the gate leakage, which a row reads at 1.32 V and 85 C. fT and the decoupling arrays' capacitance ratio at 1.08 V are rows of the specification, and fmax, Re(1/y11), the wiring, the area and the arrays' capacitance, series resistance and leakage are stretch goals. This configuration carries its own corners and rows, since the lock holds no limits file for the primitives.
 
 `signoff/lna.toml` includes `signoff/lna.limits.toml`, the locked specification of the LNA with its corners, binding rows, start-up rows and stretch rows. That file is an unchanged copy of the project's lock and is not edited here. When the lock changes, the copy is renewed from the project's root with `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` does not name the lock's folder. The lock check of `signoff run` compares the copy with the lock, and `signoff lock` makes the same comparison alone. The configuration adds the LNA's layout and schematic with RC extraction, the benches below and the fault entries.
 
@@ -68,16 +69,19 @@ The figures are in the LNA design notes, which include the tables that the studi
 | `startup` | `benches/startup.sp` | the settled current after a supply ramp from 0 V, against the operating point |
 | `twotone` | `benches/twotone.sp`, post script `python3 -m locwell.lna.twotone_post` | IIP3 from two tones at 1.5 and 1.51 GHz at -30 and -25 dBm each, with a coherent transform, and the slope of the third-order products between the two levels |
 | `compression` | `benches/compression.sp`, post script `python3 -m locwell.lna.compression_post` | the input 1 dB compression point at 1.5 GHz from one tone stepped in level during one transient |
-| `supply_lead`, `supply_lead_startup` | `benches/supply_lead.sp`, `benches/supply_lead_startup.sp` | the rf and startup benches with a pad and bond wire in each supply lead, read by `make supply-lead` alone |
+| `startup_stuck` | `benches/startup_stuck.sp`, post script `python3 -m locwell.lna.startup_post` | the settled current after the bias core's gates are released from the zero-current point with the supply already up, against the operating point |
+| `supply_lead` | `benches/supply_lead.sp` (with `benches/probed_tile.inc` and `benches/lead_analyses.inc`), post script `python3 -m locwell.lna.lead_post` | the rf figures on the probed tile, with 1 nH and 0.2 ohm in each supply lead and the ports on the LNA's own VSS, over the rf sweeps and fine sweeps with 1 MHz steps from 0.3 to 1 GHz, and the largest departure of S21 from S21 with the leads shorted, from 0.1 to 4 GHz |
+| `supply_lead_board`, `supply_lead_startup` | `benches/supply_lead_board.sp`, `benches/supply_lead_startup.sp` | the rf bench with the leads and the ports on the board's ground, and the startup bench on the probed tile, read by `make supply-lead` alone |
+| `decoupling_study` | `benches/decoupling_study.sp` | the probed tile with an ideal capacitor and series resistor across the supply, read by `make decoupling` alone |
 | `headroom` | `python3 -m locwell.lna.headroom` | Vds less Vdsat of each transistor of the signal path and the bias cell at the rf bench's operating point, read by `make crossings` alone |
 
-The rows read the rf, yield, startup, twotone and compression benches. They run on the extracted netlist at the four locked corners (tt, ss_hot, ff_cold and ff_hot), the yield row and the stretch rows `iip3` and `p1db` at tt alone. The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row holds at the four corners (`signoff run signoff/lna.toml` on the final layout, in the LNA design notes, section Figures after extraction).
+The rows read the rf, yield, startup, startup_stuck, supply_lead, twotone and compression benches. The rows of the probed tile (`lead_s21_1g`, `lead_bw`, `lead_s11`, `lead_nf`, `lead_stability` and `lead_flatness`) and the stuck-state start-up (`startup_stuck`) are the project's own, written in `signoff/lna.toml` against the specification's limits. They run on the extracted netlist at the four locked corners (tt, ss_hot, ff_cold and ff_hot), the yield row and the stretch rows `iip3` and `p1db` at tt alone. The transient benches solve with KLU, about twice as fast on the extraction with its decoupling array, and the compression bench may take 45 minutes (LNA design notes, Bench timing). The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row and every row of the probed tile holds at the four corners (`signoff run signoff/lna.toml` on the layout with the decoupling array, in the LNA design notes, sections Figures after extraction and Supply lead).
 
-Seven `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuilds the LNA with `make lna`. The Rf length and M2 width patches each have an entry on their named row and one on a second row. The removed start-up device is entered on `startup_settle`, the opened feedback via on LVS and the cut spacing on DRC.
+Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuilds the LNA with `make lna`. The Rf length and M2 width patches each have an entry on their named row and one on a second row. The removed start-up device is entered on `startup_settle` and on `startup_stuck`, the opened feedback via on LVS and the cut spacing on DRC.
 
 `signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the five crossing corners that `make crossings` needs. Only that target reads it, and nothing gates on it.
 
-`signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan and the node capacitance that the final layout misses, the crossings and the supply lead that miss their rows, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
+`signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan and the node capacitance that the layout misses, the crossings that miss their rows, the board-ground form of the supply lead, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
 
 ### Make targets
 
@@ -90,7 +94,8 @@ Seven `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 | `mc-full` | the yield bench on 500 mismatch samples at tt and 1.08 V through `signoff sim`, on the extraction and then on the schematic with the same seeds | `build/mc-full/`, `doc/yield_mc_full.rst` with the yield of each, their worst samples and seeds | no |
 | `sweep` | the path-gain ratio study on 45 re-sized points and the design point (`python -m locwell.lna.study sweep`), then its report, which fails on a missing or garbled point | `doc/path_ratio_study.csv`, `.rst` and `.png`, runs in `build/runs/study/` | no (tests rerun the sweep and the report) |
 | `crossings` | the rf and headroom benches at each crossing of `signoff/lna_crossings.toml` and the startup bench at the first two, on the extraction | `build/crossings/`, `doc/lna_crossings.rst` | no |
-| `supply-lead` | the rf and startup benches with 1 nH and 0.2 ohm in each supply lead, beside the same benches without, at tt and ss_hot on the extraction | `build/supply-lead/`, `doc/lna_supply_lead.rst` | no |
+| `supply-lead` | the rf bench with 1 nH and 0.2 ohm in each supply lead, on the probed tile and with the ports on the board's ground, beside the rf bench without leads at the four corners, and the startup bench with and without the leads at tt and ss_hot, on the extraction | `build/supply-lead/`, `doc/lna_supply_lead.rst` | no |
+| `decoupling` | the probed tile with an ideal capacitor and series resistor across the supply, swept, and with the netlists of the candidate arrays, at tt and ss_hot on the extraction (`python -m locwell.lna.decoupling`) | `build/decoupling/`, `doc/lna_decoupling.rst` | no |
 | `picture` | `python -m locwell.lna.picture` through KLayout's layout view | `doc/lna_layout.png` | no |
 | `node-caps` | `signoff extract signoff/lna.toml lna`, then the capacitance on IN, X, G3 and OUT against the sizing's model, printed (only a netlist that cannot be read fails) | `build/extracted/lna.spice`, logs in `build/node-caps/` | yes |
 | `extraction` | after a sign-off run, the rf, yield, startup, twotone and compression benches on the schematic through `signoff sim --schematic`, then `python -m locwell.lna.extraction` on the values files for every row per corner, extracted beside schematic | `build/schematic/`, `doc/lna_extracted.rst` | no |
@@ -100,4 +105,4 @@ Seven `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 | `check` | `all`, pytest, `signoff run` on both configurations, `make node-caps`, then prints `signoff/pending` | `build/signoff-primitives.out`, `build/signoff-lna.out`, `build/signoff/primitives/`, `build/signoff/lna/` | yes |
 | `clean` | removes `build/` | nothing | no |
 
-`make check` is the project's test command, and `.ci/run` calls it. It fails when pytest, a sign-off run or `make node-caps` fails. We run the longer studies (`mc-full`, `sweep`, `crossings` and `supply-lead`) outside CI, and `sizing` and `picture` as well. The closure targets `extraction`, `loss-budget` and `parasitics` read the last sign-off run of the LNA in `build/signoff/lna/`, so they follow a `signoff run signoff/lna.toml` or a `make check`.
+`make check` is the project's test command, and `.ci/run` calls it. It fails when pytest, a sign-off run or `make node-caps` fails. We run the longer studies (`mc-full`, `sweep`, `crossings`, `supply-lead` and `decoupling`) outside CI, and `sizing` and `picture` as well. The closure targets `extraction`, `loss-budget` and `parasitics` read the last sign-off run of the LNA in `build/signoff/lna/`, so they follow a `signoff run signoff/lna.toml` or a `make check`.
