@@ -20,7 +20,6 @@ MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # The start-up circuit is a switch and its sense once the core runs, so saturation does not apply to it.
 START_UP = ("su", "sense", "pullup")
-# Nor does it to the decoupling array's gate capacitors, whose drain and source are both on VSS.
 
 # The rf bench's fixture at DC: the supply, and the 1 nF blocks to the 50 ohm ports.
 FIXTURE = """Vsup vdd 0 {vdd}
@@ -92,6 +91,7 @@ def signature(device):
 
 
 def capacitor(device):
+    """A gate capacitor of the decoupling array, with drain and source on one net, has no headroom to hold."""
     return netlist.net(device.drain) == netlist.net(device.source)
 
 

@@ -626,7 +626,7 @@ def route_supply(block, plan):
     # return lands, VDD on the top rail above the trunk, under the decoupling array's band. Magic ties the port to the
     # net at its label, so a label along a whole rail would put the rail's length between the port and the devices,
     # and one on a line to the top edge, or on TopMetal1 above the rail, that line's or the vias' resistance. Each
-    # cost S21 (design notes, Decoupling).
+    # cost S21 (design notes, Floorplan).
     vss_x = vss_port_x(block)
     block.label("VSS", TOP_SUPPLY, (vss_x - RAIL // 2, 0, vss_x + RAIL // 2, RAIL))
     block.label("VDD", TOP_SUPPLY, (plan.trunk_x, rail - RAIL, plan.trunk_x + RAIL, rail))

@@ -63,10 +63,12 @@ def departure(frequencies, leads, shorted, band=DEPARTURE_BAND):
 def figures(folder):
     found = rf_post.figures(folder)
 
+    forward = {name: fine_sweep(folder, "forward", name) for name in FINE}
+
     # S21 against the leads shorted, sweep by sweep
     worst = None
     for name in FINE:
-        frequencies, _, s21 = fine_sweep(folder, "forward", name)
+        frequencies, _, s21 = forward[name]
         shorted_frequencies, _, shorted = fine_sweep(folder, "shorted", name)
         if len(shorted_frequencies) != len(frequencies) or any(
                 abs(a - b) > ROUNDING * a for a, b in zip(frequencies, shorted_frequencies)):
@@ -78,7 +80,7 @@ def figures(folder):
 
     # The band figures over the coarse and fine sweeps together
     coarse = rf_post.sweep(folder, "forward")
-    frequencies, port1, port2 = merged(coarse, *(fine_sweep(folder, "forward", name) for name in FINE))
+    frequencies, port1, port2 = merged(coarse, *forward.values())
     s21_db = [rf_post.decibels(value) for value in port2]
     found["f3db_ghz"] = upper_3db(frequencies, s21_db, BAND) / 1e9
     found["s11_max_db"] = largest(frequencies, [rf_post.decibels(value - 1) for value in port1], BAND)
@@ -90,7 +92,7 @@ def figures(folder):
     found["nf_max_db"] = largest(noise_frequencies, [noise_figure(value) for value in inoise], NOISE_BAND)
 
     # mu over sweep d, whose reverse run gives S12 and S22
-    frequencies, port1, port2 = fine_sweep(folder, "forward", "d")
+    frequencies, port1, port2 = forward["d"]
     reverse_frequencies, reverse1, reverse2 = fine_sweep(folder, "reverse", "d")
     if len(reverse_frequencies) != len(frequencies):
         raise FigureError("sweep d differs in length forward and reverse")
