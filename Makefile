@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives lna sizing mc-full sweep crossings supply-lead decoupling picture node-caps extraction loss-budget parasitics test check clean
+.PHONY: all primitives lna sizing mc-full sweep crossings bias-study supply-lead decoupling picture node-caps extraction loss-budget parasitics test check clean
 
 all: primitives lna
 
@@ -58,6 +58,12 @@ sweep: $(SETUP)
 # startup bench at the first two, on the extraction; rewrites doc/lna_crossings.rst.
 crossings: all
 	$(PYTHON) -m locwell.lna.crossings run
+
+# The bias schemes over the locked corners and the crossings at 1.2 V, on the schematic with design/parasitics.toml,
+# after make crossings, whose ss_cold run at 1.2 V gives the extraction's bandwidth that the study's capacitance
+# budget aims at; rewrites doc/lna_bias_study.rst.
+bias-study: $(SETUP)
+	$(PYTHON) -m locwell.lna.bias_study
 
 # The rf bench with 1 nH and 0.2 ohm in each supply lead, on the probed tile and with the ports on the board's ground,
 # beside the rf bench without leads at the four corners, and the startup bench with and without the leads at tt and

@@ -15,9 +15,10 @@ Xdut in out vdd 0 lna
 * STAIRCASE
 * The level in dBm, as the voltage of node level: low for the first slot, the small-signal reference, then count
 * slots rising from start by rise. Every slot starts on a zero crossing of the tone and ends in a record of three
-* periods, which the post script reads. A slot of 40 ns lets the blocks and the bias follow a step of 1 dB.
-.param first=20n slot=40n record=2n count=13
-.param low=-40 start=-20 rise=1
+* periods, which the post script reads. A slot of 40 ns lets the blocks and the bias follow a step of 1 dB. The
+* levels from -16 to -8 dBm hold the LNA's point, near -14.5 dBm, and the cubic stand-in's of the tests, -9.6 dBm.
+.param first=20n slot=40n record=2n count=9
+.param low=-40 start=-16 rise=1
 .csparam first={first} slot={slot} record={record} count={count}
 
 * KLU solves the extracted netlist, with its decoupling array, about twice as fast as the default solver, and

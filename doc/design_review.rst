@@ -179,8 +179,8 @@ Review of the changes for the crossings, the supply lead, the pair and the views
 --------------------------------------------------------------------------------
 
 One reviewer read the requirements and the changed plan and worked five cases through it. The LNA design notes and
-the tests named below cover finding 11. The others belong to parts that are not built yet, and each stays open on a
-row of ``signoff/pending``.
+the tests and runs named below cover findings 11 to 13. The others belong to parts that are not built yet, and each
+stays open on a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ row of ``signoff/pending``.
      - high
      - The decoupling is damped. The supply-impedance limit is found first with an ideal capacitor and resistor, the array is drawn from thin-oxide gate units behind rppd,
        and the probed bench resolves the resonance with 1 MHz steps from 0.3 to 1 GHz, holding S21 within 0.5 dB of S21 with the leads shorted.
-     - The row ``lead_flatness`` of ``signoff run signoff/lna.toml`` at the four corners (largest departure 0.34 dB at ss_hot on the drawn layout), the study
+     - The row ``lead_flatness`` of ``signoff run signoff/lna.toml`` at the four corners (largest departure 0.35 dB at ss_hot on the layout of the second crossing round), the study
        ``make decoupling`` (``doc/lna_decoupling.rst``, where an undamped 50 pF departs 0.75 dB), and ``tests/test_lead_post.py``: a departure of 0.51 dB fails and
        0.49 dB passes, as a peak and as a dip, the larger of two corners is reported in both orders, and a closed-form stand-in gives the departure of a series
        resonance within 2e-3 dB.
@@ -210,13 +210,20 @@ row of ``signoff/pending``.
      - high
      - The bias study judges each scheme on both crossings at equal supply current at ff_hot, and a crossing still short after three recorded rounds is listed with its
        best figure.
-     - Not built. The bias study and the re-sizing over the crossings are still to come, and the crossings stay open as ``locwell:crossing:*``.
+     - ``make bias-study`` (``doc/lna_bias_study.rst``, on the design point of commit 4c90c70 with its own extraction's parasitics): at 11.41 mA at
+       ff_hot the 1/RB reference gives 11.61 dB at ss, bcs, 85 C and 2.180 GHz at ss, wcs, -40 C against 11.43 dB and 1.895 GHz for the core, and
+       no current of the scan reaches 12 dB there. The three recorded rounds of the search over the nine corners (LNA design notes, Rounds over the
+       crossings) left both short, 11.46 dB and 1.969 GHz after extraction, and each is listed with its figure and the analysis
+       (``locwell:crossing:ss_bcs_hot``, ``locwell:crossing:ss_cold_1v2``). ``tests/test_bias_study.py`` holds the study's spread, its deck variants and
+       its second methods (the reference current against the voltage over the resistor's nominal value within 3 %).
    * - 13
      - CI never runs the crossing rows
      - Rows kept in ``signoff/lna_crossings.toml`` run only under ``make crossings``, so a met crossing could fall below its limit while CI stays green.
      - medium
      - A crossing that holds becomes a corner of ``signoff/lna.toml``.
-     - Not built. No crossing holds yet, and each stays open as ``locwell:crossing:*``.
+     - The three crossings that hold after the rounds, ``ss_bcs_cold``, ``ff_wcs_cold`` and ``ff_wcs_hot``, are corners of ``signoff/lna.toml``, and
+       every rf and startup row runs there in ``signoff run signoff/lna.toml`` and so in CI. The search reads every crossing from the configurations
+       and fails its start on one that is missing or named twice (``tests/test_lna_sizing.py``).
    * - 14
      - The datasheet check compares figures that CI does not produce
      - CI runs the transient stretch rows at tt only, so a datasheet with IIP3 and P1dB at every corner would fail or skip six figures.

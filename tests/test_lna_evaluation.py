@@ -135,6 +135,46 @@ def test_corners_are_those_of_the_locked_limits():
     assert (table["ff_cold"].process, table["ff_cold"].temp, table["ff_cold"].cap) == ("ff", -40, "bcs")
 
 
+def test_corners_follow_the_includes_to_the_crossings():
+    table = evaluation.corners()
+    assert {"tt", "ss_hot", "ff_cold", "ff_hot", "ss_cold", "ss_bcs_hot", "ff_wcs_cold"} <= set(table)
+    assert (table["ss_bcs_hot"].process, table["ss_bcs_hot"].temp, table["ss_bcs_hot"].res) == ("ss", 85, "bcs")
+
+
+def test_corner_named_twice_fails(tmp_path):
+    path = tmp_path / "twice.toml"
+    path.write_text('include = "signoff/lna.limits.toml"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\n'
+                    'temp = 27\n')
+    with pytest.raises(EvaluationError, match="tt a second time"):
+        evaluation.corners(path)
+
+
+def test_configuration_that_does_not_open_fails(tmp_path):
+    with pytest.raises(EvaluationError, match="no configuration"):
+        evaluation.corners(tmp_path / "missing.toml")
+
+
+def test_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(EvaluationError):
+        evaluation.corners(path)
+
+
+def test_configuration_that_includes_itself_fails(tmp_path):
+    path = tmp_path / "loop.toml"
+    path.write_text(f'include = "{path}"\n')
+    with pytest.raises(EvaluationError, match="includes itself"):
+        evaluation.corners(path)
+
+
+def test_corner_without_its_process_fails(tmp_path):
+    path = tmp_path / "bare.toml"
+    path.write_text('include = "signoff/lna.limits.toml"\n[[corner]]\nname = "odd"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(EvaluationError, match="odd has no 'process'"):
+        evaluation.corners(path)
+
+
 def test_limits_file_without_a_corner_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')

@@ -144,3 +144,30 @@ def test_value_in_two_schematic_files_fails(tmp_path):
     second = write(tmp_path, "s2.csv", SCHEMATIC)
     with pytest.raises(ExtractionError, match="more than one"):
         extraction.report(extracted, [first, second], write(tmp_path, "limits.toml", LIMITS))
+
+
+# CORNERS OF THE CONFIGURATION
+
+def test_corner_of_the_configuration_gets_its_rows_after_the_locked_ones(tmp_path):
+    config = write(tmp_path, "lna.toml", '[[corner]]\nname = "ss_hot"\n[[corner]]\nname = "ff_wcs_cold"\n')
+    extracted = EXTRACTED + "s21_1g,ff_wcs_cold,13.7,dB,layout\n" + \
+        "startup_branch,ff_wcs_cold temp=-40 vdd=1.08,0.003,,layout\n"
+    text = extraction.report(write(tmp_path, "e.csv", extracted), [write(tmp_path, "s.csv", SCHEMATIC)],
+                             write(tmp_path, "limits.toml", LIMITS), config)
+    corners = [line.split("- ")[1] for line in text.splitlines() if line.startswith("     - ")
+               and line.split("- ")[1] in ("tt", "ss_hot", "ff_wcs_cold")]
+    assert corners[:3] == ["tt", "ss_hot", "ff_wcs_cold"]
+    assert "13.7" in text
+
+
+def test_configuration_corner_without_its_rows_fails(tmp_path):
+    config = write(tmp_path, "lna.toml", '[[corner]]\nname = "ff_wcs_cold"\n')
+    with pytest.raises((ExtractionError, ValuesError)):
+        extraction.report(write(tmp_path, "e.csv", EXTRACTED), [write(tmp_path, "s.csv", SCHEMATIC)],
+                          write(tmp_path, "limits.toml", LIMITS), config)
+
+
+def test_configuration_that_does_not_read_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="cannot read"):
+        extraction.report(write(tmp_path, "e.csv", EXTRACTED), [write(tmp_path, "s.csv", SCHEMATIC)],
+                          write(tmp_path, "limits.toml", LIMITS), tmp_path / "missing.toml")

@@ -224,6 +224,34 @@ def test_vdd_trunk_stays_right_of_rb3_whatever_the_width_of_cc(columns):
     assert rb3_right + layout.BAND_GAP <= trunk_left
 
 
+@pytest.mark.parametrize("columns", [3, 7, 8])
+def test_vdd_trunk_stays_right_of_the_decoupling_array_whatever_the_width_of_cc(columns):
+    placements = design.load()
+    cc = placements["cc"].cell
+    placements["cc"] = design.Placement(type(cc)(cc.width, cc.length, cc.rows, columns, cc.space))
+    drawn = layout.draw(placements)
+    trunk_left = drawn.extent[2] - layout.BAND_GAP - layout.RAIL
+    assert drawn.parts["decap"].bbox[2] + layout.BAND_GAP <= trunk_left
+
+
+# The first crossing round's point, whose bias core of four fingers at 200 nm put a PG drop of the NMOS row within
+# 570 nm of an NG drop of the PMOS row at the fixed offset.
+ROUND_ONE_CROSSINGS = {"m1": 66, "m2": 87, "m3": 39, "p1": 64, "p2": 10, "rf": 8900, "cc": 8, "cg1": 2,
+                       "core_length": 200, "core_ratio": 3, "core_fingers": 4, "core_p_fingers": 4,
+                       "bias_p_fingers": 2, "p_length": 300, "rb": 1600}
+
+
+def test_pmos_row_of_the_bias_moves_clear_of_the_nmos_drops():
+    drawn = layout.draw(sizing.placements(ROUND_ONE_CROSSINGS))
+    nmos = [drawn.parts[role] for role in ("core_n", "bias_n")]
+    pmos = [drawn.parts[role] for role in layout.BIAS_PMOS]
+    for low in nmos:
+        for high in pmos:
+            for net, x in layout.drop_points(high):
+                for other, other_x in layout.drop_points(low):
+                    assert net == other or abs(x - other_x) >= layout.DROP + 300
+
+
 # The best point of the third closure round of the sizing search. It failed to draw while the X label took its x from
 # the last resistor end that the generator had read, which lay past the end of X's spine for a core this wide.
 ROUND_THREE = {"m1": 61, "m2": 86, "m3": 38, "p1": 64, "p2": 10, "rf": 8900, "cc": 7, "cg1": 4, "core_length": 300,

@@ -1,6 +1,7 @@
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ def passing_figures():
     corner = {"s21_1g_db": 13.0, "f3db_ghz": 2.5, "s11_max_db": -10.0, "nf_max_db": 3.0, "idd_ma": 9.0,
               "pdc_mw": 10.8, "g3_ff": 100.0, "v_nr": 0.1, "v_sr": 0.0001, "devices": devices,
               "headroom_low": {name: 0.15 for name in sizing.HEADROOM}}
-    return {name: dict(corner) for name in sizing.CONSTRAINED + sizing.CURRENT_CORNERS}
+    return {name: dict(corner) for name in sizing.SEARCHED}
 
 
 def candidate(index=0, **changes):
@@ -45,8 +46,10 @@ def test_candidate_at_11_99_db_is_rejected(corner):
 
 
 @pytest.mark.parametrize("key,value,what", [
-    ("ss_hot__s21_1g_db", 12.19, "ss_hot.s21_1g_db"),
-    ("tt__f3db_ghz", 2.09, "tt.f3db_ghz"),
+    ("ss_hot__s21_1g_db", 12.29, "ss_hot.s21_1g_db"),
+    ("tt__f3db_ghz", 2.19, "tt.f3db_ghz"),
+    ("ss_cold__f3db_ghz", 2.036, "ss_cold.f3db_ghz"),
+    ("ss_bcs_hot__s21_1g_db", 12.04, "ss_bcs_hot.s21_1g_db"),
 ])
 def test_candidate_just_under_a_margin_misses_only_the_margin(key, value, what):
     found = sizing.misses(candidate(**{key: value}))
@@ -65,7 +68,7 @@ def test_candidate_just_over_the_current_target_misses_only_the_target():
 
 
 @pytest.mark.parametrize("key,value,what", [
-    ("ss_hot__f3db_ghz", 1.99, "ss_hot.f3db_ghz"),
+    ("ss_hot__f3db_ghz", 2.034, "ss_hot.f3db_ghz"),
     ("tt__s11_max_db", -7.99, "tt.s11_max_db"),
     ("ss_hot__nf_max_db", 4.01, "ss_hot.nf_max_db"),
     ("tt__v_sr", 0.00101, "tt.branch_ratio"),
@@ -75,10 +78,47 @@ def test_row_just_past_its_limit_is_a_hard_miss(key, value, what):
     assert [(miss.what, miss.hard) for miss in found] == [(what, True)]
 
 
+@pytest.mark.parametrize("key,value,what", [
+    ("ss_bcs_hot__s21_1g_db", 11.99, "ss_bcs_hot.s21_1g_db"),
+    ("ss_cold__f3db_ghz", 2.034, "ss_cold.f3db_ghz"),
+    ("ff_wcs_cold__f3db_ghz", 1.99, "ff_wcs_cold.f3db_ghz"),
+    ("ss_bcs_cold__s11_max_db", -7.99, "ss_bcs_cold.s11_max_db"),
+    ("ff_wcs_hot__nf_max_db", 4.01, "ff_wcs_hot.nf_max_db"),
+    ("ff_wcs_hot__idd_ma", 12.01, "ff_wcs_hot.idd_ma"),
+])
+def test_crossing_just_past_its_limit_is_a_hard_miss(key, value, what):
+    found = sizing.misses(candidate(**{key: value}))
+    assert [(miss.what, miss.hard) for miss in found] == [(what, True)]
+
+
+def test_crossing_just_inside_its_limit_with_room_is_no_miss():
+    found = sizing.misses(candidate(ss_bcs_hot__s21_1g_db=12.06, ss_cold__f3db_ghz=2.07, ff_wcs_hot__idd_ma=11.99,
+                                    ss_cold__nf_max_db=3.99))
+    assert found == []
+
+
+def test_missing_crossing_fails_the_candidate():
+    result = candidate()
+    del result.figures["ss_bcs_hot"]
+    assert any(miss.what.startswith("ss_bcs_hot.") and miss.hard for miss in sizing.misses(result))
+
+
 def test_headroom_just_under_its_target_is_a_soft_miss():
     result = candidate()
     result.figures["ss_hot"]["headroom_low"] = dict(result.figures["ss_hot"]["headroom_low"], p1=0.079)
     assert [(miss.what, miss.hard) for miss in sizing.misses(result)] == [("ss_hot.headroom_low.p1", False)]
+
+
+def test_device_out_of_saturation_is_a_hard_miss():
+    result = candidate()
+    result.figures["ff_hot"]["headroom_low"] = dict(result.figures["ff_hot"]["headroom_low"], core_k=-0.001)
+    assert [(miss.what, miss.hard) for miss in sizing.misses(result)] == [("ff_hot.headroom_low.core_k", True)]
+
+
+@pytest.mark.parametrize("value,hard", [(11.64, False), (11.66, True)])
+def test_current_just_past_the_extraction_allowance_is_a_hard_miss(value, hard):
+    found = sizing.misses(candidate(ff_hot__idd_ma=value))
+    assert [(miss.what, miss.hard) for miss in found] == [("ff_hot.idd_ma", hard)]
 
 
 @pytest.mark.parametrize("key,value", [
@@ -139,6 +179,28 @@ def test_smaller_miss_ranks_first_in_either_order():
     assert [result.index for result in sizing.rank([near, far])] == [0, 1]
 
 
+def test_fewer_limits_missed_ranks_first_in_either_order():
+    one = candidate(0, ss_bcs_hot__s21_1g_db=11.0)
+    two = candidate(1, ss_bcs_hot__s21_1g_db=11.99, ss_cold__f3db_ghz=1.99)
+    assert [result.index for result in sizing.rank([one, two])] == [0, 1]
+    assert [result.index for result in sizing.rank([two, one])] == [0, 1]
+
+
+def test_locked_limit_missed_ranks_after_two_crossings_missed_in_either_order():
+    locked = candidate(0, ff_hot__idd_ma=12.01)
+    crossings = candidate(1, ss_bcs_hot__s21_1g_db=11.5, ss_cold__f3db_ghz=1.9)
+    assert [result.index for result in sizing.rank([locked, crossings])] == [1, 0]
+    assert [result.index for result in sizing.rank([crossings, locked])] == [1, 0]
+
+
+def test_limit_missed_by_less_with_a_saturated_device_ranks_last_in_either_order():
+    near = candidate(0, ss_bcs_hot__s21_1g_db=11.8)
+    near.figures["ff_hot"]["headroom_low"] = dict(near.figures["ff_hot"]["headroom_low"], core_k=-0.05)
+    far = candidate(1, ss_bcs_hot__s21_1g_db=11.6)
+    assert [result.index for result in sizing.rank([near, far])] == [1, 0]
+    assert [result.index for result in sizing.rank([far, near])] == [1, 0]
+
+
 def test_candidate_whose_run_breaks_is_never_passed(tmp_path, monkeypatch):
     def broken(folder, timeout=120):
         raise evaluation.EvaluationError("ngspice exited 1")
@@ -180,6 +242,46 @@ def test_same_seed_draws_the_same_candidates():
     first = [sizing.draw(np.random.default_rng(7), start, 2.5, True) for _ in range(3)]
     second = [sizing.draw(np.random.default_rng(7), start, 2.5, True) for _ in range(3)]
     assert first == second
+
+
+# CORNERS OF THE SEARCH
+
+# The crossings that signoff/lna_crossings.toml names itself, beside those of the configuration it includes
+OWN_CROSSINGS = [entry["name"] for entry in tomllib.loads((ROOT / "signoff" / "lna_crossings.toml").read_text())["corner"]]
+
+
+def configuration(tmp_path, corners):
+    path = tmp_path / "crossings.toml"
+    text = 'include = "signoff/lna.toml"\n'
+    for name in corners:
+        text += f'[[corner]]\nname = "{name}"\nprocess = "ss"\nvdd = 1.2\ntemp = -40\nres = "wcs"\ncap = "wcs"\n'
+    path.write_text(text)
+    return path
+
+
+def test_search_reads_every_crossing_of_the_configuration():
+    found = sizing.search_corners()
+    assert [corner.name for corner in found] == list(sizing.SEARCHED)
+    assert len(found) == 9
+
+
+def test_crossing_missing_from_the_configuration_fails_the_start(tmp_path):
+    assert "ss_bcs_hot" in OWN_CROSSINGS
+    path = configuration(tmp_path, [name for name in OWN_CROSSINGS if name != "ss_bcs_hot"])
+    with pytest.raises(sizing.SizingError, match="ss_bcs_hot"):
+        sizing.search(((1, 1.1),), runs=tmp_path / "runs", jobs=1, config=path)
+
+
+def test_corner_named_twice_fails_the_start(tmp_path):
+    path = configuration(tmp_path, OWN_CROSSINGS + ["ss_cold"])
+    with pytest.raises(sizing.SizingError, match="ss_cold a second time"):
+        sizing.search(((1, 1.1),), runs=tmp_path / "runs", jobs=1, config=path)
+
+
+def test_locked_corner_named_again_by_the_crossings_fails_the_start(tmp_path):
+    path = configuration(tmp_path, OWN_CROSSINGS + ["ss_hot"])
+    with pytest.raises(sizing.SizingError, match="ss_hot a second time"):
+        sizing.search_corners(path)
 
 
 # DESIGN POINT

@@ -44,7 +44,8 @@ class Crossing:
 
 # CROSSINGS
 # The operating range's crossings that the locked corners leave out (architecture, Corners and conditions). The
-# corners are those of signoff/lna_crossings.toml.
+# corners are those of signoff/lna_crossings.toml and of signoff/lna.toml, which holds the crossings at 1.2 V that
+# meet every binding row.
 CROSSINGS = (
     Crossing("ss_cold", 1.08, -40, True, "ss, -40 C, wcs"),
     Crossing("ss_cold", 1.2, -40, True, "ss, -40 C, wcs"),

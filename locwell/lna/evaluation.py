@@ -20,6 +20,7 @@ from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.rf_transistor import RfTransistor
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
+CROSSINGS = ROOT / "signoff" / "lna_crossings.toml"
 PARASITICS = ROOT / "design" / "parasitics.toml"
 LOCKED_CORNERS = ("tt", "ss_hot", "ff_hot", "ff_cold")
 FREQUENCIES = (0.2e9, 1e9, 2e9)
@@ -50,13 +51,45 @@ class Corner:
         return spice.model_lines(sections, kit).splitlines()
 
 
-def corners(path=LIMITS):
-    data = tomllib.loads(Path(path).read_text())
+def read_toml(path, what):
+    """The tables of a TOML file. A missing file or one that does not read fails, naming what it should hold."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise EvaluationError(f"no {what} at {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise EvaluationError(f"{path}: {error}") from None
+
+
+def corner_entries(path, seen=()):
+    """The [[corner]] entries of a configuration and of every file that it includes, in order. A file that does
+    not open or read, or an include that comes round to itself, fails."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise EvaluationError(f"{path} includes itself")
+    data = read_toml(path, "configuration")
+    included = data.get("include", [])
+    entries = []
+    for name in [included] if isinstance(included, str) else included:
+        entries += corner_entries(ROOT / name, seen + (path.resolve(),))
+    return entries + [(path, entry) for entry in data.get("corner", [])]
+
+
+def corners(path=CROSSINGS, required=LOCKED_CORNERS):
+    """{name: Corner} of a configuration with its includes: by default the locked corners and the crossings of
+    make crossings. A corner named twice, one without its process, temperature or supply, or a missing corner
+    of required fails."""
     found = {}
-    for entry in data.get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
-                                      entry.get("res", "typ"), entry.get("cap", "typ"))
-    for name in LOCKED_CORNERS:
+    for source, entry in corner_entries(path):
+        name = entry.get("name")
+        if name in found:
+            raise EvaluationError(f"{source} names the corner {name} a second time")
+        try:
+            found[name] = Corner(name, entry["process"], entry["temp"], entry["vdd"], entry.get("res", "typ"),
+                                 entry.get("cap", "typ"))
+        except KeyError as error:
+            raise EvaluationError(f"{source}: corner {name} has no {error}") from None
+    for name in required:
         if name not in found:
             raise EvaluationError(f"{path} has no corner {name}")
     return found
@@ -106,12 +139,7 @@ def parasitics(path=PARASITICS):
     """The lumped parasitics of the last extraction, from the file that locwell.lna.parasitics writes. A missing
     file, a missing table, an unknown node or port, or a value that is not a finite number at least zero fails."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise EvaluationError(f"no parasitics at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EvaluationError(f"{path}: {error}") from None
+    data = read_toml(path, "parasitics")
     tables = {}
     for table, scale in (("capacitance", 1e-15), ("coupling", 1e-15), ("series", 1.0)):
         entries = data.get(table)
@@ -304,27 +332,28 @@ def bandwidth(s21_db, ceiling=10.0):
     return min(ceiling, 2.0 / math.sqrt(10 ** (fall / 10) - 1))
 
 
-def prepare(folder, chosen, text, model=None):
-    """Empties folder and writes into it the kit's .spiceinit, the LNA with X and G3 brought out, and the deck."""
+def prepare(folder, chosen, text, model=None, edit=None):
+    """Empties folder and writes into it the kit's .spiceinit, the LNA with X and G3 brought out, and the deck.
+    edit, where given, takes the LNA's netlist text and returns the text to simulate, as a study's variant."""
     model = model or parasitics()
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     spice.write_spiceinit(folder)
-    (folder / "lna.spice").write_text(render(chosen, ["X", "G3"], source="an evaluated design",
-                                             extracted=model.extracted))
+    lna = render(chosen, ["X", "G3"], source="an evaluated design", extracted=model.extracted)
+    (folder / "lna.spice").write_text(edit(lna) if edit else lna)
     (folder / "deck.sp").write_text(text)
     return folder
 
 
-def figures_at(chosen, corner_set, folder, label="design", model=None):
+def figures_at(chosen, corner_set, folder, label="design", model=None, edit=None):
     """The figures of the evaluation at 0.2, 1 and 2 GHz at each corner of corner_set, each corner in a folder of
     its own under folder. Any failure raises."""
     model = model or parasitics()
     found = {}
     for corner in corner_set:
-        run = prepare(Path(folder) / corner.name, chosen, deck(label, corner, chosen, model=model), model)
+        run = prepare(Path(folder) / corner.name, chosen, deck(label, corner, chosen, model=model), model, edit)
         found[corner.name] = read(simulate(run), chosen, corner, "vss" if "VSS" in model.series else "0")
     return found
 
@@ -365,10 +394,10 @@ def sweep_figures(raw):
         raise EvaluationError(str(error)) from None
 
 
-def sweep(chosen, corner, folder, label="sweep", model=None):
+def sweep(chosen, corner, folder, label="sweep", model=None, edit=None):
     """The full sweep of SWEEP at one corner, with the supply current and power of its operating point."""
     model = model or parasitics()
-    raw = simulate(prepare(folder, chosen, deck(label, corner, chosen, sweep=SWEEP, model=model), model))
+    raw = simulate(prepare(folder, chosen, deck(label, corner, chosen, sweep=SWEEP, model=model), model, edit))
     found = sweep_figures(raw)
     op = [plot for plot in raw.plots if plot.get_plot_name() == "Operating Point"]
     if len(op) != 1:

@@ -51,6 +51,8 @@ HEAD_GROW = 200       # Metal1 beside a resistor head, still 0.18 um from the du
 HEAD_REACH = 800      # Metal1 beyond a resistor head, toward its bar
 SENSE_REACH = 400     # the same at rs's VSS end, which keeps 0.24 um from the ring's Metal1
 PMOS_OFFSET = 4500    # PMOS row to NMOS row, which keeps the drops of the two rows apart
+PMOS_STEP = 250       # the PMOS row moves right by this much until its drops clear the NMOS row's
+PMOS_STEPS = 40
 KELVIN = 800          # rs's own return on Metal5
 KELVIN_X = 1500       # its run along the left edge, clear of Cc's plate
 KELVIN_LOW = 1000     # its run over the VSS rail
@@ -442,11 +444,15 @@ ROWS = (
 )
 
 # The bias group, from the left: the NMOS row above the resistor row, each resistor under the devices whose sources
-# it joins, the NG, PC, PG and SU tracks, and the PMOS row, PMOS_OFFSET in from the NMOS row's left end.
+# it joins, the NG, PC, PG and SU tracks, and the PMOS row, PMOS_OFFSET in from the NMOS row's left end or the
+# first PMOS_STEP further on where no drop of one row comes within a drop and its spacing of the other's. Each
+# device's drain and gate nets, which its drops carry to the tracks:
 BIAS_NMOS = ("core_n", "core_k", "bias_n", "su", "sense")
 BIAS_RESISTORS = (("rb", ("core_k",)), ("rs", ("su", "sense")))
 BIAS_TRACKS = ("NG", "PC", "PG", "SU")
 BIAS_PMOS = ("core_p", "bias_p", "pullup")
+DROP_NETS = {"core_n": ("NG", "NG"), "core_k": ("PC", "NG"), "bias_n": ("PG", "NG"), "su": ("PC", "SU"),
+             "sense": ("SU", "NG"), "core_p": ("NG", "PC"), "bias_p": ("PG", "PG"), "pullup": ("SU", "NG")}
 
 
 @dataclass
@@ -502,7 +508,7 @@ def place_bias(block, plan, cells, x, base):
         plan.bias[role] = sources
     y_tracks = max(p.bbox[3] for p in nmos_row) + 700
     pmos_row = []
-    x_bias = x + RING_SPAN + PMOS_OFFSET
+    x_bias = x + RING_SPAN + pmos_offset(nmos_row, cells, y_tracks)
     for role in BIAS_PMOS:
         part = block.add(make_part(role, cells[role], "MX", x_bias, y_tracks + 4 * TRACK_PITCH + 400))
         pmos_row.append(part)
@@ -511,6 +517,32 @@ def place_bias(block, plan, cells, x, base):
     plan.ring_metal["bias"] = block.rings[-1]
     plan.bias.update(nmos=nmos_row, pmos=pmos_row, tracks=track_boxes(BIAS_TRACKS, y_tracks), y_nmos=y_bias_n,
                      x=x + RING_SPAN)
+
+
+def drop_points(part):
+    """(net, x) of the drain and gate drops that route_bias gives a device of the bias group."""
+    role = "core_k" if part.role.startswith("core_k") else part.role
+    drain, gate = DROP_NETS[role]
+    pin = part.port("OUT" if role == "core_p" else "D")
+    strap = gate_straps(part)[0]
+    return [(drain, (pin.x1 + pin.x2) // 2), (gate, (strap.x1 + strap.x2) // 2)]
+
+
+def pmos_offset(nmos_row, cells, y_tracks):
+    """PMOS_OFFSET, or the first step past it at which every drop of the PMOS row keeps a drop's width and the
+    Metal4 spacing from every drop of another net in the NMOS row. A row that no step clears fails."""
+    fixed = [point for part in nmos_row for point in drop_points(part)]
+    left = nmos_row[0].bbox[0]
+    for step in range(PMOS_STEPS):
+        offset = PMOS_OFFSET + step * PMOS_STEP
+        x_bias, points = left + offset, []
+        for role in BIAS_PMOS:
+            part = make_part(role, cells[role], "MX", x_bias, y_tracks + 4 * TRACK_PITCH + 400)
+            points += drop_points(part)
+            x_bias = part.bbox[2] + WELL_GAP
+        if all(net == other or abs(x - other_x) >= DROP + 300 for net, x in points for other, other_x in fixed):
+            return offset
+    raise LayoutError(f"no PMOS row offset up to {PMOS_OFFSET + PMOS_STEPS * PMOS_STEP} nm clears the NMOS drops")
 
 
 def place(block, cells, plan):
@@ -536,12 +568,13 @@ def frame(block, cells, plan):
     OUT line, then the VDD trunk and the outer ring. Above the top rail: the decoupling array, turned so that its
     VDD bus lies on the rail, and its VSS bus along the top edge."""
     rings = plan.rings
-    plan.trunk_x = max(rings["input"][2], rings["output"][2], rings["rb3"][2]) + BAND_GAP
+    decap = make_part("decap", cells["decap"], "MX", DECAP_X, 0)
+    # The trunk stands right of the array too, where a narrow Cc would leave the array wider than the rows.
+    plan.trunk_x = max(rings["input"][2], rings["output"][2], rings["rb3"][2], decap.bbox[2]) + BAND_GAP
     vdd_low = max(rings["load"][3], rings["output"][3]) + BAND_GAP
     plan.vdd_bus = (vdd_low, vdd_low + RAIL)
     plan.top = max(rings["bias"][3], rings["filters"][3]) + BAND_GAP
     plan.rail = plan.top + RAIL
-    decap = make_part("decap", cells["decap"], "MX", DECAP_X, 0)
     bus = decap.port("VDD").y2 - decap.bbox[1]
     decap = block.add(make_part("decap", cells["decap"], "MX", DECAP_X, plan.rail - bus))
     plan.width = plan.trunk_x + RAIL + BAND_GAP
@@ -761,11 +794,11 @@ def route_bias(block, plan):
     drops = []
     for part in nmos_row:
         role = "core_k" if part.role.startswith("core_k") else part.role
-        drain, gate_net = {"core_n": ("NG", "NG"), "core_k": ("PC", "NG"), "bias_n": ("PG", "NG"),
-                           "su": ("PC", "SU"), "sense": ("SU", "NG")}[role]
+        drain, gate_net = DROP_NETS[role]
         drop(block, drain, part.port("D"), tracks, drops)
         drop(block, gate_net, gate_straps(part)[0], tracks, drops, kind="strap")
-    for part, (drain, gate_net) in zip(pmos_row, (("NG", "PC"), ("PG", "PG"), ("SU", "NG"))):
+    for part in pmos_row:
+        drain, gate_net = DROP_NETS[part.role]
         drop(block, drain, part.port("OUT" if part.role == "core_p" else "D"), tracks, drops)
         drop(block, gate_net, gate_straps(part)[0], tracks, drops, kind="strap")
         source, strip = part.port("S"), part.port("B")

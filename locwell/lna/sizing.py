@@ -25,15 +25,22 @@ RUNS = BUILD / "runs" / "sizing"
 COMMAND = "python -m locwell.lna.sizing"
 
 # TARGETS
-# The design margins: S21 and bandwidth at tt and ss_hot, NF worst case and the supply current at the fast corners.
-# The search simulates the lumped parasitics of the last extraction, so S21 and bandwidth keep less margin than the
-# budget's 12.8 dB and 2.3 GHz, which were set for the first sizing's allowances. The budget gives S11 no margin, so
-# its target is the specification's limit.
-S21_MIN = 12.2        # dB at 1 GHz
-BW_MIN = 2.1          # GHz
+# The design margins at the locked corners: S21 and bandwidth at tt and ss_hot as the extracted layout must give
+# them, NF worst case, and the supply current at the fast corners. The budget gives S11 no margin, so its target is
+# the specification's limit.
+S21_MIN = 12.3        # dB at 1 GHz
+BW_MIN = 2.2          # GHz
 S11_MAX = -8.0        # dB
 NF_MAX = 3.5          # dB
 IDD_MAX = 11.4        # mA
+# The extraction draws more at ff_hot than this evaluation of the same design point: 0.20 mA on the layout of commit
+# 4c90c70 and 0.24 mA on that of the first crossing round (design notes, Rounds over the crossings). A candidate over
+# IDD_LIMIT here, which keeps 0.1 mA more, counts as a miss of the 12 mA row.
+IDD_LIMIT = 11.65     # mA
+# Likewise the -3 dB frequency from three points stood 0.031 to 0.037 GHz above the extraction's on the layout of the
+# second crossing round, at ss_hot, ss_cold and ff_wcs_cold, so one under BW_LIMIT here misses the 2 GHz row.
+BW_LIMIT = 2.035      # GHz
+MODEL_LIMITS = {"idd_ma": IDD_LIMIT, "f3db_ghz": BW_LIMIT}
 HEADROOM = {"m1": 0.08, "m2": 0.08, "m3": 0.08, "p1": 0.08, "p2": 0.08,
             "core_p_ref": 0.05, "core_p_out": 0.05, "core_n": 0.05, "core_k": 0.05, "bias_n": 0.05, "bias_p": 0.05}
 COUPLING_CORNER_MAX = 10e6
@@ -42,13 +49,25 @@ BRANCH_MAX = 0.01     # the start-up branch over the core current, the specifica
 CONSTRAINED = ("tt", "ss_hot")
 CURRENT_CORNERS = ("ff_hot", "ff_cold")
 
+# The crossings of the operating range at 1.2 V, corners of signoff/lna_crossings.toml or of the configurations it
+# includes. Every binding row is held there at the specification's limit. The bandwidth's target stands above it by
+# what this evaluation, from three frequencies and the lumped parasitics, gave above the extraction on the layout of
+# commit 4c90c70: 0.054 GHz at ss_cold and 0.058 GHz at ff_wcs_cold. Its S21 lay 0.06 to 0.08 dB below the
+# extraction's at the bcs crossings, and the target keeps 0.05 dB (design notes, Bias study).
+CROSSINGS = ("ss_cold", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot")
+CROSSING_TARGETS = {"s21_1g_db": ("min", 12.05), "f3db_ghz": ("min", 2.06), "s11_max_db": ("max", -8.0),
+                    "nf_max_db": ("max", 4.0), "idd_ma": ("max", 12.0)}
+SEARCHED = CONSTRAINED + CURRENT_CORNERS + CROSSINGS
+
 # SEARCH
 SEED = 20261223
 # The first round draws its count wide around the start point. Each later round draws locally around the best so
 # far, within its spread.
 ROUNDS = ((192, 2.5),) + tuple((48, spread) for spread in (1.5, 1.35, 1.25, 1.18, 1.12, 1.08))
 # Once the search is fed from an extraction, every round draws locally, from the design point that was extracted.
-CLOSURE_ROUNDS = tuple((48, spread) for spread in (1.3, 1.25, 1.2, 1.16, 1.12, 1.1, 1.08, 1.06, 1.05, 1.04))
+# 128 candidates at the nine corners of SEARCHED are 1,152 evaluations, against 1,920 for the 480 candidates at four
+# corners that the search drew before the crossings joined it, which took 640 s of the pytest run on two cores.
+CLOSURE_ROUNDS = tuple((32, spread) for spread in (1.25, 1.15, 1.08, 1.04))
 MOVE = 0.3                  # chance that a local draw moves each size
 PATH_RATIO_START = 0.2      # the planning point's ratio, where gain and not noise binds
 
@@ -289,6 +308,15 @@ def holds(value, side, bound):
     return value >= bound if side == "min" else value <= bound
 
 
+def model_limit(name, limit_table):
+    """(side, bound) that a figure of this evaluation must hold for the specification's limit to hold after
+    extraction: the limit, or MODEL_LIMITS where the extraction has stood on the wrong side of the model."""
+    side, bound = limit_table[name]
+    if name in MODEL_LIMITS:
+        bound = min(bound, MODEL_LIMITS[name]) if side == "max" else max(bound, MODEL_LIMITS[name])
+    return side, bound
+
+
 def misses(result, limit_table=None):
     """Each target that the candidate misses. An error, a missing figure or a value that is not finite is a hard
     miss, never a pass."""
@@ -297,13 +325,14 @@ def misses(result, limit_table=None):
         return [Miss("run", result.error, "no error", True)]
     found = []
 
-    def need(corner, name):
-        side, target = TARGETS[name]
+    def need(corner, name, targets=TARGETS):
+        side, target = targets[name]
         value = result.figures.get(corner, {}).get(name)
         if not holds(value, side, target):
             sign = ">=" if side == "min" else "<="
-            hard = not holds(value, *limit_table[name])
-            limit = f"{sign} {limit_table[name][1]:g}" if hard else ""
+            bound = model_limit(name, limit_table)
+            hard = not holds(value, *bound)
+            limit = f"{sign} {bound[1]:g}" if hard else ""
             found.append(Miss(f"{corner}.{name}", value, f"{sign} {target:g}", hard, limit))
 
     for corner in CONSTRAINED:
@@ -311,6 +340,9 @@ def misses(result, limit_table=None):
             need(corner, name)
     for corner in CURRENT_CORNERS:
         need(corner, "idd_ma")
+    for corner in CROSSINGS:
+        for name in CROSSING_TARGETS:
+            need(corner, name, CROSSING_TARGETS)
     for corner in CONSTRAINED + CURRENT_CORNERS:
         figures = result.figures.get(corner, {})
         branch = figures.get("v_sr", math.nan) / figures["v_nr"] if number(figures.get("v_nr")) else None
@@ -323,7 +355,10 @@ def misses(result, limit_table=None):
                 found.append(Miss(f"{corner}.{when}", None, "figures of every device", True))
             for name, value in held.items():
                 if not holds(value, "min", HEADROOM[name]):
-                    found.append(Miss(f"{corner}.{when}.{name}", value, f">= {HEADROOM[name]:g}", not number(value)))
+                    # out of saturation is a miss of the architecture's rule, not only of its margin
+                    hard = not holds(value, "min", 0.0)
+                    found.append(Miss(f"{corner}.{when}.{name}", value, f">= {HEADROOM[name]:g}", hard,
+                                      ">= 0" if hard else ""))
     try:
         chosen = placements(result.sizes)
     except Exception as error:
@@ -373,16 +408,21 @@ def merit(result):
 
 def ranking_key(result, limit_table=None):
     """Candidates that meet every target come first, by figure of merit. Then those that meet the specification
-    and the rules but miss a margin or a headroom target, by how far they miss the targets, and last the rest, by
-    how far they miss the limits. Equal keys fall back on the sizes themselves, so the order never depends on the
-    order of the input."""
+    and the rules but miss a margin or a headroom target, by how far they miss the targets, and last the rest: first
+    by how many limits they miss outside the crossings (the locked corners and the rules, which gate the sign-off),
+    then by how many at the crossings, and then by how far they miss the limits added to how far they miss the
+    targets, so that a candidate nearer a limit that no candidate meets wins neither by missing another nor by a
+    transistor out of saturation. Equal keys fall back on the sizes themselves, so the order never depends on the order of the
+    input."""
     found = misses(result, limit_table)
     sizes = tuple(result.sizes.get(name, 0) for name in SIZES)
     if not found:
-        return (0, -round(merit(result), 9), sizes)
+        return (0, 0, 0, -round(merit(result), 9), sizes)
     if any(miss.hard for miss in found):
-        return (2, round(shortfall(found, to_limits=True), 9), sizes)
-    return (1, round(shortfall(found), 9), sizes)
+        crossing = sum(miss.hard and miss.what.split(".")[0] in CROSSINGS for miss in found)
+        locked = sum(miss.hard for miss in found) - crossing
+        return (2, locked, crossing, round(shortfall(found, to_limits=True) + shortfall(found), 9), sizes)
+    return (1, 0, 0, round(shortfall(found), 9), sizes)
 
 
 def rank(results):
@@ -392,11 +432,23 @@ def rank(results):
 
 # SEARCH
 
-def search(rounds=ROUNDS, seed=SEED, runs=RUNS, jobs=None, start=None):
+def search_corners(path=None):
+    """The corners of SEARCHED from the crossings' configuration and the files it includes. A corner that none of
+    them names fails the search's start, as does a corner named twice."""
+    try:
+        table = corners(path) if path else corners()
+    except evaluation.EvaluationError as error:
+        raise SizingError(str(error)) from None
+    missing = [name for name in SEARCHED if name not in table]
+    if missing:
+        raise SizingError(f"the search's corners {', '.join(missing)} are in no configuration")
+    return [table[name] for name in SEARCHED]
+
+
+def search(rounds=ROUNDS, seed=SEED, runs=RUNS, jobs=None, start=None, config=None):
     """The ranked candidates and the time taken. The first round draws wide around the relations' start point,
     or locally around start where it is given."""
-    corner_table = corners()
-    corner_set = [corner_table[name] for name in CONSTRAINED + CURRENT_CORNERS]
+    corner_set = search_corners(config)
     rng = np.random.default_rng(seed)
     centre = dict(start) if start else start_point()
     results = []
@@ -471,7 +523,10 @@ def main(argv=None):
         placements(start)
     except (evaluation.EvaluationError, SizingError) as error:
         parser.exit(1, f"sizing: the design point of the parasitics: {error}\n")
-    ranked, seconds = search(CLOSURE_ROUNDS, runs=Path(args.runs), jobs=args.jobs, start=start)
+    try:
+        ranked, seconds = search(CLOSURE_ROUNDS, runs=Path(args.runs), jobs=args.jobs, start=start)
+    except SizingError as error:
+        parser.exit(1, f"sizing: {error}\n")
     best = ranked[0]
     if best.error:
         parser.exit(1, f"sizing: no candidate ran: {best.error}\n")

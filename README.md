@@ -44,7 +44,7 @@ The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by i
 
 The LNA is an inductorless noise-cancelling amplifier for a wideband receive input, with the ports IN, OUT, VDD and VSS. M1 with the rppd feedback resistor Rf and the PMOS load P1 forms the input stage at X. The auxiliary M2 runs from IN to OUT, and the follower M3 is fed from X through Cc, with Rb3 from VDD and P2 at OUT. A constant-gm core biases P1 and P2, and a start-up branch brings the core up from a supply ramp. Every device is one of the primitive cells.
 
-The design point is `design/lna.toml`, which `make sizing` (`python -m locwell.lna.sizing`) writes. The sizing is a bounded search of 480 candidates from a fixed seed, and each candidate is simulated at tt, ss_hot, ff_hot and ff_cold in a process pool sized from the machine's cores. A test reruns the search and checks that the file comes out unchanged.
+The design point is `design/lna.toml`, which `make sizing` (`python -m locwell.lna.sizing`) writes. The sizing is a bounded search of 128 candidates from a fixed seed, and each candidate is simulated at the four locked corners and the five crossings of the operating range at 1.2 V (1,152 evaluations) in a process pool sized from the machine's cores. A crossing that no configuration names, or a corner named twice, fails its start. A test reruns the search and checks that the file comes out unchanged.
 
 The search is fed from the extraction. `design/parasitics.toml`, which `make parasitics` writes from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts. The evaluation gives each transistor the form that the extraction writes.
 
@@ -60,7 +60,7 @@ The figures are in the LNA design notes, which include the tables that the studi
 
 `signoff/primitives.toml` holds the twenty-one cells with RC extraction at tt, ss_hot and ff_cold, three benches on `rf_nmos_w5_nf50` and one on each decoupling array. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. The decoupling benches `benches/decap_2p.sp`, `decap_10p.sp` and `decap_lna.sp` share `benches/decap_analyses.inc`, and their post script `python3 -m locwell.decap_post` gives the capacitance and series resistance at 1 GHz from the impedance between VDD and VSS, the capacitance at 1.08 V over that at the supply, and the gate leakage, which a row reads at 1.32 V and 85 C. fT and the decoupling arrays' capacitance ratio at 1.08 V are rows of the specification, and fmax, Re(1/y11), the wiring, the area and the arrays' capacitance, series resistance and leakage are stretch goals. This configuration carries its own corners and rows, since the lock holds no limits file for the primitives.
 
-`signoff/lna.toml` includes `signoff/lna.limits.toml`, the locked specification of the LNA with its corners, binding rows, start-up rows and stretch rows. That file is an unchanged copy of the project's lock and is not edited here. When the lock changes, the copy is renewed from the project's root with `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` does not name the lock's folder. The lock check of `signoff run` compares the copy with the lock, and `signoff lock` makes the same comparison alone. The configuration adds the LNA's layout and schematic with RC extraction, the benches below and the fault entries.
+`signoff/lna.toml` includes `signoff/lna.limits.toml`, the locked specification of the LNA with its corners, binding rows, start-up rows and stretch rows. It adds three corners of its own, the crossings of the operating range at 1.2 V that hold every binding row since the sizing took them as corners (ss with bcs at -40 C, and ff with wcs at -40 C and 85 C), so that the binding rows gate on them too. That file is an unchanged copy of the project's lock and is not edited here. When the lock changes, the copy is renewed from the project's root with `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` does not name the lock's folder. The lock check of `signoff run` compares the copy with the lock, and `signoff lock` makes the same comparison alone. The configuration adds the LNA's layout and schematic with RC extraction, the benches below and the fault entries.
 
 | bench | deck or command | gives |
 |---|---|---|
@@ -75,11 +75,11 @@ The figures are in the LNA design notes, which include the tables that the studi
 | `decoupling_study` | `benches/decoupling_study.sp` | the probed tile with an ideal capacitor and series resistor across the supply, read by `make decoupling` alone |
 | `headroom` | `python3 -m locwell.lna.headroom` | Vds less Vdsat of each transistor of the signal path and the bias cell at the rf bench's operating point, read by `make crossings` alone |
 
-The rows read the rf, yield, startup, startup_stuck, supply_lead, twotone and compression benches. The rows of the probed tile (`lead_s21_1g`, `lead_bw`, `lead_s11`, `lead_nf`, `lead_stability` and `lead_flatness`) and the stuck-state start-up (`startup_stuck`) are the project's own, written in `signoff/lna.toml` against the specification's limits. They run on the extracted netlist at the four locked corners (tt, ss_hot, ff_cold and ff_hot), the yield row and the stretch rows `iip3` and `p1db` at tt alone. The transient benches solve with KLU, about twice as fast on the extraction with its decoupling array, and the compression bench may take 45 minutes (LNA design notes, Bench timing). The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row and every row of the probed tile holds at the four corners (`signoff run signoff/lna.toml` on the layout with the decoupling array, in the LNA design notes, sections Figures after extraction and Supply lead).
+The rows read the rf, yield, startup, startup_stuck, supply_lead, twotone and compression benches. The rows of the probed tile (`lead_s21_1g`, `lead_bw`, `lead_s11`, `lead_nf`, `lead_stability` and `lead_flatness`) and the stuck-state start-up (`startup_stuck`) are the project's own, written in `signoff/lna.toml` against the specification's limits. The rf and startup rows and `startup_stuck` run on the extracted netlist at the seven corners, the rows of the probed tile at the four locked corners (tt, ss_hot, ff_cold and ff_hot), and the yield row and the stretch rows `iip3` and `p1db` at tt alone. The transient benches solve with KLU, about twice as fast on the extraction with its decoupling array, and the compression bench may take 45 minutes (LNA design notes, Bench timing). The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row holds at the seven corners and every row of the probed tile at the four (`signoff run signoff/lna.toml` on the layout of the second crossing round, in the LNA design notes, sections Figures after extraction and Supply lead).
 
 Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuilds the LNA with `make lna`. The Rf length and M2 width patches each have an entry on their named row and one on a second row. The removed start-up device is entered on `startup_settle` and on `startup_stuck`, the opened feedback via on LVS and the cut spacing on DRC.
 
-`signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the five crossing corners that `make crossings` needs. Only that target reads it, and nothing gates on it.
+`signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the two crossings at 1.2 V that still miss a binding row, which `make crossings` runs with the others. Only that target and the sizing search read it, and nothing gates on its two corners.
 
 `signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan and the node capacitance that the layout misses, the crossings that miss their rows, the board-ground form of the supply lead, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
 
@@ -94,6 +94,7 @@ Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 | `mc-full` | the yield bench on 500 mismatch samples at tt and 1.08 V through `signoff sim`, on the extraction and then on the schematic with the same seeds | `build/mc-full/`, `doc/yield_mc_full.rst` with the yield of each, their worst samples and seeds | no |
 | `sweep` | the path-gain ratio study on 45 re-sized points and the design point (`python -m locwell.lna.study sweep`), then its report, which fails on a missing or garbled point | `doc/path_ratio_study.csv`, `.rst` and `.png`, runs in `build/runs/study/` | no (tests rerun the sweep and the report) |
 | `crossings` | the rf and headroom benches at each crossing of `signoff/lna_crossings.toml` and the startup bench at the first two, on the extraction | `build/crossings/`, `doc/lna_crossings.rst` | no |
+| `bias-study` | after `crossings`, the bias schemes (the core as drawn, a current that goes as 1/RB, and the current each corner needs) at the four locked corners and the five crossings at 1.2 V, the Rf and capacitance budget of the two crossings that pull apart, and the exchange rates of the search's sizes, on the schematic with `design/parasitics.toml` (`python -m locwell.lna.bias_study`) | `doc/lna_bias_study.rst`, runs in `build/runs/bias_study/` | no |
 | `supply-lead` | the rf bench with 1 nH and 0.2 ohm in each supply lead, on the probed tile and with the ports on the board's ground, beside the rf bench without leads at the four corners, and the startup bench with and without the leads at tt and ss_hot, on the extraction | `build/supply-lead/`, `doc/lna_supply_lead.rst` | no |
 | `decoupling` | the probed tile with an ideal capacitor and series resistor across the supply, swept, and with the netlists of the candidate arrays, at tt and ss_hot on the extraction (`python -m locwell.lna.decoupling`) | `build/decoupling/`, `doc/lna_decoupling.rst` | no |
 | `picture` | `python -m locwell.lna.picture` through KLayout's layout view | `doc/lna_layout.png` | no |
@@ -105,4 +106,4 @@ Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 | `check` | `all`, pytest, `signoff run` on both configurations, `make node-caps`, then prints `signoff/pending` | `build/signoff-primitives.out`, `build/signoff-lna.out`, `build/signoff/primitives/`, `build/signoff/lna/` | yes |
 | `clean` | removes `build/` | nothing | no |
 
-`make check` is the project's test command, and `.ci/run` calls it. It fails when pytest, a sign-off run or `make node-caps` fails. We run the longer studies (`mc-full`, `sweep`, `crossings`, `supply-lead` and `decoupling`) outside CI, and `sizing` and `picture` as well. The closure targets `extraction`, `loss-budget` and `parasitics` read the last sign-off run of the LNA in `build/signoff/lna/`, so they follow a `signoff run signoff/lna.toml` or a `make check`.
+`make check` is the project's test command, and `.ci/run` calls it. It fails when pytest, a sign-off run or `make node-caps` fails. We run the longer studies (`mc-full`, `sweep`, `crossings`, `bias-study`, `supply-lead` and `decoupling`) outside CI, and `sizing` and `picture` as well. The closure targets `extraction`, `loss-budget` and `parasitics` read the last sign-off run of the LNA in `build/signoff/lna/`, so they follow a `signoff run signoff/lna.toml` or a `make check`.
