@@ -235,4 +235,7 @@ stays open on a row of ``signoff/pending``.
      - With single shared-diffusion fingers one device gets two drain strips and both end dummies, and a checker that assigns fingers by drain net counts the dummies.
      - medium
      - Each letter is a unit of two fingers with its drain in the middle, and the checker assigns fingers by gate net and confirms by drain net.
-     - Not built. Open as ``locwell:primitive:diff_pair`` and ``locwell:check:geometry``.
+     - Each letter of the three pairs is a unit of two fingers around its drain, and the units and dummies abut at sources (``tests/test_diff_pair.py``).
+       The drain capacitance rows ``pair_*_drain_caps`` hold DA over DB within 5 % on the extraction (``signoff run signoff/primitives.toml``). The geometry
+       check assigns each finger by its gate's port, confirms it by its drain's, never counts a dummy and fails on a disagreement or a device with no
+       fingers (``tests/test_geometry.py``), and the fault ``swapped_finger_order`` exchanges two units.

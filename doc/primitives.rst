@@ -75,6 +75,61 @@ diode-connected. The gate straps carry the port REF. Dummy poly lines at both en
 the RF transistor. A reference finger count must be even, and the ratio must give an even whole number of output
 fingers.
 
+Differential pair
+-----------------
+
+The pair holds two equal devices A and B in one or two rows, each row a run of units over one active area. A unit is
+two fingers with their drain column between them and a source column at each side, and neighbouring units share
+their sources. Every drain strip therefore serves two fingers of one device, and A and B get the same count of
+strips. With single fingers on shared diffusion, a one-row ABBA gives A two drain strips against one for B (finding
+15 of the design review). A dummy finger ends each row at both sides, with a source column beyond it. Its gate is
+tied by Metal1 to the ring, so it stays off, and LVS drops it as a shorted device.
+
+An A unit's fingers join on a poly bar below the row, contacted at the unit's middle, and its drain leaves the row
+upward on Metal2 to the DA bus. A B unit is the same drawing turned over: the gate bar above, the drain down to the DB
+bus. The gate contacts reach their buses (GA below DB, GB above DA) on Metal1 risers, so on each side of the row the
+drain bus is the near one and the gate bus the far one. All four buses run the full length of the row, so each net
+passes over every finger. The sources rise in the middle of each column through Via1 and Via2 to a Metal3 bus over
+the row. A ptap ring (VSS) or an ntap ring in an n-well (VDD) surrounds the pair, 0.6 um outside it, and is its
+bulk.
+
+The one-row pairs are mirror images of themselves about the middle of the row. In the two-row pair (ABBA over BAAB)
+each net's two buses are joined by a Metal3 strap beside the rows: S on both sides, DA and GB on the left, DB and GA
+on the right. Turned by half a turn with A and B exchanged, the rows, buses and straps land on themselves, so DA has
+the wiring of DB and GA that of GB. The second row ties its dummies' gates above the row for the same reason. Tests
+check both symmetries on every drawn shape.
+
+The schematic gives A and B as one device each with all their fingers, and each dummy as a one-finger device with
+gate and bulk on the supply and both diffusions on S. The one-row pairs tie their dummies below the row, beside the DB
+bus, which gives DB a little more capacitance than DA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rows
+     - fingers of A and of B
+     - area (um2)
+   * - ``pair_nmos_w2_l0p5_abba``
+     - ABBA
+     - 4 of 2 um at L = 0.5 um
+     - 77.6
+   * - ``pair_pmos_w2_l0p5_abbaabba``
+     - ABBAABBA
+     - 8 of 2 um at L = 0.5 um
+     - 176.4
+   * - ``pair_nmos_w2_l0p5_abba_baab``
+     - ABBA over BAAB
+     - 8 of 2 um at L = 0.5 um
+     - 188.9
+
+The areas come from ``signoff run --only drc,lvs`` on the three cells, where each passed DRC and LVS.
+
+DRC and LVS cannot see where a finger lies. With the units of ``pair_nmos_w2_l0p5_abba`` drawn as BABA (the patch
+``tests/faults/swapped_finger_order.patch``), the cell still passed both, with the same devices and ports, in
+``signoff run --only drc,lvs`` on a build with the patch applied. That pair's centroids then lie one unit pitch (1.76 um) apart, which only a check of
+the drawn geometry finds.
+
 Figures
 -------
 
@@ -582,3 +637,210 @@ The SG13G2 Process Specification, Rev. 1.2 (``libs.doc/doc/SG13G2_os_process_spe
 NMOS, heads the thin-oxide NMOS table with VGS of at most 1.65 V at 125 C, as do sections 2.2 PMOS and 2.3 iNMOS.
 Section 1 gives the thin oxide for 1.2 V logic. The gate at 1.32 V and 85 C is within that rating, at 80 % of its
 voltage. The document gives no lifetime for the oxide at a voltage.
+
+Differential pair benches
+-------------------------
+
+Each pair is measured in a resistor-loaded stage with an ideal 100 uA tail, 50 uA a side. Two 8 kohm loads drop
+0.4 V, so the NMOS drains sit at 0.8 V with the loads to VDD and the PMOS drains at 0.4 V with the loads to ground
+and the tail from VDD. GA is held at 0.7 V for the NMOS pairs and at 0.4 V for the PMOS pair, which puts S at 0.26 V
+in the ABBA pair, 0.30 V in the two-row pair and 0.99 V in the PMOS pair on the schematics. A loop of gain 1e4
+drives GB until the drains are equal, so the input offset is V(GB) - V(GA) at this one operating point. The decks
+are ``benches/pair_abba.sp``, ``benches/pair_abbaabba.sp`` and ``benches/pair_abba_baab.sp``, and they share their
+analyses in ``benches/pair_analyses.inc``.
+
+The loop is a behavioural source, clamped to 0.2 V about GA by a tanh, and a node set starts every operating point
+at the balanced one. Without them, a plain VCVS of that gain let Newton settle on a false point with GB hundreds of
+volts below ground. We run with reltol = 1e-6, because the default of 1e-3 leaves V(GB) uncertain by up to 0.7 mV.
+
+Id/gm comes from the same loop. A current source from DA to DB is stepped to +1 uA and to -1 uA. With the drains
+held equal, each step moves the offset by 2 step / gm, so
+
+.. code-block:: text
+
+   gm = 4 step / (offset(+step) - offset(-step))
+
+and Id is the current in the A load at the balanced point. The drains stay at their common level through the steps,
+so gds does not enter. On the schematics, Id/gm from the steps is within 0.1 % of Id over the gm that the model
+reports for device A (tests/test_pair_post.py). A 2 mV source planted in series with gate A comes out as an offset
+of +2 mV, or of -2 mV with the source reversed, for the NMOS and the PMOS decks alike.
+
+Pelgrom estimate
+~~~~~~~~~~~~~~~~
+
+The post script ``python3 -m locwell.pair_post`` gives a second figure for the sigma of the offset. It reads the
+kit's mismatch parameters at run time from
+``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - delvto_mm (V um)
+     - factuo_mm (um)
+     - dw_mm (nm)
+     - dl_mm (nm)
+   * - sg13_lv_nmos
+     - 0.0039
+     - 0.005
+     - 4
+     - 2
+   * - sg13_lv_pmos
+     - 0.0022
+     - 0.0033
+     - 4
+     - 2
+
+The model card (``sg13g2_moslv_mod_mismatch.lib``) gives each instance a threshold shift and a current factor with
+sigma delvto_mm and factuo_mm over the root of m l w in um2. It also draws w and l with the absolute sigmas dw_mm
+and dl_mm. For n fingers of width W and length L a device, the difference of two devices referred to the input is
+
+.. code-block:: text
+
+   sigma(Vos)^2 = 2 (delvto^2 / (n W L)
+                     + (Id/gm)^2 (factuo^2 / (n W L) + (dw / W)^2 / n + (dl / L)^2 / n))
+
+The post script takes polarity, W, L and n from the name of the pair cell in the run's ``cells.spice``, and Id/gm
+from the deck. It prints ``pelgrom_mv`` and ``offset_ratio``, the offset of the sample over the estimate, so the
+sigma of offset_ratio over the samples is the simulated sigma over the estimate. The threshold term is 93 % of the
+variance in the PMOS pair and 98 to 99 % in the NMOS pairs. The edge terms treat each finger as its own draw, as in
+the extraction, where every finger is an instance. The schematic gives each device as one instance, so there dw and
+dl are drawn once for the device. Against the schematic, the estimate is then 1 to 2 % low for the NMOS pairs and
+11 % low for the PMOS pair, where the current-factor terms weigh more. The shift of the threshold with L is not in
+the estimate. A missing or garbled table or kit parameter, a value that is not finite, a current or gm that is not
+positive, or run cells with no pair or with two fails the run.
+
+Capacitance on the inputs and outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The command bench ``python3 -m locwell.pair_caps CELL`` reads the extracted netlist and sums every capacitor with an
+end on a piece of DA, DB, GA or GB, to ground or coupling. It prints ``da_db_ratio`` and ``ga_gb_ratio``, DA over DB
+and GA over GB. The rules for a capacitor are those of the wiring bench. A coupling capacitor between DA and DB
+counts on both. A net that is not a port, carries no capacitor or sums to zero fails the run. On an extraction of
+``pair_nmos_w2_l0p5_abba`` kept in ``tests/fixtures``, the sums agree within 1e-4 with the capacitance that an
+ngspice AC run at 1 MHz sees at each port with the others grounded and the devices left out.
+
+Figures
+~~~~~~~
+
+The offset rows are stretch rows with 40 fixed-seed mismatch samples at tt. The goal on the sigma of the offset is
+the Pelgrom estimate plus 30 %, rounded to two figures, and offset_ratio must lie within a factor of 1.3 of one
+either way, 0.77 to 1.3. An estimate on twice the simulated gate area would give 1.41 and one on half of it 0.71, so
+both would miss. Both capacitance ratios must lie within 0.95 to 1.05. The extracted figures below come from
+``signoff run signoff/primitives.toml``, where every pair row is met, and Id/gm, the estimate and the schematic
+figures from ``signoff sim signoff/primitives.toml BENCH --samples 40``, the latter with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Id/gm (mV)
+     - Pelgrom (mV)
+     - sigma extracted (mV)
+     - ratio extracted
+     - sigma schematic (mV)
+     - ratio schematic
+     - goal (mV)
+   * - ``pair_nmos_w2_l0p5_abba``
+     - 85.3
+     - 2.787
+     - 3.008
+     - 1.079
+     - 2.137
+     - 0.767
+     - 3.6
+   * - ``pair_pmos_w2_l0p5_abbaabba``
+     - 107.5
+     - 1.140
+     - 1.041
+     - 0.913
+     - 0.880
+     - 0.772
+     - 1.5
+   * - ``pair_nmos_w2_l0p5_abba_baab``
+     - 67.0
+     - 1.963
+     - 1.793
+     - 0.913
+     - 1.498
+     - 0.763
+     - 2.6
+
+With 40 samples, the sigma is known to about 11 %. The three schematics take the same seeds, and their devices draw
+in the same order, so their ratios of 0.76 to 0.77 are one low draw and not three. The same commands with
+``--samples 400`` give ratios of 1.010, 1.018 and 1.042 on the extraction and 1.017, 1.041 and 1.020 on the
+schematics. Without mismatch, the extracted pairs have offsets of +0.181, -0.052 and -0.008 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - DA (fF)
+     - DB (fF)
+     - GA (fF)
+     - GB (fF)
+     - da_db_ratio
+     - ga_gb_ratio
+   * - ``pair_nmos_w2_l0p5_abba``
+     - 3.484
+     - 3.480
+     - 4.375
+     - 4.294
+     - 1.0010
+     - 1.0189
+   * - ``pair_pmos_w2_l0p5_abbaabba``
+     - 6.369
+     - 6.366
+     - 7.979
+     - 7.898
+     - 1.0005
+     - 1.0102
+   * - ``pair_nmos_w2_l0p5_abba_baab``
+     - 9.360
+     - 9.360
+     - 12.454
+     - 12.454
+     - 1.0000
+     - 1.0000
+
+The capacitance figures come from the benches ``pair_abba_caps``, ``pair_abbaabba_caps`` and ``pair_abba_baab_caps``
+in ``signoff run signoff/primitives.toml``. The cell is extracted once, so they are the same at every corner. The
+two-row pair is its own image under the half turn, and its two drains and two gates carry equal capacitance to the
+printed digits. The one-row pairs tie their dummies' gates below the row, beside the A gate bars and the DB bus, which
+puts GA 1 to 2 % over GB. Before the second row's dummies were tied above it, the two-row pair read 0.9913 for DA
+over DB.
+
+Geometry check
+--------------
+
+RC extraction cannot see a ring that is missing or a finger out of its place, so ``python3 -m
+locwell.checks.geometry`` reads the GDS files with KLayout, with the layer numbers taken from the kit's layer table
+at run time. Its nets run from diffusion, taps and poly through the contacts and every metal and via, with the
+labels on each metal's text layer. The substrate and the wells join nothing, and poly under PolyRes is cut, so no
+net passes through a resistor.
+
+A ring is a closed loop of ptap (Activ with pSD outside NWell) or ntap (Activ in NWell without pSD) with a hole.
+Its contacts may leave no stretch longer than 400 nm uncovered (Magic's ring corners leave about 340 nm), its Metal1
+must go all the way round, every transistor of the cell must lie in the hole of one of its rings, and its Metal1
+must reach the supply port by metal: VSS for ptap, VDD for ntap. The module lists how many rings each cell holds
+(one in each ring cell and pair, eight in the LNA: one for each of its seven groups with a ring and one round the
+block), and a cell with fewer or more closed loops fails.
+
+In a pair, each gate finger belongs to A or B by the port that its gate reaches, GA or GB, and one of its diffusions
+must reach the matching drain port. A finger whose gate reaches the ring's supply is a dummy and is not counted, but
+each row must end in one at both sides. The centroids of A and B must coincide within 5 nm, one grid step. Every
+row must read the same reversed, and a second row must be the first with A and B exchanged. The check also holds
+Magic's extraction of each ring cell and pair to the drawing: every bulk on the ring's supply, and the same
+transistors by gate, diffusion and bulk net as the fingers found in the GDS.
+
+In ``signoff run signoff/primitives.toml`` the three ring cells and the three pairs pass, each pair with a centroid
+offset of 0 nm and mirror symmetric. Five of the LNA's eight rings fail: those of rf, load, output, rb3 and the
+filters are closed and hold their devices, but their Metal1 joins only their own devices' tap strips, so they
+reach VSS through the substrate alone. The input ring, the bias ring and the outer ring are tied through the VSS
+port. That row, ``lna_rings``, stays open until the LNA's layout ties the five by metal. The fault
+``removed_guard_ring``, which draws ``ring_rf_nmos_w1_nf4`` without its tap and contacts, fails the ``rings`` row,
+and ``swapped_finger_order`` fails ``pair_centroid`` with the two centroids 1,760 nm apart. Both are caught in the
+same run.
+
+The checker reads fingers that run along y with rows along x. A pair turned by 90 degrees fails, and that case stays
+in ``tests/test_geometry.py`` as an expected failure.

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 from locwell.lna import netlist
@@ -26,11 +25,8 @@ def main(argv=None):
                                                  "beyond its devices' own.")
     parser.add_argument("cell")
     parser.add_argument("nets", nargs="*", default=list(NETS))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="the extracted netlist; SIGNOFF_NETLIST when not given")
-    args = parser.parse_args(argv)
-    if not args.netlist:
-        print("wiring: give --netlist or set SIGNOFF_NETLIST", file=sys.stderr)
+    args = netlist.signoff_netlist(parser, "wiring", argv)
+    if args is None:
         return 2
     try:
         farads = cell_wiring(args.netlist, args.cell, args.nets)

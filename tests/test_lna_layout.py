@@ -326,7 +326,9 @@ def test_fault_patch_applies_to_the_sources_and_says_it_is_deliberate(patch, tmp
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def test_fault_list_names_every_patch():
-    config = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
-    named = {fault["patch"] for fault in config["fault"]}
+def test_fault_lists_name_every_patch():
+    named = set()
+    for name in ("lna", "primitives"):
+        config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        named |= {fault["patch"] for fault in config.get("fault", [])}
     assert named == {f"tests/faults/{path.name}" for path in FAULTS}

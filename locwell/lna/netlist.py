@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -151,3 +153,15 @@ def farads_on(capacitors, nets):
         if not any(net(a) == name or net(b) == name for a, b, _ in capacitors):
             raise NetlistError(f"no capacitor on net {name}")
     return sum(farads for a, b, farads in capacitors if net(a) in named or net(b) in named)
+
+
+def signoff_netlist(parser, program, argv):
+    """Parses a command bench's arguments with a --netlist option that defaults to SIGNOFF_NETLIST. Returns the
+    arguments, or None after saying why when no netlist is given."""
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the extracted netlist; SIGNOFF_NETLIST when not given")
+    args = parser.parse_args(argv)
+    if not args.netlist:
+        print(f"{program}: give --netlist or set SIGNOFF_NETLIST", file=sys.stderr)
+        return None
+    return args

@@ -1,6 +1,7 @@
 from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.decap import Decap
+from locwell.primitives.diff_pair import DiffPair
 from locwell.primitives.guard_ring import GuardRing
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
@@ -44,6 +45,12 @@ DECAPS = [
     Decap(10000, 1000, 80, 5, 10000, 500, 9),   # about 51 pF behind 1 ohm, the LNA's supply decoupling
 ]
 
+PAIRS = [
+    DiffPair("n", 2000, 500, ("ABBA",)),
+    DiffPair("p", 2000, 500, ("ABBAABBA",)),
+    DiffPair("n", 2000, 500, ("ABBA", "BAAB")),     # cross-coupled over two rows
+]
+
 
 def cells():
-    return RF_TRANSISTORS + GUARD_RINGS + RPPD_ARRAYS + CAP_CMIM_ARRAYS + CURRENT_MIRRORS + DECAPS
+    return RF_TRANSISTORS + GUARD_RINGS + RPPD_ARRAYS + CAP_CMIM_ARRAYS + CURRENT_MIRRORS + DECAPS + PAIRS

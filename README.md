@@ -34,11 +34,12 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 | `rppd_w2_l6_p2`, `rppd_w1_l19_s2`, `rppd_w1_l20_s4` | rppd units in parallel or series with a shorted dummy at each end, about 0.4, 10 and 21 kohm |
 | `cmim_w6_l6_1x2`, `cmim_w10_l10_2x2`, `cmim_w18_l18_2x2` | cap_cmim units on one Metal5 plate under one TopMetal1 plate, about 0.11, 0.6 and 2 pF |
 | `mirror_nmos_w1_l1_nf4_x1`, `mirror_pmos_w2_l1_nf2_x2`, `mirror_pmos_w4_l0p3_nf2_x16` | current mirrors on one finger grid, ratio 1, 2 and 16 by finger count |
+| `pair_nmos_w2_l0p5_abba`, `pair_pmos_w2_l0p5_abbaabba`, `pair_nmos_w2_l0p5_abba_baab` | common-centroid differential pairs in units of two 2 um fingers at L = 0.5 um, in one row ABBA, one row ABBAABBA (PMOS) and two rows ABBA over BAAB, in a ring |
 | `decap_w10_l1_nf16_r1_rppd_w8_l1p38_p2`, `decap_w10_l1_nf40_r2_rppd_w8_l1p145_p2`, `decap_w10_l1_nf80_r5_rppd_w10_l0p5_p9` | sg13_lv_nmos gate capacitance between VDD and VSS, fingers of 10 um at L = 1 um in rows fed through 2, 2 and 9 parallel rppd a row from a column in the middle, about 2, 10 and 51 pF behind 30, 13 and 1 ohm |
 
 Every RF transistor has its fingers contacted from the source side alone, on a Metal1 gate bar joined to a strap. A cell with a column tied to the gate, such as the mirror, keeps a gate bar at both ends. Source and drain columns rise to Metal2 through two Via1 cuts at the end that faces their bus, and narrow to the contact's width beyond them, so that they face each other on Metal1 alone along the finger; they join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
 
-The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), and a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. The notes Layout primitives describe each cell, and their section Figures gives the cells' figures.
+The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B, and a pair DA, DB, GA, GB, S and its ring's VSS or VDD. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. The notes Layout primitives describe each cell, and their section Figures gives the cells' figures.
 
 ## LNA
 
@@ -58,7 +59,13 @@ The figures are in the LNA design notes, which include the tables that the studi
 
 `make check` runs `signoff run` on two configurations side by side, `signoff/primitives.toml` and `signoff/lna.toml`. Each run prints its verdict on its last line, and section Tools says which verdict is signed off. `signoff help` describes the configuration keys, the checks and the verdicts.
 
-`signoff/primitives.toml` holds the twenty-one cells with RC extraction at tt, ss_hot and ff_cold, three benches on `rf_nmos_w5_nf50` and one on each decoupling array. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. The decoupling benches `benches/decap_2p.sp`, `decap_10p.sp` and `decap_lna.sp` share `benches/decap_analyses.inc`, and their post script `python3 -m locwell.decap_post` gives the capacitance and series resistance at 1 GHz from the impedance between VDD and VSS, the capacitance at 1.08 V over that at the supply, and the gate leakage, which a row reads at 1.32 V and 85 C. fT and the decoupling arrays' capacitance ratio at 1.08 V are rows of the specification, and fmax, Re(1/y11), the wiring, the area and the arrays' capacitance, series resistance and leakage are stretch goals. This configuration carries its own corners and rows, since the lock holds no limits file for the primitives.
+`signoff/primitives.toml` holds the twenty-four cells with RC extraction at tt, ss_hot and ff_cold, three benches on `rf_nmos_w5_nf50`, one on each decoupling array, two on each differential pair and the geometry check. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. The decoupling benches `benches/decap_2p.sp`, `decap_10p.sp` and `decap_lna.sp` share `benches/decap_analyses.inc`, and their post script `python3 -m locwell.decap_post` gives the capacitance and series resistance at 1 GHz from the impedance between VDD and VSS, the capacitance at 1.08 V over that at the supply, and the gate leakage, which a row reads at 1.32 V and 85 C. fT and the decoupling arrays' capacitance ratio at 1.08 V are rows of the specification, and fmax, Re(1/y11), the wiring, the area and the arrays' capacitance, series resistance and leakage are stretch goals.
+
+Each pair bench (`benches/pair_abba.sp`, `pair_abbaabba.sp` and `pair_abba_baab.sp`, sharing `benches/pair_analyses.inc`) holds its pair in a resistor-loaded stage at 100 uA and finds the input offset with a loop that drives GB until the drains are equal, on 40 fixed-seed mismatch samples at tt. Its post script `python3 -m locwell.pair_post` gives the Pelgrom estimate of the offset's sigma from the kit's mismatch parameters and the drawn gate area, and the command `python3 -m locwell.pair_caps` the extracted capacitance on DA over DB and on GA over GB. These are the pairs' own stretch rows.
+
+The geometry check `python3 -m locwell.checks.geometry` reads the GDS files with KLayout. Every ring must be one closed loop of tap with contacts and Metal1 all the way round, hold every device of its cell and be joined by metal to its supply port. In each pair it tells A from B by the ports that each finger's gate and drain reach, and it requires coincident centroids within one grid step, rows that read the same reversed (a second row is the first with A and B exchanged) and a dummy at each row end. It runs on the ring cells, the pairs and the LNA's rings, under the `python3` on the path, which needs the klayout module besides the standard library, and its rows are binding. The faults `removed_guard_ring` and `swapped_finger_order` plant a ring cell without its ring and a pair drawn BABA, which passes DRC and LVS, and each must fail a geometry row.
+
+This configuration carries its own corners and rows, since the lock holds no limits file for the primitives.
 
 `signoff/lna.toml` includes `signoff/lna.limits.toml`, the locked specification of the LNA with its corners, binding rows, start-up rows and stretch rows. It adds three corners of its own, the crossings of the operating range at 1.2 V that hold every binding row since the sizing took them as corners (ss with bcs at -40 C, and ff with wcs at -40 C and 85 C), so that the binding rows gate on them too. That file is an unchanged copy of the project's lock and is not edited here. When the lock changes, the copy is renewed from the project's root with `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` does not name the lock's folder. The lock check of `signoff run` compares the copy with the lock, and `signoff lock` makes the same comparison alone. The configuration adds the LNA's layout and schematic with RC extraction, the benches below and the fault entries.
 
@@ -81,7 +88,7 @@ Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 
 `signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the two crossings at 1.2 V that still miss a binding row, which `make crossings` runs with the others. Only that target and the sizing search read it, and nothing gates on its two corners.
 
-`signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan and the node capacitance that the layout misses, the crossings that miss their rows, the board-ground form of the supply lead, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
+`signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan, the node capacitance and the ring ties that the layout misses, the crossings that miss their rows, the board-ground form of the supply lead, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
 
 ### Make targets
 
