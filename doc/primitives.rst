@@ -123,7 +123,8 @@ bus, which gives DB a little more capacitance than DA.
      - 8 of 2 um at L = 0.5 um
      - 188.9
 
-The areas come from ``signoff run --only drc,lvs`` on the three cells, where each passed DRC and LVS.
+The areas come from ``signoff run signoff/primitives.toml``, where each passed DRC and LVS. Section Figures gives
+their wiring capacitance.
 
 DRC and LVS cannot see where a finger lies. With the units of ``pair_nmos_w2_l0p5_abba`` drawn as BABA (the patch
 ``tests/faults/swapped_finger_order.patch``), the cell still passed both, with the same devices and ports, in
@@ -137,7 +138,8 @@ Area and wiring capacitance come from ``signoff run signoff/primitives.toml`` wi
 contacts the RF transistor's fingers from the source side alone.
 The rows of the decoupling arrays come from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on the
 commit that adds their resistor column. Their wiring capacitance lies mostly between the gate buses and the VSS
-wiring around them, in parallel with the gates.
+wiring around them, in parallel with the gates. The rows of the pairs come from ``signoff run
+signoff/primitives.toml`` on the commit that draws them.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +210,15 @@ wiring around them, in parallel with the gates.
    * - ``decap_w10_l1_nf80_r5_rppd_w10_l0p5_p9``
      - 7940.9
      - 1774.5
+   * - ``pair_nmos_w2_l0p5_abba``
+     - 77.6
+     - 11.7
+   * - ``pair_pmos_w2_l0p5_abbaabba``
+     - 176.4
+     - 21.6
+   * - ``pair_nmos_w2_l0p5_abba_baab``
+     - 188.9
+     - 30.5
 
 The values of the passive arrays are compared with the hand values in the tests. The simulated figures below come
 from the schematic of each cell in ngspice with the kit's typical models, using the decks of the tests (a DC current
@@ -834,10 +845,11 @@ Magic's extraction of each ring cell and pair to the drawing: every bulk on the 
 transistors by gate, diffusion and bulk net as the fingers found in the GDS.
 
 In ``signoff run signoff/primitives.toml`` the three ring cells and the three pairs pass, each pair with a centroid
-offset of 0 nm and mirror symmetric. Five of the LNA's eight rings fail: those of rf, load, output, rb3 and the
-filters are closed and hold their devices, but their Metal1 joins only their own devices' tap strips, so they
-reach VSS through the substrate alone. The input ring, the bias ring and the outer ring are tied through the VSS
-port. That row, ``lna_rings``, stays open until the LNA's layout ties the five by metal. The fault
+offset of 0 nm and mirror symmetric. On its first run the check failed five of the LNA's eight rings: those of rf,
+load, output, rb3 and the filters were closed and held their devices, but their Metal1 joined only their own
+devices' tap strips, so they reached VSS through the substrate alone. Only the input ring, the bias ring and the
+outer ring were tied through the VSS port. The LNA's layout now joins each of the five to a tied neighbour by a
+Metal1 bridge (LNA design notes, Layout), and all eight pass. The fault
 ``removed_guard_ring``, which draws ``ring_rf_nmos_w1_nf4`` without its tap and contacts, fails the ``rings`` row,
 and ``swapped_finger_order`` fails ``pair_centroid`` with the two centroids 1,760 nm apart. Both are caught in the
 same run.

@@ -268,6 +268,47 @@ def test_third_closure_round_point_draws_with_x_named_at_rf():
 
 # SUPPLY LINES
 
+# RING TIES
+
+def touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def test_each_tied_ring_meets_its_neighbour_by_a_metal1_bridge_clear_of_other_metal1(built):
+    _, _, drawn, _ = built
+    metal1 = [(b.x1, b.y1, b.x2, b.y2) for b in drawn.cell.boxes if b.layer == "m1"]
+    bridges = metal1[-len(layout.RING_TIES):]
+    for bridge in bridges:
+        rings = [sides for sides in drawn.rings if any(touches(bridge, side) for side in sides)]
+        assert len(rings) == 2
+        allowed = {tuple(side) for sides in rings for side in sides} | {bridge}
+        grown = (bridge[0] - tech.rule("m1_space") + 1, bridge[1] - tech.rule("m1_space") + 1,
+                 bridge[2] + tech.rule("m1_space") - 1, bridge[3] + tech.rule("m1_space") - 1)
+        assert not [box for box in metal1 if box not in allowed and touches(box, grown)]
+
+
+def test_ring_bridge_keeps_clear_of_metal1_in_the_gap_and_fails_where_the_gap_is_full():
+    block = layout.Block(layout.Cell("gap"))
+    lower = layout.draw_ring(block.cell, (0, 0, 10000, 2000), "ptap", 300)
+    upper = layout.draw_ring(block.cell, (0, 3800, 10000, 6000), "ptap", 300)
+    middle = layout.ring_bridge(block, upper, lower)
+    assert middle[1] == lower[1][3] and middle[3] == upper[0][1]
+    block.paint("m1", middle[0], 2700, middle[2], 2900)
+    moved = layout.ring_bridge(block, upper, lower)
+    assert moved[2] <= middle[0] - tech.rule("m1_space") or moved[0] >= middle[2] + tech.rule("m1_space")
+    block.paint("m1", -300, 2700, 10300, 2900)
+    assert layout.ring_bridge(block, upper, lower) is None
+
+
+def test_ring_bridge_reaches_an_enclosing_ring_across_its_nearest_gap():
+    block = layout.Block(layout.Cell("enclosed"))
+    outer = layout.draw_ring(block.cell, (0, 0, 20000, 20000), "ptap", 300)
+    inner = layout.draw_ring(block.cell, (12000, 5000, 18000, 15000), "ptap", 300)
+    bridge = layout.ring_bridge(block, inner, outer)
+    assert bridge[0] == inner[3][2] and bridge[2] == outer[3][0]     # out of the right side, the narrowest gap
+    assert 5000 < bridge[1] < bridge[3] < 15000
+
+
 def test_supply_line_width_follows_the_current_density_table():
     assert tech.line_width("m2", 12) == 6000
     assert tech.line_width("m1", 12) == 12000

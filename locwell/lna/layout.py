@@ -74,6 +74,7 @@ STACK_LOW = KELVIN_LOW + KELVIN + WIDE_SPACE      # above rs's return along the 
 # VIAS
 # Magic cuts a via area into 0.19 um squares 0.22 um apart inside a 5 nm border, and TopVia1 into 0.42 um squares
 # 0.42 um apart inside a 0.1 um border.
+M1_SPACE = tech.rule("m1_space")
 VIA_PAD = 50          # Metal(n) endcap around a via area (V1.c1, Vn.c1)
 TOPVIA_PAD = 320      # TopMetal1 around a TopVia1 area, so that it encloses each cut by 0.42 um (TV1.d)
 
@@ -639,6 +640,7 @@ def route_supply(block, plan):
     # Left VSS feed and the outer ring
     block.paint("m2", 0, RAIL - 100, BIAS_FEED, plan.bias["vss"][1])
     ring_metal = draw_ring(block.cell, (RING, RING, width - RING, height - RING), "ptap", RING)
+    plan.ring_metal["outer"] = ring_metal
     block.paint("via1", 100, ring_metal[0][1] + 30, width - 100, ring_metal[0][3] - 30)
     block.paint("via1", ring_metal[2][0] + 30, RAIL + 300, ring_metal[2][2] - 30, plan.bias["vss"][1] - 300)
 
@@ -908,6 +910,66 @@ def decouple(block, plan):
         block.via(5, box[0] + 400, box[1] + 400, box[2] - 400, box[3] - 400)
 
 
+# Rings that reach VSS through a neighbour's ring: each is joined to the first of its neighbours that faces it by a
+# Metal1 bridge across the gap between their facing sides, where no other Metal1 comes within its spacing. rb3 lies
+# over the output group, or over the load with a narrower Cc, or beyond both with a wider one, where the outer ring
+# is its neighbour.
+RING_TIES = (
+    ("rf", ("input",)),
+    ("load", ("input",)),
+    ("output", ("input",)),
+    ("rb3", ("output", "load", "outer")),
+    ("filters", ("bias",)),
+)
+TIE = 500
+TIE_STEP = 250
+
+
+def tie_rings(block, plan):
+    for ring, neighbours in RING_TIES:
+        for other in neighbours:
+            bridge = ring_bridge(block, plan.ring_metal[ring], plan.ring_metal[other])
+            if bridge is not None:
+                block.paint("m1", *bridge)
+                break
+        else:
+            raise LayoutError(f"no clear place for a Metal1 bridge from the {ring} ring to the "
+                              f"{' or '.join(neighbours)} ring")
+
+
+def ring_bridge(block, sides, others):
+    """A Metal1 box from one ring's Metal1 to another's across the nearest gap between a side of the first and a
+    side of the second that faces it (from outside or, for a ring that holds the first, from inside), as near the
+    middle of their common span as other Metal1 allows, or None."""
+    bottom, top, left, right = sides
+    gaps = []
+    for other in others[:2]:
+        if other[1] >= top[3]:
+            gaps.append((other[1] - top[3], True, (top[3], other[1]), (max(top[0], other[0]), min(top[2], other[2]))))
+        if other[3] <= bottom[1]:
+            gaps.append((bottom[1] - other[3], True, (other[3], bottom[1]),
+                         (max(bottom[0], other[0]), min(bottom[2], other[2]))))
+    for other in others[2:]:
+        if other[0] >= right[2]:
+            gaps.append((other[0] - right[2], False, (right[2], other[0]),
+                         (max(right[1], other[1]), min(right[3], other[3]))))
+        if other[2] <= left[0]:
+            gaps.append((left[0] - other[2], False, (other[2], left[0]), (max(left[1], other[1]), min(left[3], other[3]))))
+    allowed = {tuple(side) for side in sides + others}
+    metal1 = [b for b in block.cell.boxes if b.layer == "m1" and (b.x1, b.y1, b.x2, b.y2) not in allowed]
+    for _, vertical, across, span in sorted(gaps):
+        middle = (span[0] + span[1]) // 2 - TIE // 2
+        middle -= middle % tech.GRID
+        steps = (span[1] - span[0] - TIE) // (2 * TIE_STEP)
+        for step in sorted(range(-steps, steps + 1), key=abs):
+            start = middle + step * TIE_STEP
+            box = (start, across[0], start + TIE, across[1]) if vertical else (across[0], start, across[1], start + TIE)
+            clear = (box[0] - M1_SPACE, box[1] - M1_SPACE, box[2] + M1_SPACE, box[3] + M1_SPACE)
+            if not any(b.x1 < clear[2] and b.x2 > clear[0] and b.y1 < clear[3] and b.y2 > clear[1] for b in metal1):
+                return box
+    return None
+
+
 # THE BLOCK
 
 def draw(placements):
@@ -929,6 +991,7 @@ def draw(placements):
     route_output(block, plan)
     route_bias(block, plan)
     decouple(block, plan)
+    tie_rings(block, plan)
     block.extent = (0, 0, plan.width, plan.height)
     return block
 

@@ -88,7 +88,7 @@ Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 
 `signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the two crossings at 1.2 V that still miss a binding row, which `make crossings` runs with the others. Only that target and the sizing search read it, and nothing gates on its two corners.
 
-`signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan, the node capacitance and the ring ties that the layout misses, the crossings that miss their rows, the board-ground form of the supply lead, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
+`signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan and the node capacitance that the layout misses, the crossings that miss their rows, the board-ground form of the supply lead, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
 
 ### Make targets
 
