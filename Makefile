@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 CONFIGS := primitives lna
 
-.PHONY: all primitives lna sizing mc-full sweep crossings bias-study supply-lead decoupling picture node-caps extraction loss-budget parasitics test check clean
+.PHONY: all primitives lna sizing mc-full sweep crossings bias-study supply-lead decoupling picture node-caps rules antenna extraction loss-budget parasitics test check clean
 
 all: primitives lna
 
@@ -88,6 +88,14 @@ node-caps: lna
 	signoff extract signoff/lna.toml lna --out build/node-caps
 	$(PYTHON) -m locwell.lna.node_caps build/extracted/lna.spice
 
+# Our own measurement of LU.b and the wide-line spacing rules, and the kit's antenna deck, which signoff does not
+# run, on every cell in build/gds as make all leaves it. The deck's runs are kept in build/antenna/<cell>.
+rules: $(SETUP)
+	$(PYTHON) -m locwell.checks.rules --build build
+
+antenna: $(SETUP)
+	$(PYTHON) -m locwell.checks.antenna --build build
+
 # Closure on the extraction, after signoff run: the rf bench on the extracted netlist with its wiring taken out or
 # halved (rewrites doc/lna_loss_budget.rst), and the lumped parasitics that the sizing search simulates (rewrites
 # design/parasitics.toml). JOBS caps the budget's simulations, which take every core otherwise.
@@ -145,6 +153,10 @@ check: all
 	for name in $(CONFIGS); do cat build/signoff-$$name.out; done; \
 	echo "== node capacitance of the extracted LNA"; \
 	$(MAKE) --no-print-directory node-caps || status=1; \
+	echo "== LU.b and wide-line spacing"; \
+	$(MAKE) --no-print-directory rules || status=1; \
+	echo "== antenna rules"; \
+	$(MAKE) --no-print-directory antenna || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -856,3 +856,176 @@ same run.
 
 The checker reads fingers that run along y with rows along x. A pair turned by 90 degrees fails, and that case stays
 in ``tests/test_geometry.py`` as an expected failure.
+
+Latch-up and wide-line spacing
+------------------------------
+
+We measure two groups of the kit's rules on every built GDS with our own KLayout script, ``locwell/checks/rules.py``,
+which ``make rules`` runs on every catalog cell and the LNA. The layer numbers come from the kit's layer table at run
+time. A missing GDS, a GDS that does not open, a missing top cell, a cell without shapes on the layers read, or a
+layer the table lacks fails the run, as does any negative margin.
+
+LU.b limits the distance from any portion of N+Activ in PWell to a pSD-PWell tie to 20 um. The N+ area is Activ
+without pSD or nSD:block, outside NWell and PWell:block, with the gates taken out, and the tie is Activ with pSD
+outside NWell and PWell:block. We find the largest distance from any grid point of the N+ area to the nearest tie by
+branch and bound over boxes. No point of a box lies farther from the ties than the least, over the ties, of the
+distance from the tie to the box's farthest corner. A box whose bound does not exceed the best point found so far is
+dropped, and any other box is halved. The figure is exact to the database unit and the table gives the point. The
+kit's deck grows the ties by 20 um in 0.5 um octagon steps and flags only N+ shapes that the grown ties do not touch
+at all, so an N+ area 0.5 um long whose far end lies 20.01 um away passes there. Our check fails it. Taking the gates
+out changes no figure below.
+
+The wide-line spacing rules hold beside a line wider than a given width, where the two lines face each other over a
+parallel run longer than a given length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - metals
+     - line wider than (um)
+     - run over (um)
+     - space (um)
+   * - M1.e
+     - Metal1
+     - 0.3
+     - 1
+     - 0.22
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1
+     - 0.24
+   * - M1.f, Mn.f
+     - Metal1 to Metal5
+     - 10
+     - 10
+     - 0.6
+   * - TM2.bR
+     - TopMetal2, outside IND
+     - 5
+     - 50
+     - 5
+
+The wide part of a metal is what remains after it is shrunk by half the width and grown back, so a line exactly at
+the width drops out. Each edge of every shape of the same metal that faces a wide part, notches included, is
+measured square to the edges where the common run is at least one database unit over the length. We look for
+neighbours up to three times the rule's space, and a metal with no such pair has no case for that rule. It is
+neither counted nor failed. TopMetal1 has no such rule in the kit. TM2.bR is a recommended rule. We check it all the
+same.
+
+The tests in ``tests/test_rules.py`` draw each case a nanometre either side of its limit and expect the figure and
+its place to the nanometre. On the same cases the kit's deck (tables metal1, metaln, topmetal2 and latchup) flags
+exactly the spacing cases that we fail, and none of the latch-up cases that lie partly within 20 um.
+
+The table gives the worst figure of each cell that has a case, in um, with its margin in brackets, from ``make all``
+followed by ``make rules`` on the layout with the TopMetal2 jumper on G3. The other cells have no case of either group: the
+PMOS cells and the rppd and cap_cmim arrays have no N+ area outside an n-well, and no cell has a case of M1.f or
+TM2.bR, since nothing is drawn on TopMetal2 and no Metal1 line is wider than 10 um. The decoupling arrays and the LNA
+hold Metal2 at exactly the Mn.e and Mn.f space. They pass, with no margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - LU.b
+     - M1.e
+     - Mn.e
+     - Mn.f
+   * - ``rf_nmos_w1_nf4``
+     - 2.680 (17.320)
+     - no case
+     - no case
+     - no case
+   * - ``rf_nmos_w2_nf8``
+     - 3.680 (16.320)
+     - no case
+     - no case
+     - no case
+   * - ``rf_nmos_w5_nf50``
+     - 6.680 (13.320)
+     - no case
+     - no case
+     - no case
+   * - ``ring_rf_nmos_w1_nf4``
+     - 2.220 (17.780)
+     - no case
+     - no case
+     - no case
+   * - ``ring_rf_nmos_w5_nf50``
+     - 4.380 (15.620)
+     - no case
+     - no case
+     - no case
+   * - ``mirror_nmos_w1_l1_nf4_x1``
+     - 2.680 (17.320)
+     - no case
+     - no case
+     - no case
+   * - ``pair_nmos_w2_l0p5_abba``
+     - 3.210 (16.790)
+     - no case
+     - no case
+     - no case
+   * - ``pair_nmos_w2_l0p5_abba_baab``
+     - 4.210 (15.790)
+     - no case
+     - no case
+     - no case
+   * - ``decap_w10_l1_nf16_r1_rppd_w8_l1p38_p2``
+     - 10.400 (9.600)
+     - no case
+     - 0.240 (0.000)
+     - 0.600 (0.000)
+   * - ``decap_w10_l1_nf40_r2_rppd_w8_l1p145_p2``
+     - 10.400 (9.600)
+     - no case
+     - 0.240 (0.000)
+     - 0.600 (0.000)
+   * - ``decap_w10_l1_nf80_r5_rppd_w10_l0p5_p9``
+     - 10.400 (9.600)
+     - no case
+     - 0.240 (0.000)
+     - 0.600 (0.000)
+   * - ``lna``
+     - 7.840 (12.160)
+     - 0.240 (0.020)
+     - 0.240 (0.000)
+     - 0.600 (0.000)
+
+Antenna check
+-------------
+
+The sign-off flow runs no antenna rules, so ``python3 -m locwell.checks.antenna`` runs the kit's own KLayout
+antenna deck on every cell of the catalog and on the LNA (``make antenna``, part of ``make check``). Each cell goes
+through ``run_drc.py --antenna_only`` on ``build/gds/<cell>.gds`` with the top cell of the same name, in its own
+folder ``build/antenna/<cell>``, which is emptied first. Several cells run side by side, with one thread each. The
+check reads the deck's report database, ``<cell>_<cell>_antenna.lyrdb``, counts the markers of each rule and prints
+a line per cell with the count under each rule that fired anywhere, and the total.
+
+The deck sums, for each gate net, the area of every metal from Metal1 up to the layer in question and divides it by
+the net's gate area. Without a protection diode the limit is 200 (Ant.b), and with one it is 20000 (Ant.e). The
+limits are read from the kit's ``sg13g2_tech_default.json``. Note that the deck counts any contacted diffusion of
+more than 0.16 um2 on the net as a diode, so a gate tied to a drain or source is already protected. Because the
+sums are cumulative, a net over the limit at Metal1 is also flagged at every layer above it. Each layer's area is
+taken over the net as the layers up to it join it, as the wafer is built, so metal that reaches a gate only through
+a higher layer counts from that layer on.
+
+``run_drc.py`` exits 1 on violations, but also on any failure of its own or of klayout, and a deck that stops early
+can still leave a report with none of its rules in it (an unreadable rules file does that). A cell therefore passes
+only when the deck exits 0 and its report lists all 31 rules of the deck with no marker. A cell counts as violating
+only when the deck exits 1, logs that it found violations and its report lists every rule and at least one marker.
+Anything else fails the cell and the command: a missing GDS or deck, no report, a report that does not parse, is
+about another cell or lacks rules, a marker of an unknown rule, another exit code, or a run longer than 600 s. The
+command exits 1 on violations and 2 when a cell could not be checked.
+
+On the build of commit 21d2901, before the LNA had its jumper on G3, ``python -m locwell.checks.antenna`` found every
+primitive clean and 37 markers in the LNA under each of Ant.b_TopMetal1 and Ant.b_TopMetal2: the 37 gate fingers of
+M3 (2 um by 0.13 um), whose net G3 reaches the TopMetal1 top plate of Cc, at a cumulative ratio of 246. With the
+plate joined to G3 through a TopMetal2 jumper (LNA design notes, Antenna) ``make antenna`` finds no marker in any of
+the 25 cells.
+
+The tests in ``tests/test_antenna.py`` draw a gate of 1 um by 0.5 um whose poly runs to one contact under a Metal1
+plate 10 um wide, with no diffusion on the net. A plate 10.02 um high gives a ratio of 200.4 and fails Ant.b at all
+seven metals, and the deck's own Metal1 ratio in the report agrees with that figure. A plate 9.98 um high (199.6)
+passes. The other cases use a stand-in for ``run_drc.py`` and written reports, covering each way that a run can fail.

@@ -266,7 +266,22 @@ def test_third_closure_round_point_draws_with_x_named_at_rf():
     assert label.x1 == minus.x2
 
 
-# SUPPLY LINES
+# G3 JUMPER
+
+def test_cc_plate_reaches_g3_only_through_a_topmetal2_jumper(built):
+    _, _, drawn, _ = built
+    plate = drawn.parts["cc"].port("PLUS")
+    topmetal1 = [b for b in drawn.cell.boxes if b.layer == "m6"]
+    jumper = [b for b in drawn.cell.boxes if b.layer == "m7"]
+    vias = [b for b in drawn.cell.boxes if b.layer == "via6"]
+    assert len(jumper) == 1 and len(vias) == 2
+    inside = [v for v in vias if plate.x1 <= v.x1 and v.x2 <= plate.x2 and plate.y1 <= v.y1 and v.y2 <= plate.y2]
+    assert len(inside) == 1
+    pad = [b for b in topmetal1 if b is not plate and b.x1 <= vias[0].x1 and vias[0].x2 <= b.x2
+           and b.y1 <= vias[0].y1 and vias[0].y2 <= b.y2]
+    assert pad and plate.y1 - pad[0].y2 >= 1640          # TM1.b between the pad and the plate
+    assert not [b for b in topmetal1 if b.x1 < pad[0].x2 and pad[0].x1 < b.x2 and pad[0].y2 < b.y2 and b.y1 < plate.y1]
+
 
 # RING TIES
 

@@ -3,19 +3,19 @@ import math
 import os
 import re
 import sys
-import xml.etree.ElementTree as ElementTree
 from collections import Counter, namedtuple
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from locwell.checks import layers
+from locwell.checks.layers import CheckError
+
 # signoff runs this as python3 -m locwell.checks.geometry from the project's root. That python3 is the machine's and
 # not the venv: it has klayout but lacks some of the project's packages, so this module keeps to klayout and the
 # standard library.
 
-KIT = "ihp-sg13g2"
-LAYER_TABLE = "libs.tech/klayout/tech/sg13g2.lyp"
 GDS = "build/gds"
 
 # Closed tap rings that each cell must hold. The LNA has a ring round each of its device groups but cc and cg2
@@ -47,30 +47,12 @@ SUPPLY = {"ptap": "VSS", "ntap": "VDD"}
 TRANSISTOR = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
 
 
-class CheckError(Exception):
-    pass
-
-
 # LAYERS AND CONNECTIVITY
 
 def layer_table(pdk_root=None):
-    """GDS layer and datatype of each layer purpose of the kit, such as "Metal1.text", from its KLayout layer
-    properties."""
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / KIT / LAYER_TABLE
-    if not path.is_file():
-        raise CheckError(f"no layer table at {path}")
-    table = {}
-    for properties in ElementTree.parse(path).iter("properties"):
-        name, source = properties.findtext("name"), properties.findtext("source")
-        if name and source and "/" in source:
-            layer, datatype = source.split("@")[0].split("/")
-            table[name] = (int(layer), int(datatype))
+    """The kit's layer table, with every layer that the check reads."""
     wanted = [f"{name}.drawing" for name in ("Activ", "GatPoly", "PolyRes", "Cont", "pSD", "NWell") + STACK]
-    missing = [name for name in wanted + [f"{name}.text" for name in METALS] if name not in table]
-    if missing:
-        raise CheckError(f"{path} has no layer {', '.join(missing)}")
-    return table
+    return layers.layer_table(wanted + [f"{name}.text" for name in METALS], pdk_root)
 
 
 class Geometry:

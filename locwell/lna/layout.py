@@ -77,6 +77,9 @@ STACK_LOW = KELVIN_LOW + KELVIN + WIDE_SPACE      # above rs's return along the 
 M1_SPACE = tech.rule("m1_space")
 VIA_PAD = 50          # Metal(n) endcap around a via area (V1.c1, Vn.c1)
 TOPVIA_PAD = 320      # TopMetal1 around a TopVia1 area, so that it encloses each cut by 0.42 um (TV1.d)
+TOPVIA2 = 1900        # a TopVia2 area of one cut with TopMetal1 and TopMetal2 0.5 um round it (TV2.a, TV2.c)
+TM1_SPACE = 1640      # TM1.b
+JUMPER_REACH = 200    # the jumper's TopVia2 area inside Cc's plate
 
 
 def via_size(cuts, level=1):
@@ -719,12 +722,20 @@ def route_x_g3(block, plan):
 
     # G3: Cc's top plate, M3's gate and Rb3
     # G3 leaves Cc's TopMetal1 plate downward to a Metal5 island below the plate's Metal5, and falls on Metal4 to
-    # M3's left gate strap.
+    # M3's left gate strap. The plate joins the island's TopMetal1 pad only through a TopMetal2 jumper, so that M3's
+    # gates are not joined to the plate while its TopMetal1 is etched (Ant.b).
     x = g3_x(block)
     island = (x - ISLAND // 2, plan.vdd_bus[1] + 800, x - ISLAND // 2 + ISLAND, plan.vdd_bus[1] + 800 + ISLAND)
     block.via(5, *island)
     top_plate = parts["cc"].port("PLUS")
-    block.paint("m6", island[0] - TOPVIA_PAD, island[1] - TOPVIA_PAD, island[2] + TOPVIA_PAD, top_plate.y1 + 1000)
+    pad = (island[0] - TOPVIA_PAD, island[1] - TOPVIA_PAD, island[2] + TOPVIA_PAD, island[3] + TOPVIA_PAD)
+    if top_plate.y1 - pad[3] < TM1_SPACE:
+        raise LayoutError(f"G3's TopMetal1 pad lies {top_plate.y1 - pad[3]} nm below Cc's plate, under the "
+                          f"{TM1_SPACE} nm that its jumper needs")
+    middle = (pad[0] + pad[2]) // 2
+    for y1 in (pad[1] + (pad[3] - pad[1] - TOPVIA2) // 2, top_plate.y1 + JUMPER_REACH):
+        block.paint("via6", middle - TOPVIA2 // 2, y1, middle + TOPVIA2 // 2, y1 + TOPVIA2)
+    block.paint("m7", pad[0], pad[1], pad[2], top_plate.y1 + JUMPER_REACH + TOPVIA2)
     block.via(4, island[0] + 15, island[1] + 15, island[2] - 15, island[3] - 15)
     m3_left, _ = gate_straps(parts["m3"])
     foot = strap_stack(block, m3_left, 4)

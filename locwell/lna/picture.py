@@ -20,6 +20,7 @@ LAYERS = [
     ((67, 0), 0x999999),    # Metal5
     ((36, 0), 0x663300),    # MIM
     ((126, 0), 0xff66aa),   # TopMetal1
+    ((134, 0), 0x000000),   # TopMetal2
 ]
 WIDTH = 900
 

@@ -39,7 +39,7 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 
 Every RF transistor has its fingers contacted from the source side alone, on a Metal1 gate bar joined to a strap. A cell with a column tied to the gate, such as the mirror, keeps a gate bar at both ends. Source and drain columns rise to Metal2 through two Via1 cuts at the end that faces their bus, and narrow to the contact's width beyond them, so that they face each other on Metal1 alone along the finger; they join a source bus below and a drain bus above the device. The `w2` and larger sizes have a dummy poly line at each end, tied to the source bus. `rf_nmos_w5_nf50` (250 um) is at the scale of the LNA's input transistor.
 
-The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B, and a pair DA, DB, GA, GB, S and its ring's VSS or VDD. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. The notes Layout primitives describe each cell, and their section Figures gives the cells' figures.
+The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by its ring, so its ports are D, G, S and VSS or VDD. A resistor array has PLUS, MINUS and VSS (its ptap strip), a capacitor array PLUS (TopMetal1, the top plate) and MINUS (Metal5), a mirror OUT, REF (the diode-connected reference drain and the common gate), S and B, a pair DA, DB, GA, GB, S and its ring's VSS or VDD. The builder adds EXTBlock (111/0) to the GDS of each resistor array, because Magic does not write it. The notes Layout primitives describe each cell, and their section Figures gives the cells' figures.
 
 ## LNA
 
@@ -109,8 +109,10 @@ Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuild
 | `extraction` | after a sign-off run, the rf, yield, startup, twotone and compression benches on the schematic through `signoff sim --schematic`, then `python -m locwell.lna.extraction` on the values files for every row per corner, extracted beside schematic | `build/schematic/`, `doc/lna_extracted.rst` | no |
 | `loss-budget` | after a sign-off run, the rf bench on the extraction as it is, with its wiring capacitance and resistance taken out in all and net by net, and with each net family's capacitance halved. It names the family that moves each figure most and fails unless its extracted row equals signoff's. `FIRST=folder` budgets the first layout instead, and `JOBS` caps the simulations | `build/runs/loss_budget/`, `doc/lna_loss_budget.rst` (`doc/lna_loss_budget_first.rst` with `FIRST`) | no |
 | `parasitics` | after a sign-off run, `python -m locwell.lna.parasitics` on the extraction for the lumped parasitics that feed the sizing | `design/parasitics.toml` | no |
+| `rules` | `python -m locwell.checks.rules` on every cell in `build/gds`: our own measurement of LU.b and the wide-line spacing rules, a table of cell, rule, worst figure and margin, failing on a negative margin or on a layout or layer that cannot be read | nothing | yes (`check` runs it) |
+| `antenna` | `python -m locwell.checks.antenna`: the kit's KLayout antenna deck on every cell in `build/gds`, which `signoff` does not run, with the count of violations of each rule per cell, failing on any or on a run that does not finish | `build/antenna/` | yes (`check` runs it) |
 | `test` | pytest | nothing | no (`check` runs the same pytest) |
-| `check` | `all`, pytest, `signoff run` on both configurations, `make node-caps`, then prints `signoff/pending` | `build/signoff-primitives.out`, `build/signoff-lna.out`, `build/signoff/primitives/`, `build/signoff/lna/` | yes |
+| `check` | `all`, pytest, `signoff run` on both configurations, `make node-caps`, `make rules` and `make antenna`, then prints `signoff/pending` | `build/signoff-primitives.out`, `build/signoff-lna.out`, `build/signoff/primitives/`, `build/signoff/lna/` | yes |
 | `clean` | removes `build/` | nothing | no |
 
-`make check` is the project's test command, and `.ci/run` calls it. It fails when pytest, a sign-off run or `make node-caps` fails. We run the longer studies (`mc-full`, `sweep`, `crossings`, `bias-study`, `supply-lead` and `decoupling`) outside CI, and `sizing` and `picture` as well. The closure targets `extraction`, `loss-budget` and `parasitics` read the last sign-off run of the LNA in `build/signoff/lna/`, so they follow a `signoff run signoff/lna.toml` or a `make check`.
+`make check` is the project's test command, and `.ci/run` calls it. It fails when pytest, a sign-off run, `make node-caps`, `make rules` or `make antenna` fails. We run the longer studies (`mc-full`, `sweep`, `crossings`, `bias-study`, `supply-lead` and `decoupling`) outside CI, and `sizing` and `picture` as well. The closure targets `extraction`, `loss-budget` and `parasitics` read the last sign-off run of the LNA in `build/signoff/lna/`, so they follow a `signoff run signoff/lna.toml` or a `make check`.
