@@ -1025,6 +1025,19 @@ M3 (2 um by 0.13 um), whose net G3 reaches the TopMetal1 top plate of Cc, at a c
 plate joined to G3 through a TopMetal2 jumper (LNA design notes, Antenna) ``make antenna`` finds no marker in any of
 the 25 cells.
 
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - markers on the build of 21d2901
+     - markers with the jumper (``make all``, then ``make antenna``)
+   * - each of the 24 catalog cells (README, cell table)
+     - 0
+     - 0
+   * - ``lna``
+     - 74: 37 under Ant.b_TopMetal1 and 37 under Ant.b_TopMetal2
+     - 0
+
 The tests in ``tests/test_antenna.py`` draw a gate of 1 um by 0.5 um whose poly runs to one contact under a Metal1
 plate 10 um wide, with no diffusion on the net. A plate 10.02 um high gives a ratio of 200.4 and fails Ant.b at all
 seven metals, and the deck's own Metal1 ratio in the report agrees with that figure. A plate 9.98 um high (199.6)
