@@ -64,6 +64,7 @@ RULES = {
     "m2_space": Rule(210, "M2.b", "5.17 Metaln"),
     # 5.22 TopMetal1
     "topmetal1_width": Rule(1640, "TM1.a", "5.22 TopMetal1"),
+    "topmetal1_space": Rule(1640, "TM1.b", "5.22 TopMetal1"),
     # 6.11 MIM
     "mim_width": Rule(1140, "MIM.a", "6.11 MIM"),
     "mim_space": Rule(600, "MIM.b", "6.11 MIM"),

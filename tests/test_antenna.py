@@ -7,11 +7,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from locwell.checks import antenna, geometry
+from locwell.checks import antenna, geometry, layers
 from locwell.checks.antenna import METALS, RULES, AntennaError, read_report, run_cells, run_deck
 
 TABLE = geometry.layer_table()
-KIT_RULES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+KIT_RULES = layers.kit_folder() / "libs.tech/klayout/tech/drc/rule_decks"
 
 
 # REPORTS
@@ -191,6 +191,13 @@ def test_command_line_status(tmp_path, capsys, code, line, markers, status):
     assert out.splitlines()[0].split()[-1] == "total"
     if markers:
         assert out.splitlines()[:2] == ["cell  Ant.b_TopMetal1  total", "case                1      1"]
+
+
+def test_command_line_without_pdk_root_fails(tmp_path, capsys, monkeypatch):
+    gds_of(tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert antenna.main(["--build", str(tmp_path), "case"]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 
 def test_command_line_with_a_missing_gds_fails(tmp_path, capsys):

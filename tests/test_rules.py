@@ -1,4 +1,3 @@
-import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -302,7 +301,7 @@ def test_cell_with_no_shape_on_a_layer_read_fails(tmp_path):
 
 
 def layer_table_without(tmp_path, name):
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / layers.KIT / layers.LAYER_TABLE
+    source = layers.kit_folder() / layers.LAYER_TABLE
     tree = ElementTree.parse(source)
     root = tree.getroot()
     for parent in root.iter():
@@ -321,6 +320,14 @@ def test_layer_table_without_a_layer_fails(tmp_path, capsys):
         rules.layer_table(root)
     assert rules.main(["--pdk-root", str(root), "--build", str(tmp_path), "case"]) != 0
     assert "has no layer Metal3.drawing" in capsys.readouterr().err
+
+
+def test_layer_table_without_pdk_root_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CheckError, match="PDK_ROOT is not set"):
+        rules.layer_table()
+    assert rules.main(["--build", str(tmp_path), "case"]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 
 def test_garbled_layer_table_fails(tmp_path, capsys):

@@ -10,10 +10,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from locwell.checks import layers
+from locwell.checks.layers import CheckError
+
 # The check keeps to the standard library, like the geometry check, so that it also runs under the machine's
 # python3. The deck itself is the kit's run_drc.py, which needs klayout.db in the interpreter and klayout on PATH.
 
-KIT = "ihp-sg13g2"
 DECK = "libs.tech/klayout/tech/drc/run_drc.py"
 BUILD = "build"
 TOP = "lna"
@@ -98,7 +100,7 @@ class Result:
 
 
 def deck_path(pdk_root=None):
-    return Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / DECK
+    return layers.kit_folder(pdk_root) / DECK
 
 
 def first_error(output):
@@ -209,7 +211,12 @@ def main(argv=None):
         from locwell.primitives import catalog
         cells = [cell.name for cell in catalog.cells()] + [TOP]
 
-    results = run_cells(cells, args.build, deck_path(args.pdk_root), args.jobs)
+    try:
+        deck = deck_path(args.pdk_root)
+    except CheckError as error:
+        print(f"antenna: {error}", file=sys.stderr)
+        return 2
+    results = run_cells(cells, args.build, deck, args.jobs)
     print("\n".join(table(results)))
     failed = [result for result in results if result.error]
     for result in failed:

@@ -13,11 +13,18 @@ class CheckError(Exception):
     pass
 
 
+def kit_folder(pdk_root=None):
+    """The kit's folder under pdk_root, or under $PDK_ROOT when none is given. Neither fails."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise CheckError("PDK_ROOT is not set and no kits' folder was given")
+    return Path(root) / KIT
+
+
 def layer_table(wanted, pdk_root=None):
     """GDS layer and datatype of each layer purpose of the kit, such as "Metal1.text", from its KLayout layer
     properties. Every name in wanted must be there."""
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / KIT / LAYER_TABLE
+    path = kit_folder(pdk_root) / LAYER_TABLE
     if not path.is_file():
         raise CheckError(f"no layer table at {path}")
     table = {}

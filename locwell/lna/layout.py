@@ -78,7 +78,7 @@ M1_SPACE = tech.rule("m1_space")
 VIA_PAD = 50          # Metal(n) endcap around a via area (V1.c1, Vn.c1)
 TOPVIA_PAD = 320      # TopMetal1 around a TopVia1 area, so that it encloses each cut by 0.42 um (TV1.d)
 TOPVIA2 = 1900        # a TopVia2 area of one cut with TopMetal1 and TopMetal2 0.5 um round it (TV2.a, TV2.c)
-TM1_SPACE = 1640      # TM1.b
+TM1_SPACE = tech.rule("topmetal1_space")
 JUMPER_REACH = 200    # the jumper's TopVia2 area inside Cc's plate
 
 
