@@ -52,6 +52,7 @@ CROSSINGS = (
     Crossing("ff_hot", 1.08, 85, False, "ff, 85 C, bcs"),
     Crossing("ss_bcs_cold", 1.2, -40, False, "ss, -40 C, bcs"),
     Crossing("ss_bcs_hot", 1.2, 85, False, "ss, 85 C, bcs"),
+    Crossing("ss_typ_hot", 1.2, 85, False, "ss, 85 C, typical"),
     Crossing("ff_wcs_cold", 1.2, -40, False, "ff, -40 C, wcs"),
     Crossing("ff_wcs_hot", 1.2, 85, False, "ff, 85 C, wcs"),
     Crossing("tt", 1.32, 27, False, "tt, 27 C, typical"),
