@@ -239,3 +239,86 @@ stays open on a row of ``signoff/pending``.
        The drain capacitance rows ``pair_*_drain_caps`` hold DA over DB within 5 % on the extraction (``signoff run signoff/primitives.toml``). The geometry
        check assigns each finger by its gate's port, confirms it by its drain's, never counts a dummy and fails on a disagreement or a device with no
        fingers (``tests/test_geometry.py``), and the fault ``swapped_finger_order`` exchanges two units.
+
+Review of the silicided share in Rf
+-----------------------------------
+
+Finding 16 is the fault that led to the change. One reviewer who had no part in the change read the requirements
+and the plan to put a share of rsil in series with Rf, built and extracted three copies of the layout
+(the design point before the change, the share drawn at the point before the change with the rppd units shortened,
+and a re-sized point of the plan), ran the schematic with lumped parasitics and worked the cases below. The share
+passed DRC and LVS in each copy. Runs that the reviewer did not make: the twotone, compression, yield, 100 us start-up
+and stuck-state benches, the probed tile, the antenna deck and a whole ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - S21 missed at ss with typical passives at 85 C
+     - Extracted, 11.81 dB against 12 dB. No corner paired ss with typical rppd and cap_cmim, so no bench saw it.
+     - high
+     - A gating corner ``ss_typ_hot``; Rf gains a silicided share.
+     - ``signoff run signoff/lna.toml``: 12.05 dB there.
+   * - 17
+     - The plan's re-sized point misses the bandwidth after extraction
+     - At a point that the search chose with bounds calibrated on the layout before the share, the extraction gave 1.989 GHz at ss_hot, under the 2 GHz row, and 1.935 GHz
+       at ss_cold, 0.031 GHz under its listed figure. The evaluation had stood 0.087 and 0.105 GHz above it. About 0.021 GHz of the loss came from a larger Cc.
+     - high
+     - Draw the share first, extract it, and calibrate the search's bounds on that extraction: the -3 dB frequency from three points must reach 2.095 GHz, S21 a bound
+       by temperature, and each listed crossing a floor.
+     - The bounds and floors in ``locwell/lna/sizing.py`` with the cases just past each in ``tests/test_lna_sizing.py``. ``signoff run signoff/lna.toml`` on the present
+       point gives 2.044 GHz at ss_hot, and ``make crossings`` 1.993 GHz at ss_cold.
+   * - 18
+     - The extracted share loses the temperature coefficient of its heads
+     - Magic writes the rsil with ``postsim=1``, which zeroes the model's head resistance, and adds fixed wiring resistors instead. Rf cut out of the extractions lies over the
+       schematic's by 19.0 ohm at -40 C, 15.4 at 27 C and 12.3 at 85 C, where before the change it lay 8 ohm over at every temperature.
+     - high
+     - Keep the extraction as the judge, since both errors lie on the safe side of the rows that bind, and give the search an S21 bound by temperature. Prefer long units.
+     - The S21 bounds of the search (11.87 dB at -40 C against 11.96 dB at 85 C). The design notes, section Silicided share of Rf. No bench of the primitive compares its
+       extraction with its schematic over temperature.
+   * - 19
+     - The corners tie the rsil sheet to the rppd sheet, and the kit's statistics do not
+     - The kit's statistical library draws the two sheets apart (sigma 4.67 % and 3.3 %). At ss, 85 C with rppd typical and rsil at its bcs sheet, S21 read 11.888 dB on the
+       reviewer's extraction of the share at the point before the change, against 12.024 dB with both typical.
+     - high
+     - Run the rows with the two sheets set apart, and size for it, or say that the corners cover the sheets together only.
+     - Not covered. Listed as ``locwell:lna:rsil_spread`` with the figure of the present point.
+   * - 20
+     - The fault patches no longer apply, and doubling the rppd units alone is no doubling of Rf
+     - Both patches of the feedback path failed to apply. With the rppd units alone doubled, Rf grows 1.75 times and S11 at tt reads -7.85 dB. No fault opens NF.
+     - medium
+     - Rewrite both; ``rf_length_doubled`` doubles the rppd units and the share, and ``opened_feedback_via`` removes the Via2 area on the share's X end.
+     - ``tests/test_lna_layout.py`` applies every patch. The faults check of ``signoff run signoff/lna.toml`` catches ``opened_feedback_via`` by LVS and both entries of
+       ``rf_length_doubled``. No fault opens NF.
+   * - 21
+     - LVS adds series units up by their length
+     - One unit of 19 um in the schematic against two drawn units of 9.5 um passes LVS, though the two differ by two heads, about 9 ohm.
+     - low
+     - A test of the drawn units against the design point.
+     - ``tests/test_lna_layout.py``, ``test_silicided_share_is_drawn_with_the_units_and_length_of_the_design_point``.
+   * - 22
+     - The crossings at 1.08 V and 1.32 V move with the share
+     - The plan's point took S21 at ss_cold, 1.08 V from 11.246 to 11.230 dB on the extraction, and the bandwidth at ss_hot, 1.32 V from 2.140 to 2.013 GHz. The
+       evaluation also gives S21 under 12 dB at 1.08 V at tt and at every ss corner, which no crossing runs.
+     - low
+     - Hold ss_cold at 1.08 V to its listed figure in the search, and run the crossings on the drawn point.
+     - The floors of ``ss_cold_1v08`` in the search, and ``make crossings`` on the present point (11.18 dB and 1.950 GHz at ss_cold, 1.08 V). The cases that no crossing
+       runs are named in the design notes, section Crossings.
+   * - 23
+     - The plan quoted the evaluation's supply current
+     - The plan gave 11.45 mA at ff_hot; the extraction of its point drew 11.85 mA.
+     - low
+     - Quote the extracted current of the point chosen.
+     - The design notes quote ``signoff run signoff/lna.toml``: 11.82 mA at ff_hot.
+
+The reviewer found no fault in the share's temperature figures (the share moves by 38.7 % from -40 C to 85 C), its
+voltage coefficient, its noise (NF moves by 0.05 dB or less), its mismatch (about 0.01 dB of S21), the start-up and
+headroom (Rf carries no DC current), S22, S12 and mu, or the capacitance that the placement adds (IN gains 1.3 fF and X
+0.1 fF).

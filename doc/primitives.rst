@@ -52,6 +52,26 @@ The schematic lists each unit as its own ``rppd`` instance and each dummy as an 
 on VSS. The hand value of a unit is 260 ohm per square of body plus 35 ohm um per head divided by the width, the
 sheet and head figures of the kit's rppd model at tt.
 
+rsil array
+----------
+
+The rsil array is the rppd array drawn in silicided n+ poly, the kit's rsil: the same units, gaps, heads, dummies,
+connections and ptap strip, with each body marked for rsil in place of rppd. Its heads keep the rppd array's contacts
+0.2 um from the body, over the 0.12 um of Rsil.b, so that both arrays have one head. Magic writes EXTBlock round an
+rsil body itself (Rsil.e), inside the rectangle that the builder adds over all poly of the row. The body's width and
+length must each be at least 0.5 um (Rsil.a and Rsil.f). The hand value of a unit is 7 ohm per square of body plus
+4.5 ohm um per head divided by the width, the figures of the kit's rsil model at tt.
+
+The sheet rises by 3100 ppm/K against the rppd's 170 ppm/K, so from 27 C to 85 C a unit gains 18 %, which the LNA
+uses in its feedback resistor (LNA design notes, Silicided share of Rf). The schematic names the kit's ``rsil`` for
+every unit and dummy. In the extracted netlist Magic writes each body with ``postsim=1``, which leaves the model's
+head resistance out, and puts the heads in as wiring resistors of about 5 ohm each at a 1 um width, which carry no
+temperature coefficient and no corner.
+
+The three cells pass DRC, LVS and RC extraction in ``signoff run signoff/primitives.toml``, with areas of 13.4, 76.2
+and 343.6 um2. ``tests/test_rsil_array.py`` holds the simulated resistance of each within 5 % of the hand value, and
+the ratio of 85 C to 27 C for ``rsil_w1_l10_s2`` within 2 % of 1.18, the model card's 3100 ppm/K over 58 K.
+
 cap_cmim array
 --------------
 
@@ -1023,7 +1043,7 @@ On the build of commit 21d2901, before the LNA had its jumper on G3, ``python -m
 primitive clean and 37 markers in the LNA under each of Ant.b_TopMetal1 and Ant.b_TopMetal2: the 37 gate fingers of
 M3 (2 um by 0.13 um), whose net G3 reaches the TopMetal1 top plate of Cc, at a cumulative ratio of 246. With the
 plate joined to G3 through a TopMetal2 jumper (LNA design notes, Antenna) ``make antenna`` finds no marker in any of
-the 25 cells.
+the 25 cells of that build, nor in any of the 28 with the rsil arrays and the LNA's silicided share.
 
 .. list-table::
    :header-rows: 1
@@ -1031,7 +1051,7 @@ the 25 cells.
    * - cells
      - markers on the build of 21d2901
      - markers with the jumper (``make all``, then ``make antenna``)
-   * - each of the 24 catalog cells (README, cell table)
+   * - each of the 24 catalog cells of that build
      - 0
      - 0
    * - ``lna``

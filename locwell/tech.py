@@ -12,7 +12,7 @@ LAYERS = {
     "ptap", "ntap", "ptapc", "ntapc", "nwell",
     "m1", "m2", "m3", "m4", "m5", "m6", "m7",
     "via1", "via2", "via3", "via4", "via5", "via6",
-    "rppd", "mimcap", "mimcc",
+    "rppd", "rsil", "mimcap", "mimcc",
 }
 
 # GDS layers that Magic does not write and the generators add after it
@@ -60,6 +60,10 @@ RULES = {
     "rppd_salblock_cont": Rule(200, "Rppd.c", "Rppd"),  # exact, not a minimum
     "rppd_extblock_enclose": Rule(180, "Rppd.d", "Rppd"),
     "rppd_length": Rule(500, "Rppd.e", "Rppd"),
+    # Rsil
+    "rsil_width": Rule(500, "Rsil.a", "Rsil"),
+    "rsil_cont": Rule(120, "Rsil.b", "Rsil"),
+    "rsil_length": Rule(500, "Rsil.f", "Rsil"),
     # 5.17 Metaln
     "m2_space": Rule(210, "M2.b", "5.17 Metaln"),
     # 5.22 TopMetal1
@@ -76,6 +80,9 @@ RULES = {
 # Kit figures at tt, from the rppd model card: sheet resistance in ohm per square, head resistance in ohm um per end
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35.0
+# and from the rsil model card, where the sheet rises by 3100 ppm/K against the rppd's 170 ppm/K
+RSIL_SHEET = 7.0
+RSIL_HEAD = 4.5
 
 # Kit figures at tt, from the cap_cmim model card: fF per um2 of MIM and fF per um of its edge
 CMIM_AREA = 1.5

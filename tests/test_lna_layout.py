@@ -89,14 +89,33 @@ def cuts(gds_layout, layer, box):
     return region(gds_layout, layer, box).count()
 
 
-def test_feedback_path_has_two_cuts_at_every_via_level(built):
+# IN meets Rf's PLUS bar on Metal3 and NF joins its MINUS bar to the silicided share on Metal2; X leaves the share's
+# MINUS head on Metal3.
+FEEDBACK_VIAS = (("rf", "PLUS", (VIA1, VIA2)), ("rf", "MINUS", (VIA1,)), ("rsil", "PLUS", (VIA1,)),
+                 ("rsil", "MINUS", (VIA1, VIA2)))
+
+
+@pytest.mark.parametrize("role,port,levels", FEEDBACK_VIAS, ids=[f"{role}_{port}" for role, port, _ in FEEDBACK_VIAS])
+def test_feedback_path_has_two_cuts_at_every_via_level(built, role, port, levels):
     _, gds_layout, drawn, _ = built
-    rf = drawn.parts["rf"]
-    for port in ("PLUS", "MINUS"):
-        bar = rf.port(port)
-        box = (bar.x1, bar.y1, bar.x2, bar.y2)
-        assert cuts(gds_layout, VIA1, box) >= 2, port
-        assert cuts(gds_layout, VIA2, box) >= 2, port
+    bar = drawn.parts[role].port(port)
+    box = (bar.x1 - layout.HEAD_GROW, bar.y1, bar.x2 + layout.HEAD_GROW, bar.y2 + layout.HEAD_REACH)
+    for via in levels:
+        assert cuts(gds_layout, via, box) >= 2, via
+
+
+RES = (24, 0)     # the kit's marker of an rsil body
+
+
+def test_silicided_share_is_drawn_with_the_units_and_length_of_the_design_point(built):
+    # LVS adds series units up by their length, so one long unit in the schematic would pass against two drawn ones,
+    # which differ by the resistance of two heads.
+    _, gds_layout, drawn, placements = built
+    cell = placements["rsil"].cell
+    bodies = region(gds_layout, RES, drawn.parts["rsil"].bbox)
+    assert sorted((p.bbox().width(), p.bbox().height()) for p in bodies.each()) == \
+        [(cell.width, cell.length)] * (cell.units + 2)
+    assert region(gds_layout, RES).count() == cell.units + 2
 
 
 def test_cut_count_reads_zero_where_no_via_is_drawn(built):
@@ -189,9 +208,10 @@ def test_design_point_without_a_size_fails_with_its_device(tmp_path, capsys):
 def test_design_point_with_a_garbled_size_fails_with_its_device(tmp_path, capsys):
     text = design_text()
     start = text.index("[device.rf]")
-    cut = text.index("length = 8900", start)
+    length = f"length = {design.load()['rf'].cell.length}"
+    cut = text.index(length, start)
     path = tmp_path / "lna.toml"
-    path.write_text(text[:cut] + 'length = "long"' + text[cut + len("length = 8900"):])
+    path.write_text(text[:cut] + 'length = "long"' + text[cut + len(length):])
     with pytest.raises(SystemExit) as exit_info:
         layout.main(["--design", str(path), "--build", str(tmp_path / "build")])
     assert exit_info.value.code == 1
@@ -235,10 +255,10 @@ def test_vdd_trunk_stays_right_of_the_decoupling_array_whatever_the_width_of_cc(
 
 
 # The first crossing round's point, whose bias core of four fingers at 200 nm put a PG drop of the NMOS row within
-# 570 nm of an NG drop of the PMOS row at the fixed offset.
+# 570 nm of an NG drop of the PMOS row at the fixed offset. It had no silicided share, and takes the present one.
 ROUND_ONE_CROSSINGS = {"m1": 66, "m2": 87, "m3": 39, "p1": 64, "p2": 10, "rf": 8900, "cc": 8, "cg1": 2,
                        "core_length": 200, "core_ratio": 3, "core_fingers": 4, "core_p_fingers": 4,
-                       "bias_p_fingers": 2, "p_length": 300, "rb": 1600}
+                       "bias_p_fingers": 2, "p_length": 300, "rb": 1600, "rsil": 9600}
 
 
 def test_pmos_row_of_the_bias_moves_clear_of_the_nmos_drops():
@@ -253,17 +273,18 @@ def test_pmos_row_of_the_bias_moves_clear_of_the_nmos_drops():
 
 
 # The best point of the third closure round of the sizing search. It failed to draw while the X label took its x from
-# the last resistor end that the generator had read, which lay past the end of X's spine for a core this wide.
+# the last resistor end that the generator had read, which lay past the end of X's spine for a core this wide. It had
+# no silicided share, and takes the present one.
 ROUND_THREE = {"m1": 61, "m2": 86, "m3": 38, "p1": 64, "p2": 10, "rf": 8900, "cc": 7, "cg1": 4, "core_length": 300,
                "core_ratio": 3, "core_fingers": 32, "core_p_fingers": 6, "bias_p_fingers": 2, "p_length": 300,
-               "rb": 1600}
+               "rb": 1600, "rsil": 9600}
 
 
-def test_third_closure_round_point_draws_with_x_named_at_rf():
+def test_third_closure_round_point_draws_with_x_named_where_its_spine_starts():
     drawn = layout.draw(sizing.placements(ROUND_THREE))
-    minus = drawn.parts["rf"].port("MINUS")
+    riser = layout.x_riser(drawn)
     (label,) = [lab for lab in drawn.cell.labels if lab.text == "X"]
-    assert label.x1 == minus.x2
+    assert label.x1 == riser + layout.SIGNAL // 2
 
 
 # G3 JUMPER

@@ -20,7 +20,8 @@ def passing_figures():
     corner = {"s21_1g_db": 13.0, "f3db_ghz": 2.5, "s11_max_db": -10.0, "nf_max_db": 3.0, "idd_ma": 9.0,
               "pdc_mw": 10.8, "g3_ff": 100.0, "v_nr": 0.1, "v_sr": 0.0001, "devices": devices,
               "headroom_low": {name: 0.15 for name in sizing.HEADROOM}}
-    return {name: dict(corner) for name in sizing.SEARCHED}
+    temps = {name: corner.temp for name, corner in evaluation.corners().items()}
+    return {name: dict(corner, temp=temps[name]) for name in sizing.SEARCHED}
 
 
 def candidate(index=0, **changes):
@@ -39,17 +40,38 @@ def test_candidate_meeting_every_target_has_no_miss():
     assert sizing.misses(candidate()) == []
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
-def test_candidate_at_11_99_db_is_rejected(corner):
-    found = sizing.misses(candidate(**{f"{corner}__s21_1g_db": 11.99}))
+def s21_bound(corner):
+    return sizing.S21_LIMITS[evaluation.corners()[corner].temp]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_bcs_cold"])
+def test_candidate_just_under_the_s21_bound_of_its_temperature_is_rejected(corner):
+    found = sizing.misses(candidate(**{f"{corner}__s21_1g_db": s21_bound(corner) - 0.001}))
     assert [(miss.what, miss.hard) for miss in found] == [(f"{corner}.s21_1g_db", True)]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_bcs_cold"])
+def test_candidate_just_over_the_s21_bound_of_its_temperature_misses_only_the_margin(corner):
+    found = sizing.misses(candidate(**{f"{corner}__s21_1g_db": s21_bound(corner) + 0.001}))
+    assert [(miss.what, miss.hard) for miss in found] == [(f"{corner}.s21_1g_db", False)]
+
+
+def test_s21_bound_is_the_limit_where_the_corner_gives_no_temperature():
+    result = candidate(ss_hot__s21_1g_db=11.99)
+    del result.figures["ss_hot"]["temp"]
+    assert [(miss.what, miss.hard) for miss in sizing.misses(result)] == [("ss_hot.s21_1g_db", True)]
+
+
+def test_s21_bounds_lie_under_the_limit_and_rise_with_temperature():
+    bounds = [sizing.S21_LIMITS[temp] for temp in sorted(sizing.S21_LIMITS)]
+    assert bounds == sorted(bounds) and bounds[-1] < 12
 
 
 @pytest.mark.parametrize("key,value,what", [
     ("ss_hot__s21_1g_db", 12.29, "ss_hot.s21_1g_db"),
     ("tt__f3db_ghz", 2.19, "tt.f3db_ghz"),
-    ("ss_cold__f3db_ghz", 2.036, "ss_cold.f3db_ghz"),
     ("ss_bcs_hot__s21_1g_db", 12.04, "ss_bcs_hot.s21_1g_db"),
+    ("ss_typ_hot__s21_1g_db", s21_bound("ss_typ_hot") + 0.001, "ss_typ_hot.s21_1g_db"),
 ])
 def test_candidate_just_under_a_margin_misses_only_the_margin(key, value, what):
     found = sizing.misses(candidate(**{key: value}))
@@ -68,7 +90,7 @@ def test_candidate_just_over_the_current_target_misses_only_the_target():
 
 
 @pytest.mark.parametrize("key,value,what", [
-    ("ss_hot__f3db_ghz", 2.034, "ss_hot.f3db_ghz"),
+    ("ss_hot__f3db_ghz", sizing.BW_LIMIT - 0.001, "ss_hot.f3db_ghz"),
     ("tt__s11_max_db", -7.99, "tt.s11_max_db"),
     ("ss_hot__nf_max_db", 4.01, "ss_hot.nf_max_db"),
     ("tt__v_sr", 0.00101, "tt.branch_ratio"),
@@ -79,9 +101,10 @@ def test_row_just_past_its_limit_is_a_hard_miss(key, value, what):
 
 
 @pytest.mark.parametrize("key,value,what", [
-    ("ss_bcs_hot__s21_1g_db", 11.99, "ss_bcs_hot.s21_1g_db"),
-    ("ss_cold__f3db_ghz", 2.034, "ss_cold.f3db_ghz"),
-    ("ff_wcs_cold__f3db_ghz", 1.99, "ff_wcs_cold.f3db_ghz"),
+    ("ss_bcs_hot__s21_1g_db", s21_bound("ss_bcs_hot") - 0.001, "ss_bcs_hot.s21_1g_db"),
+    ("ss_typ_hot__s21_1g_db", s21_bound("ss_typ_hot") - 0.001, "ss_typ_hot.s21_1g_db"),
+    ("ss_cold__f3db_ghz", sizing.BW_LIMIT - 0.001, "ss_cold.f3db_ghz"),
+    ("ff_wcs_cold__f3db_ghz", sizing.BW_LIMIT - 0.001, "ff_wcs_cold.f3db_ghz"),
     ("ss_bcs_cold__s11_max_db", -7.99, "ss_bcs_cold.s11_max_db"),
     ("ff_wcs_hot__nf_max_db", 4.01, "ff_wcs_hot.nf_max_db"),
     ("ff_wcs_hot__idd_ma", 12.01, "ff_wcs_hot.idd_ma"),
@@ -92,9 +115,47 @@ def test_crossing_just_past_its_limit_is_a_hard_miss(key, value, what):
 
 
 def test_crossing_just_inside_its_limit_with_room_is_no_miss():
-    found = sizing.misses(candidate(ss_bcs_hot__s21_1g_db=12.06, ss_cold__f3db_ghz=2.07, ff_wcs_hot__idd_ma=11.99,
+    found = sizing.misses(candidate(ss_bcs_hot__s21_1g_db=12.06, ss_cold__f3db_ghz=2.101,
+                                    ff_wcs_hot__idd_ma=11.99,
                                     ss_cold__nf_max_db=3.99))
     assert found == []
+
+
+FLOORS = [(f"{corner}__{figure}", floor) for (corner, figure), floor in sizing.FLOORS.items()]
+
+
+def test_floors_hold_the_listed_crossings():
+    assert [key for key, _ in FLOORS] == ["ss_cold__f3db_ghz", "ss_bcs_hot__s21_1g_db", "ss_cold_1v08__s21_1g_db",
+                                          "ss_cold_1v08__f3db_ghz"]
+
+
+def held_at_the_limit(key):
+    """Whether the search holds the figure's corner to the specification's limit as well as to its floor."""
+    return key.split("__")[0] in sizing.CROSSINGS
+
+
+@pytest.mark.parametrize("key,floor", FLOORS)
+def test_listed_crossing_just_under_its_floor_misses_a_rule_beside_any_limit(key, floor):
+    what = key.replace("__", ".")
+    found = sizing.misses(candidate(**{key: floor - 0.001}))
+    assert [(miss.what, miss.hard) for miss in found] == [(what, True)] * (1 + held_at_the_limit(key))
+    assert found[-1].bound == f">= {floor:g}"
+
+
+@pytest.mark.parametrize("key,floor", FLOORS)
+def test_listed_crossing_just_over_its_floor_misses_at_most_the_limit(key, floor):
+    found = sizing.misses(candidate(**{key: floor + 0.001}))
+    assert [(miss.what, miss.hard) for miss in found] == [(key.replace("__", "."), True)] * held_at_the_limit(key)
+
+
+@pytest.mark.parametrize("key", ["ss_cold__f3db_ghz", "ss_cold_1v08__s21_1g_db"])
+def test_candidate_past_a_floor_ranks_after_one_that_holds_it_in_either_order(key):
+    # the candidate past the floor is the nearer to the S21 bound at ss_typ_hot, which it misses by less
+    floor = dict(FLOORS)[key]
+    holds = candidate(0, **{key: floor + 0.001}, ss_typ_hot__s21_1g_db=11.8)
+    past = candidate(1, **{key: floor - 0.001}, ss_typ_hot__s21_1g_db=11.95)
+    assert [result.index for result in sizing.rank([holds, past])] == [0, 1]
+    assert [result.index for result in sizing.rank([past, holds])] == [0, 1]
 
 
 def test_missing_crossing_fails_the_candidate():
@@ -180,8 +241,8 @@ def test_smaller_miss_ranks_first_in_either_order():
 
 
 def test_fewer_limits_missed_ranks_first_in_either_order():
-    one = candidate(0, ss_bcs_hot__s21_1g_db=11.0)
-    two = candidate(1, ss_bcs_hot__s21_1g_db=11.99, ss_cold__f3db_ghz=1.99)
+    one = candidate(0, ss_typ_hot__s21_1g_db=11.0)
+    two = candidate(1, ss_typ_hot__s21_1g_db=11.95, ff_wcs_cold__f3db_ghz=2.09)
     assert [result.index for result in sizing.rank([one, two])] == [0, 1]
     assert [result.index for result in sizing.rank([two, one])] == [0, 1]
 
@@ -191,6 +252,13 @@ def test_locked_limit_missed_ranks_after_two_crossings_missed_in_either_order():
     crossings = candidate(1, ss_bcs_hot__s21_1g_db=11.5, ss_cold__f3db_ghz=1.9)
     assert [result.index for result in sizing.rank([locked, crossings])] == [1, 0]
     assert [result.index for result in sizing.rank([crossings, locked])] == [1, 0]
+
+
+def test_miss_at_a_gated_crossing_ranks_after_two_listed_ones_in_either_order():
+    gated = candidate(0, ss_typ_hot__s21_1g_db=11.9)
+    listed = candidate(1, ss_bcs_hot__s21_1g_db=11.5, ss_cold__f3db_ghz=2.09)
+    assert [result.index for result in sizing.rank([gated, listed])] == [1, 0]
+    assert [result.index for result in sizing.rank([listed, gated])] == [1, 0]
 
 
 def test_limit_missed_by_less_with_a_saturated_device_ranks_last_in_either_order():
@@ -215,7 +283,8 @@ def test_candidate_whose_run_breaks_is_never_passed(tmp_path, monkeypatch):
 
 def test_start_point_meets_the_gain_relation():
     sizes = sizing.start_point()
-    rf = sizing.RppdArray(sizing.RF_WIDTH, sizes["rf"], sizing.RF_UNITS, "parallel").nominal_ohms()
+    rf = (sizing.RppdArray(sizing.RF_WIDTH, sizes["rf"], sizing.RF_UNITS, "parallel").nominal_ohms()
+          + sizing.RsilArray(sizing.RSIL_WIDTH, sizes["rsil"], sizing.RSIL_UNITS).nominal_ohms())
     gm3 = 1 / sizing.RS
     gm2 = sizing.PATH_RATIO_START * cancelling_gm2(gm3, rf)
     gain = output_gain(gm2, gm3, first_stage_gain(rf, 1e12, 1 / sizing.RS), 1 / sizing.RS)
@@ -262,7 +331,11 @@ def configuration(tmp_path, corners):
 def test_search_reads_every_crossing_of_the_configuration():
     found = sizing.search_corners()
     assert [corner.name for corner in found] == list(sizing.SEARCHED)
-    assert len(found) == 9
+    assert len(found) == 11
+
+
+def test_listed_crossings_are_those_that_nothing_gates_on():
+    assert set(sizing.LISTED) == set(OWN_CROSSINGS)
 
 
 def test_crossing_missing_from_the_configuration_fails_the_start(tmp_path):

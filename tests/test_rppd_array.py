@@ -1,10 +1,12 @@
 import klayout.db as db
 import pytest
 
-from locwell import build, spice, tech
+from locwell import tech
 from locwell.magic import LayoutError
 from locwell.primitives import catalog
 from locwell.primitives.rppd_array import CONT_FROM_BODY, RppdArray
+from locwell.primitives.rsil_array import RsilArray
+from tests.resistors import measured_ohms
 
 
 def boxes(cell, layer):
@@ -13,13 +15,15 @@ def boxes(cell, layer):
 
 # PARAMETERS
 
-@pytest.mark.parametrize("field,value,ok,message", [
-    ("width", 500, True, ""), ("width", 495, False, "Rppd.a"),
-    ("length", 500, True, ""), ("length", 495, False, "Rppd.e"),
-    ("gap", 180, True, ""), ("gap", 175, False, "Gat.b"),
+@pytest.mark.parametrize("kind,field,value,ok,message", [
+    (RppdArray, "width", 500, True, ""), (RppdArray, "width", 495, False, "Rppd.a"),
+    (RppdArray, "length", 500, True, ""), (RppdArray, "length", 495, False, "Rppd.e"),
+    (RppdArray, "gap", 180, True, ""), (RppdArray, "gap", 175, False, "Gat.b"),
+    (RsilArray, "width", 500, True, ""), (RsilArray, "width", 495, False, "Rsil.a"),
+    (RsilArray, "length", 500, True, ""), (RsilArray, "length", 495, False, "Rsil.f"),
 ])
-def test_rule_values(field, value, ok, message):
-    array = RppdArray(**(dict(width=1000, length=2000, units=2) | {field: value}))
+def test_rule_values_of_the_rppd_and_rsil_arrays(kind, field, value, ok, message):
+    array = kind(**(dict(width=1000, length=2000, units=2) | {field: value}))
     if ok:
         array.check()
     else:
@@ -117,15 +121,6 @@ def test_drawn_bodies_read_back_from_the_gds(tmp_path):
     assert db.Region(layout.top_cell().begin_shapes_rec(layout.layer(111, 0))).count() == 1
 
 
-@pytest.mark.parametrize("array", catalog.RPPD_ARRAYS, ids=lambda a: a.name)
+@pytest.mark.parametrize("array", catalog.RPPD_ARRAYS + catalog.RSIL_ARRAYS, ids=lambda a: a.name)
 def test_simulated_resistance_within_5_percent_of_the_hand_value(array, tmp_path):
-    deck = "\n".join([
-        f"{array.name} from PLUS to MINUS at 1 V",
-        spice.model_lines(),
-        build.schematic(array),
-        f"X1 plus 0 0 {array.name}",
-        "V1 plus 0 1",
-        ".control", "op", "let ohms = -1 / i(v1)", "print ohms", ".endc", ".end", "",
-    ])
-    ohms = spice.run(deck, tmp_path, ["ohms"])["ohms"]
-    assert ohms == pytest.approx(array.nominal_ohms(), rel=0.05)
+    assert measured_ohms(array, tmp_path) == pytest.approx(array.nominal_ohms(), rel=0.05)

@@ -198,8 +198,9 @@ def capacitance_off(chosen, corner, node, target_ghz, folder):
 
 
 def longer_rf(chosen, factor=RF_STEP):
+    """The design with the whole of Rf times factor, by the length of its rppd units."""
     cell = chosen["rf"].cell
-    length = rf_length(cell.nominal_ohms() * factor)
+    length = rf_length(design.feedback_ohms(chosen) * factor - chosen["rsil"].cell.nominal_ohms())
     return {**chosen, "rf": dataclasses.replace(chosen["rf"], cell=dataclasses.replace(cell, length=length))}
 
 
@@ -271,7 +272,7 @@ def study(extracted_bw, jobs=None, runs=RUNS):
                                                     runs / "budget" / f"{label}_{node}")
     return {"results": results, "volts": volts, "target_ma": target_ma, "target_db": target_db,
             "rf": rf_runs, "combined": combined_runs, "sensitivity": sensitivity,
-            "moves": [label for label, _ in moves], "rf_ohms": (chosen["rf"].cell.nominal_ohms(), longer["rf"].cell.nominal_ohms()),
+            "moves": [label for label, _ in moves], "rf_ohms": (design.feedback_ohms(chosen), design.feedback_ohms(longer)),
             "offset": offset, "extracted_bw": extracted_bw, "budget": budget}
 
 

@@ -11,12 +11,14 @@ from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.decap import Decap
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
+from locwell.primitives.rsil_array import RsilArray
 
 DESIGN = ROOT / "design" / "lna.toml"
 
 PRIMITIVES = {
     "rf_transistor": RfTransistor,
     "rppd_array": RppdArray,
+    "rsil_array": RsilArray,
     "cap_cmim_array": CapCmimArray,
     "current_mirror": CurrentMirror,
     "decap": Decap,
@@ -26,6 +28,7 @@ PRIMITIVES = {
 ROLES = {
     "m1": ("rf_transistor", "n"),
     "rf": ("rppd_array", None),
+    "rsil": ("rsil_array", None),
     "p1": ("rf_transistor", "p"),
     "m2": ("rf_transistor", "n"),
     "cc": ("cap_cmim_array", None),
@@ -58,6 +61,11 @@ class DesignError(ValueError):
 class Placement:
     cell: object
     count: int = 1
+
+
+def feedback_ohms(placements):
+    """Nominal value of the feedback resistor, the rppd units and the silicided share in series."""
+    return placements["rf"].cell.nominal_ohms() + placements["rsil"].cell.nominal_ohms()
 
 
 def primitive_name(cell):

@@ -319,6 +319,7 @@ def read(raw, placements, corner, ground="0"):
         p2_gate={f: [value.real, value.imag] for f, value in p2_gate.items()},
         g3_ff=g3_cap[1.0] * 1e15,
         pdc_mw=figures["idd_ma"] * corner.vdd,
+        temp=corner.temp,
     )
     return figures
 

@@ -428,7 +428,7 @@ FILTER_LIFT = PG_LINE + SIGNAL + ISLAND + 2 * TOPVIA_PAD + WIDE_SPACE - BIAS_VSS
 
 ROWS = (
     Row("input", space=IN_BUS_Y[1] + WIDE_SPACE, groups=(
-        Group("rf", (("rf", "R90"),), lift=300),
+        Group("rf", (("rf", "R90"), ("rsil", "R0")), lift=300),
         Group("input", (("m1", "R0"), ("m2", "R0")), (FEED_CLEARANCE, RING_CLEARANCE) * 2, FEED_GAP),
     )),
     Row("loads", over=("input",), space=BAND_GAP, start="m1", groups=(
@@ -599,8 +599,8 @@ def g3_x(block):
 
 
 def x_riser(block):
-    """X rises to Cc from Rf's MINUS end."""
-    minus = block.parts["rf"].port("MINUS")
+    """X rises to Cc from the MINUS end of Rf's silicided share."""
+    minus = block.parts["rsil"].port("MINUS")
     return (minus.x1 + minus.x2) // 2
 
 
@@ -655,9 +655,13 @@ def route_supply(block, plan):
         strip = parts[role].port("VSS")
         for x in (strip.x1, strip.x2 - 300):
             block.paint("m1", x, plan.rings[ring][1] + 20, x + 300, strip.y2)
+    # Rf's strip stands upright between its MINUS end and the silicided share, so it meets the ring at its ends.
     strip = parts["rf"].port("VSS")
-    for y in (strip.y1, strip.y2 - 300):
-        block.paint("m1", strip.x1, y, plan.rings["rf"][2] - 20, y + 300)
+    block.paint("m1", strip.x1, plan.rings["rf"][1] + 20, strip.x2, strip.y2)
+    block.paint("m1", strip.x1, strip.y1, strip.x2, plan.rings["rf"][3] - 20)
+    strip = parts["rsil"].port("VSS")
+    for x in (strip.x1, strip.x2 - 300):
+        block.paint("m1", x, plan.rings["rf"][1] + 20, x + 300, strip.y2)
 
     # Ports
     # Each supply port is labelled where its current enters: VSS on the bottom edge under M2's left end, where rs's
@@ -703,22 +707,33 @@ def route_input(block, plan):
 def route_x_g3(block, plan):
     parts = block.parts
 
-    # X: the drains of M1 and P1, Rf, and the riser to Cc
+    # NF: Rf's MINUS bar to the PLUS head of its silicided share, on Metal2 over the share's dummy and Rf's strip
+    minus = parts["rf"].port("MINUS")
+    bar = bar_stack(block, minus, 2, cuts=bar_cuts(minus))
+    plus_pad = head_vias(block, parts["rsil"].port("PLUS"), True)
+    block.paint("m2", bar[0], bar[1], plus_pad[2], bar[1] + SIGNAL)
+    block.paint("m2", plus_pad[0], plus_pad[1], plus_pad[2], bar[1] + SIGNAL)
+    block.label("NF", "m2", (bar[0], bar[1], bar[2], bar[1] + SIGNAL), port=False)
+
+    # X: the drains of M1 and P1, the MINUS head of Rf's silicided share, and the riser to Cc
     m1_drain, p1_drain = parts["m1"].port("D"), parts["p1"].port("D")
     overlay(block, m1_drain)
     overlay(block, p1_drain)
     spine = (channel(plan), channel(plan) + SIGNAL)
-    minus = parts["rf"].port("MINUS")
-    bar_stack(block, minus, 3, cuts=bar_cuts(minus))
-    block.paint("m3", minus.x1, spine[0], m1_drain.x2, spine[1])
-    straps(block, m1_drain.x1, min(m1_drain.x2, p1_drain.x2), m1_drain.y1, p1_drain.y2, 8)
+    minus = parts["rsil"].port("MINUS")
+    head = head_vias(block, minus, True)
     riser = x_riser(block)
+    column = (riser - SIGNAL // 2, head[1], riser + SIGNAL // 2, spine[1])
+    block.via(2, head[0] + VIA_PAD, head[1] + VIA_PAD, head[2] - VIA_PAD, head[3] - VIA_PAD)
+    block.paint("m3", *column)
+    block.paint("m3", column[0], spine[0], m1_drain.x2, spine[1])
+    straps(block, m1_drain.x1, min(m1_drain.x2, p1_drain.x2), m1_drain.y1, p1_drain.y2, 8)
     x_foot = (riser - 500, spine[0], riser + 500, spine[1])
     block.via(3, x_foot[0] + 50, x_foot[1] + 50, x_foot[2] - 50, x_foot[3] - 50)
     tab = parts["cc"].port("MINUS")
     block.paint("m4", x_foot[0], x_foot[1], x_foot[2], tab.y2 - 200)
     block.via(4, x_foot[0] + 50, tab.y1 + 100, x_foot[2] - 50, tab.y2 - 300)
-    block.label("X", "m3", (minus.x2, spine[0], minus.x2 + SIGNAL, spine[1]), port=False)
+    block.label("X", "m3", (column[2], spine[0], column[2] + SIGNAL, spine[1]), port=False)
 
     # G3: Cc's top plate, M3's gate and Rb3
     # G3 leaves Cc's TopMetal1 plate downward to a Metal5 island below the plate's Metal5, and falls on Metal4 to
@@ -988,7 +1003,7 @@ def draw(placements):
     if missing:
         raise LayoutError(f"the design point has no device {missing}")
     count = {role: placement.count for role, placement in placements.items()}
-    for role in ("m1", "rf", "p1", "m2", "cc", "rb3", "m3", "p2", "decap"):
+    for role in ("m1", "rf", "rsil", "p1", "m2", "cc", "rb3", "m3", "p2", "decap"):
         if count[role] != 1:
             raise LayoutError(f"the floorplan draws {role} once, not {count[role]} times")
     block = Block(Cell(NAME))

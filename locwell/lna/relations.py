@@ -1,3 +1,4 @@
+from locwell.lna.design import feedback_ohms
 from locwell.lna.figures import RS
 
 # The wideband LNA thesis, Sections 2.1 and 2.2 (equations 2.1 to 2.4), in MOS form.
@@ -29,7 +30,7 @@ def relations(figures, chosen, ghz=0.2):
     corner, Cgd of P1 and P2 moves their gates with X and OUT, and that share of the swing (from the AC run at
     ghz) times their gm loads the node as a conductance."""
     device = figures["devices"]
-    rf = chosen["rf"].cell.nominal_ohms()
+    rf = feedback_ohms(chosen)
     gm1, gm2, gm3 = (device[name]["gm"] for name in ("m1", "m2", "m3"))
     p1_feedback = device["p1"]["gm"] * figures["p1_gate"][ghz][0]
     p2_feedback = device["p2"]["gm"] * figures["p2_gate"][ghz][0]

@@ -20,6 +20,7 @@ from locwell.primitives.cap_cmim_array import CapCmimArray
 from locwell.primitives.current_mirror import CurrentMirror
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
+from locwell.primitives.rsil_array import RsilArray
 
 RUNS = BUILD / "runs" / "sizing"
 COMMAND = "python -m locwell.lna.sizing"
@@ -33,13 +34,16 @@ BW_MIN = 2.2          # GHz
 S11_MAX = -8.0        # dB
 NF_MAX = 3.5          # dB
 IDD_MAX = 11.4        # mA
-# The extraction draws more at ff_hot than this evaluation of the same design point: 0.20 mA on the layout of commit
-# 4c90c70 and 0.24 mA on that of the first crossing round (design notes, Rounds over the crossings). A candidate over
-# IDD_LIMIT here, which keeps 0.1 mA more, counts as a miss of the 12 mA row.
+# A figure of this evaluation must hold the bound below for the specification's limit to hold after extraction.
+# Each bound is the limit moved by what the extraction gave against this evaluation of the same point, on the layout
+# with the silicided share in Rf (design notes, Rounds over the crossings). The extraction drew 0.17 to 0.22 mA more,
+# so IDD_LIMIT keeps 0.13 mA more. The -3 dB frequency from three points stood 0.069 to 0.093 GHz above the
+# extraction's at ss_hot, ss_cold and ff_wcs_cold, where the 2 GHz row binds. S21 lay below the extraction's by 0.037
+# to 0.10 dB at 85 C and 27 C and by 0.13 to 0.19 dB at -40 C, where the silicided share's heads, which Magic writes
+# without their temperature coefficient, keep more of their value, so its bound goes by the corner's temperature.
 IDD_LIMIT = 11.65     # mA
-# Likewise the -3 dB frequency from three points stood 0.031 to 0.037 GHz above the extraction's on the layout of the
-# second crossing round, at ss_hot, ss_cold and ff_wcs_cold, so one under BW_LIMIT here misses the 2 GHz row.
-BW_LIMIT = 2.035      # GHz
+BW_LIMIT = 2.095      # GHz
+S21_LIMITS = {-40: 11.87, 27: 11.9, 85: 11.96}     # dB
 MODEL_LIMITS = {"idd_ma": IDD_LIMIT, "f3db_ghz": BW_LIMIT}
 HEADROOM = {"m1": 0.08, "m2": 0.08, "m3": 0.08, "p1": 0.08, "p2": 0.08,
             "core_p_ref": 0.05, "core_p_out": 0.05, "core_n": 0.05, "core_k": 0.05, "bias_n": 0.05, "bias_p": 0.05}
@@ -49,15 +53,27 @@ BRANCH_MAX = 0.01     # the start-up branch over the core current, the specifica
 CONSTRAINED = ("tt", "ss_hot")
 CURRENT_CORNERS = ("ff_hot", "ff_cold")
 
-# The crossings of the operating range at 1.2 V, corners of signoff/lna_crossings.toml or of the configurations it
-# includes. Every binding row is held there at the specification's limit. The bandwidth's target stands above it by
-# what this evaluation, from three frequencies and the lumped parasitics, gave above the extraction on the layout of
-# commit 4c90c70: 0.054 GHz at ss_cold and 0.058 GHz at ff_wcs_cold. Its S21 lay 0.06 to 0.08 dB below the
-# extraction's at the bcs crossings, and the target keeps 0.05 dB (design notes, Bias study).
-CROSSINGS = ("ss_cold", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot")
-CROSSING_TARGETS = {"s21_1g_db": ("min", 12.05), "f3db_ghz": ("min", 2.06), "s11_max_db": ("max", -8.0),
+# The crossings of the operating range at 1.2 V and ss with typical passives at 85 C, corners of
+# signoff/lna_crossings.toml or of the configurations it includes. Every binding row is held there at the
+# specification's limit, with the bounds of model_limit, and S21 has a target 0.05 dB over the limit. The
+# bandwidth's target stands just over BW_LIMIT.
+CROSSINGS = ("ss_cold", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot", "ss_typ_hot")
+CROSSING_TARGETS = {"s21_1g_db": ("min", 12.05), "f3db_ghz": ("min", 2.1), "s11_max_db": ("max", -8.0),
                     "nf_max_db": ("max", 4.0), "idd_ma": ("max", 12.0)}
-SEARCHED = CONSTRAINED + CURRENT_CORNERS + CROSSINGS
+# Crossings where no binding row holds, read for their floors alone
+FLOORED = ("ss_cold_1v08",)
+SEARCHED = CONSTRAINED + CURRENT_CORNERS + CROSSINGS + FLOORED
+# The crossings that signoff/lna_crossings.toml names itself and nothing gates on. The others are corners of
+# signoff/lna.toml, where CI holds every binding row, and a miss there ranks with a miss at a locked corner.
+LISTED = ("ss_cold", "ss_bcs_hot") + FLOORED
+
+# Three crossings missed a row when the silicided share was drawn, and stood in signoff/pending at 1.969 GHz at
+# ss_cold, 11.46 dB at ss_bcs_hot, and 11.25 dB and 1.927 GHz at ss_cold at 1.08 V after extraction. A candidate may
+# take none of them further from its limit than that figure less a tenth of its shortfall. Each floor is that bound moved by this evaluation's
+# offset from the extraction there on the layout with the silicided share (0.087 GHz above, 0.076 dB below, and
+# 0.138 dB below and 0.088 GHz above at 1.08 V); one under its floor misses a rule, beside the limit.
+FLOORS = {("ss_cold", "f3db_ghz"): 2.053, ("ss_bcs_hot", "s21_1g_db"): 11.33,
+          ("ss_cold_1v08", "s21_1g_db"): 11.037, ("ss_cold_1v08", "f3db_ghz"): 2.008}
 
 # SEARCH
 SEED = 20261223
@@ -65,8 +81,8 @@ SEED = 20261223
 # far, within its spread.
 ROUNDS = ((192, 2.5),) + tuple((48, spread) for spread in (1.5, 1.35, 1.25, 1.18, 1.12, 1.08))
 # Once the search is fed from an extraction, every round draws locally, from the design point that was extracted.
-# 128 candidates at the nine corners of SEARCHED are 1,152 evaluations, against 1,920 for the 480 candidates at four
-# corners that the search drew before the crossings joined it, which took 640 s of the pytest run on two cores.
+# 128 candidates at the eleven corners of SEARCHED are 1,408 evaluations, against 1,920 for the 480 candidates at
+# four corners that the search drew before the crossings joined it, which took 640 s of the pytest run on two cores.
 CLOSURE_ROUNDS = tuple((32, spread) for spread in (1.25, 1.15, 1.08, 1.04))
 MOVE = 0.3                  # chance that a local draw moves each size
 PATH_RATIO_START = 0.2      # the planning point's ratio, where gain and not noise binds
@@ -82,6 +98,9 @@ NMOS_FINGER = 2000
 PMOS_FINGER = 2000
 RF_WIDTH = 2000
 RF_UNITS = 2
+RSIL_WIDTH = 1000       # the silicided share of Rf, two units in series
+RSIL_UNITS = 2
+RSIL_START = 150        # ohm of Rf in the silicided share at the start point
 CC_UNIT = 12000
 CC_ROWS = 2
 CORE_RESISTOR_WIDTH = 1000
@@ -98,11 +117,11 @@ FIXED = {
 }
 
 # SEARCHED SIZES
-# Fingers of M1, M2, M3, P1 and P2, the Rf unit length and the core resistor length in nm, the columns of Cc and of
-# P1's gate filter, which must hold P1's gate against the signal that its Cgd couples from X, the gate
-# length, fingers and count of degenerated cells of the bias core's NMOS, the reference fingers of its PMOS mirror,
-# the fingers of the output branch's PMOS, and the gate length of P1, P2 and that PMOS. A "log" size stays between
-# the start point times its two factors; a "choice" takes an entry of its list.
+# Fingers of M1, M2, M3, P1 and P2, the unit lengths of Rf's rppd and silicided parts and of the core resistor in
+# nm, the columns of Cc and of P1's gate filter, which must hold P1's gate against the signal that its Cgd couples
+# from X, the gate length, fingers and count of degenerated cells of the bias core's NMOS, the reference fingers of
+# its PMOS mirror, the fingers of the output branch's PMOS, and the gate length of P1, P2 and that PMOS. A "log"
+# size stays between the start point times its two factors; a "choice" takes an entry of its list.
 VARIABLES = {
     "m1": ("log", (0.5, 2.5)),
     "m2": ("log", (0.5, 2.5)),
@@ -110,6 +129,7 @@ VARIABLES = {
     "p1": ("log", (0.5, 2.5)),
     "p2": ("log", (0.3, 2.5)),
     "rf": ("log", (0.7, 2.4)),
+    "rsil": ("log", (0.3, 3.0)),
     "cc": ("choice", (3, 4, 5, 6, 7, 8)),
     "cg1": ("choice", (2, 3, 4, 6, 8)),
     "core_length": ("choice", (130, 200, 300, 400, 500)),
@@ -121,7 +141,7 @@ VARIABLES = {
     "rb": ("log", (0.3, 4.0)),
 }
 SIZES = tuple(VARIABLES)
-STEPS = {"rf": 100, "rb": 100}      # nm
+STEPS = {"rf": 100, "rsil": 100, "rb": 100}      # nm
 
 # The start point's bias core and Cc, which the relations do not give
 START_CHOICES = {"cc": 4, "cg1": 4, "core_length": 300, "core_ratio": 4, "core_fingers": 4, "core_p_fingers": 4,
@@ -144,6 +164,7 @@ def placements(sizes):
     devices = {
         "m1": Placement(RfTransistor("n", NMOS_FINGER, sizes["m1"], dummies=True)),
         "rf": Placement(RppdArray(RF_WIDTH, sizes["rf"], RF_UNITS, "parallel")),
+        "rsil": Placement(RsilArray(RSIL_WIDTH, sizes["rsil"], RSIL_UNITS)),
         "p1": Placement(RfTransistor("p", PMOS_FINGER, sizes["p1"], sizes["p_length"], dummies=True)),
         "m2": Placement(RfTransistor("n", NMOS_FINGER, sizes["m2"], dummies=True)),
         "cc": Placement(CapCmimArray(CC_UNIT, CC_UNIT, CC_ROWS, sizes["cc"])),
@@ -169,6 +190,7 @@ def sizes_of(chosen):
         sizes = {
             "m1": chosen["m1"].cell.fingers, "m2": chosen["m2"].cell.fingers, "m3": chosen["m3"].cell.fingers,
             "p1": chosen["p1"].cell.fingers, "p2": chosen["p2"].cell.fingers, "rf": chosen["rf"].cell.length,
+            "rsil": chosen["rsil"].cell.length,
             "cc": chosen["cc"].cell.columns, "cg1": chosen["cg1"].cell.columns,
             "core_length": chosen["core_n"].cell.length, "core_ratio": chosen["core_k"].count,
             "core_fingers": chosen["core_n"].cell.fingers,
@@ -189,9 +211,16 @@ def rf_length(ohms):
     return int(round(length / 100)) * 100
 
 
+def rsil_length(ohms):
+    """Unit length in nm that gives ohms from RSIL_UNITS silicided units in series, rounded to 100 nm."""
+    unit = ohms / RSIL_UNITS
+    length = (unit - 2 * tech.RSIL_HEAD / (RSIL_WIDTH / 1000)) * RSIL_WIDTH / tech.RSIL_SHEET
+    return int(round(length / 100)) * 100
+
+
 def start_point(s21_db=S21_MIN, ratio=PATH_RATIO_START):
     """Sizes from the relations: gm1 = 1/Rs for the match, gm3 equal to the load conductance, M2 at the path ratio
-    and Rf from the gain target."""
+    and Rf from the gain target, RSIL_START of it in the silicided share."""
     gm1 = 1 / RS
     gm3 = 1 / RS
     target = 10 ** (s21_db / 20)
@@ -203,7 +232,8 @@ def start_point(s21_db=S21_MIN, ratio=PATH_RATIO_START):
     sizes = {name: max(2, round(gm / GM_PER_FINGER)) for name, gm in (("m1", gm1), ("m2", gm2), ("m3", gm3))}
     sizes["p1"] = max(2, round(current["m1"] / CORE_PER_FINGER))
     sizes["p2"] = max(2, round((current["m2"] - current["m3"]) / CORE_PER_FINGER))
-    sizes["rf"] = rf_length(rf)
+    sizes["rsil"] = rsil_length(RSIL_START)
+    sizes["rf"] = rf_length(rf - RsilArray(RSIL_WIDTH, sizes["rsil"], RSIL_UNITS).nominal_ohms())
     sizes.update(START_CHOICES)
     return sizes
 
@@ -308,13 +338,14 @@ def holds(value, side, bound):
     return value >= bound if side == "min" else value <= bound
 
 
-def model_limit(name, limit_table):
-    """(side, bound) that a figure of this evaluation must hold for the specification's limit to hold after
-    extraction: the limit, or MODEL_LIMITS where the extraction has stood on the wrong side of the model."""
+def model_limit(name, limit_table, temp=None):
+    """(side, bound) that a figure of this evaluation at a corner of temperature temp must hold for the
+    specification's limit to hold after extraction: MODEL_LIMITS or S21_LIMITS where the extraction has been measured
+    against this evaluation, else the limit."""
     side, bound = limit_table[name]
-    if name in MODEL_LIMITS:
-        bound = min(bound, MODEL_LIMITS[name]) if side == "max" else max(bound, MODEL_LIMITS[name])
-    return side, bound
+    if name == "s21_1g_db":
+        return side, S21_LIMITS.get(temp, bound)
+    return side, MODEL_LIMITS.get(name, bound)
 
 
 def misses(result, limit_table=None):
@@ -330,7 +361,7 @@ def misses(result, limit_table=None):
         value = result.figures.get(corner, {}).get(name)
         if not holds(value, side, target):
             sign = ">=" if side == "min" else "<="
-            bound = model_limit(name, limit_table)
+            bound = model_limit(name, limit_table, result.figures.get(corner, {}).get("temp"))
             hard = not holds(value, *bound)
             limit = f"{sign} {bound[1]:g}" if hard else ""
             found.append(Miss(f"{corner}.{name}", value, f"{sign} {target:g}", hard, limit))
@@ -343,6 +374,10 @@ def misses(result, limit_table=None):
     for corner in CROSSINGS:
         for name in CROSSING_TARGETS:
             need(corner, name, CROSSING_TARGETS)
+    for (corner, name), floor in FLOORS.items():
+        value = result.figures.get(corner, {}).get(name)
+        if not holds(value, "min", floor):
+            found.append(Miss(f"{corner}.{name}", value, f">= {floor:g}", True, f">= {floor:g}"))
     for corner in CONSTRAINED + CURRENT_CORNERS:
         figures = result.figures.get(corner, {})
         branch = figures.get("v_sr", math.nan) / figures["v_nr"] if number(figures.get("v_nr")) else None
@@ -409,8 +444,8 @@ def merit(result):
 def ranking_key(result, limit_table=None):
     """Candidates that meet every target come first, by figure of merit. Then those that meet the specification
     and the rules but miss a margin or a headroom target, by how far they miss the targets, and last the rest: first
-    by how many limits they miss outside the crossings (the locked corners and the rules, which gate the sign-off),
-    then by how many at the crossings, and then by how far they miss the limits added to how far they miss the
+    by how many limits they miss outside the LISTED crossings (the corners and rules that gate the sign-off), then by
+    how many at those crossings, and then by how far they miss the limits added to how far they miss the
     targets, so that a candidate nearer a limit that no candidate meets wins neither by missing another nor by a
     transistor out of saturation. Equal keys fall back on the sizes themselves, so the order never depends on the order of the
     input."""
@@ -419,7 +454,7 @@ def ranking_key(result, limit_table=None):
     if not found:
         return (0, 0, 0, -round(merit(result), 9), sizes)
     if any(miss.hard for miss in found):
-        crossing = sum(miss.hard and miss.what.split(".")[0] in CROSSINGS for miss in found)
+        crossing = sum(miss.hard and miss.what.split(".")[0] in LISTED for miss in found)
         locked = sum(miss.hard for miss in found) - crossing
         return (2, locked, crossing, round(shortfall(found, to_limits=True) + shortfall(found), 9), sizes)
     return (1, 0, 0, round(shortfall(found), 9), sizes)

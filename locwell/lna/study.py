@@ -115,7 +115,7 @@ def resize(chosen, corner, target_a, ratio, folder, held, label):
     """Re-sizes M2, M3 and P2 until the total current at corner lies within CURRENT_TOLERANCE of target_a and r
     within RATIO_TOLERANCE of ratio. Returns the design, its figures at corner and the count of runs. A point that
     does not get there within STEPS runs raises."""
-    rf = chosen["rf"].cell.nominal_ohms()
+    rf = design.feedback_ohms(chosen)
     widths = {role: total_width(chosen[role]) for role in RESIZED}
     for step in range(1, STEPS + 1):
         trial = placed(chosen, widths)
@@ -169,7 +169,7 @@ def point(task):
                                    label)
     row = measure(trial, table, folder, label)
     row.update(level=level, target_r=ratio, steps=steps,
-               r=operating(figures, chosen["rf"].cell.nominal_ohms())["r"])
+               r=operating(figures, design.feedback_ohms(chosen))["r"])
     return row
 
 
@@ -180,7 +180,7 @@ def design_row(folder):
     corner = table[SIZED_AT]
     figures = evaluation.figures_at(chosen, [corner], folder / "resize", "path-ratio study, design point")[SIZED_AT]
     row = measure(chosen, table, folder, "path-ratio study, design point")
-    r = operating(figures, chosen["rf"].cell.nominal_ohms())["r"]
+    r = operating(figures, design.feedback_ohms(chosen))["r"]
     row.update(level=DESIGN_LEVEL, target_r=round(r, 4), r=r, steps=0)
     return row, reference(figures, chosen)
 

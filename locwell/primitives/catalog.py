@@ -5,6 +5,7 @@ from locwell.primitives.diff_pair import DiffPair
 from locwell.primitives.guard_ring import GuardRing
 from locwell.primitives.rf_transistor import RfTransistor
 from locwell.primitives.rppd_array import RppdArray
+from locwell.primitives.rsil_array import RsilArray
 
 RF_TRANSISTORS = [
     RfTransistor("n", 1000, 4),
@@ -25,6 +26,12 @@ RPPD_ARRAYS = [
     RppdArray(2000, 6000, 2, "parallel"),   # about 400 ohm, the LNA's Rf
     RppdArray(1000, 19000, 2, "series"),    # about 10 kohm, the scale of Rb3
     RppdArray(1000, 20000, 4, "series"),    # about 21 kohm, a bias resistor
+]
+
+RSIL_ARRAYS = [
+    RsilArray(500, 2000, 1),                # about 46 ohm at the least width
+    RsilArray(1000, 10000, 2),              # about 158 ohm, the scale of the silicided share of the LNA's Rf
+    RsilArray(2000, 20000, 4, "parallel"),  # about 18 ohm
 ]
 
 CAP_CMIM_ARRAYS = [
@@ -53,4 +60,4 @@ PAIRS = [
 
 
 def cells():
-    return RF_TRANSISTORS + GUARD_RINGS + RPPD_ARRAYS + CAP_CMIM_ARRAYS + CURRENT_MIRRORS + DECAPS + PAIRS
+    return RF_TRANSISTORS + GUARD_RINGS + RPPD_ARRAYS + RSIL_ARRAYS + CAP_CMIM_ARRAYS + CURRENT_MIRRORS + DECAPS + PAIRS

@@ -11,7 +11,6 @@ EXT_ENC = tech.rule("rppd_extblock_enclose")
 
 # Magic draws SalBlock flush with the body ends, and Rppd.c puts the contacts exactly 0.2 um beyond them.
 CONT_FROM_BODY = tech.rule("rppd_salblock_cont")
-HEAD = CONT_FROM_BODY + CONT + POLY_ENC
 GAP = 600             # body to body
 TAP = 300             # ptap strip height
 TAP_SPACE = 1000      # head poly to the ptap strip, clear of EXTB.c with the tap's own pSD
@@ -27,11 +26,18 @@ class RppdArray:
     connection: str = "series"
     gap: int = GAP
 
-    template = "rppd_array.spice.j2"
+    template = "resistor_array.spice.j2"
+    device = "rppd"   # the kit's resistor, which is also the body's Magic layer
+    width_rule = "rppd_width"
+    length_rule = "rppd_length"
+    cont_from_body = CONT_FROM_BODY
+    sheet = tech.RPPD_SHEET
+    head = tech.RPPD_HEAD
 
     @property
     def name(self):
-        return f"rppd_w{tech.size_text(self.width)}_l{tech.size_text(self.length)}_{self.connection[0]}{self.units}"
+        size = f"w{tech.size_text(self.width)}_l{tech.size_text(self.length)}"
+        return f"{self.device}_{size}_{self.connection[0]}{self.units}"
 
     @property
     def ports(self):
@@ -47,11 +53,11 @@ class RppdArray:
         check_count("unit count", self.units)
         for what, value in (("width", self.width), ("length", self.length), ("gap", self.gap)):
             check_nm(f"resistor {what}", value)
-        if self.width < tech.rule("rppd_width"):
-            raise LayoutError(f"resistor width {self.width} nm is under {tech.rule('rppd_width')} nm (Rppd.a)")
-        # Magic's deck holds the body itself to Rppd.e, which is stricter than the SalBlock length of the rule
-        if self.length < tech.rule("rppd_length"):
-            raise LayoutError(f"resistor length {self.length} nm is under {tech.rule('rppd_length')} nm (Rppd.e)")
+        # The body itself is held to the length rule, as Magic's deck holds it, which for rppd is stricter than the
+        # SalBlock length of Rppd.e.
+        for what, value, key in (("width", self.width, self.width_rule), ("length", self.length, self.length_rule)):
+            if value < tech.rule(key):
+                raise LayoutError(f"resistor {what} {value} nm is under {tech.rule(key)} nm ({tech.RULES[key].name})")
         if self.gap < tech.rule("poly_space"):
             raise LayoutError(f"unit gap {self.gap} nm is under the GatPoly space of {tech.rule('poly_space')} nm (Gat.b)")
 
@@ -64,13 +70,16 @@ class RppdArray:
         names = ["PLUS"] + [f"n{i}" for i in range(1, self.units)] + ["MINUS"]
         return list(zip(names, names[1:]))
 
-    def nominal_ohms(self, sheet=tech.RPPD_SHEET, head=tech.RPPD_HEAD):
+    def nominal_ohms(self, sheet=None, head=None):
+        sheet = self.sheet if sheet is None else sheet
+        head = self.head if head is None else head
         unit = sheet * self.length / self.width + 2 * head / (self.width / 1000)
         return unit * self.units if self.connection == "series" else unit / self.units
 
     def schematic_values(self):
         return dict(
             name=self.name,
+            device=self.device,
             ports=self.ports,
             resistors=self.nodes(),
             dummies=2,
@@ -93,21 +102,22 @@ class RppdArray:
 
         # BODIES AND HEADS
         heads = {}
+        head = self.cont_from_body + CONT + POLY_ENC
         for x in xs:
-            cell.paint("rppd", x, 0, x + w, length)
-            cell.paint("poly", x, -HEAD, x + w, 0)
-            cell.paint("poly", x, length, x + w, length + HEAD)
-            for end, y in (("bottom", -CONT_FROM_BODY - CONT), ("top", length + CONT_FROM_BODY)):
+            cell.paint(self.device, x, 0, x + w, length)
+            cell.paint("poly", x, -head, x + w, 0)
+            cell.paint("poly", x, length, x + w, length + head)
+            for end, y in (("bottom", -self.cont_from_body - CONT), ("top", length + self.cont_from_body)):
                 cell.paint("pc", x + POLY_ENC, y, x + w - POLY_ENC, y + CONT)
                 metal = (x + POLY_ENC - M1_ENDCAP, y - M1_ENDCAP, x + w - POLY_ENC + M1_ENDCAP, y + CONT + M1_ENDCAP)
                 cell.paint("m1", *metal)
                 heads[x, end] = metal
 
-        # IMPLANT BLOCK, WHICH MAGIC DOES NOT WRITE
-        cell.gds_paint("EXTBlock", xs[0] - EXT_ENC, -HEAD - EXT_ENC, xs[-1] + w + EXT_ENC, length + HEAD + EXT_ENC)
+        # IMPLANT BLOCK OVER ALL POLY, WHICH MAGIC DOES NOT WRITE FOR RPPD
+        cell.gds_paint("EXTBlock", xs[0] - EXT_ENC, -head - EXT_ENC, xs[-1] + w + EXT_ENC, length + head + EXT_ENC)
 
         # SUBSTRATE TIE
-        tap_top = -HEAD - TAP_SPACE
+        tap_top = -head - TAP_SPACE
         tie = draw_tap_strip(cell, "ptap", xs[0], xs[-1] + w, tap_top, TAP)
 
         # DUMMIES, BOTH HEADS ON THE TIE

@@ -32,6 +32,7 @@ The project needs Magic 8.3, ngspice 45, KLayout, netgen and the IHP SG13G2 kit 
 | `ring_rf_nmos_w1_nf4`, `ring_rf_nmos_w5_nf50` | ptap ring on VSS around an NMOS |
 | `ring_rf_pmos_w2_nf8` | ntap ring on VDD in an n-well around a PMOS |
 | `rppd_w2_l6_p2`, `rppd_w1_l19_s2`, `rppd_w1_l20_s4` | rppd units in parallel or series with a shorted dummy at each end, about 0.4, 10 and 21 kohm |
+| `rsil_w0p5_l2_s1`, `rsil_w1_l10_s2`, `rsil_w2_l20_p4` | rsil (silicided n+ poly) units drawn as the rppd arrays, about 46, 158 and 18 ohm, with 3100 ppm/K against rppd's 170 ppm/K |
 | `cmim_w6_l6_1x2`, `cmim_w10_l10_2x2`, `cmim_w18_l18_2x2` | cap_cmim units on one Metal5 plate under one TopMetal1 plate, about 0.11, 0.6 and 2 pF |
 | `mirror_nmos_w1_l1_nf4_x1`, `mirror_pmos_w2_l1_nf2_x2`, `mirror_pmos_w4_l0p3_nf2_x16` | current mirrors on one finger grid, ratio 1, 2 and 16 by finger count |
 | `pair_nmos_w2_l0p5_abba`, `pair_pmos_w2_l0p5_abbaabba`, `pair_nmos_w2_l0p5_abba_baab` | common-centroid differential pairs in units of two 2 um fingers at L = 0.5 um, in one row ABBA, one row ABBAABBA (PMOS) and two rows ABBA over BAAB, in a ring |
@@ -43,9 +44,9 @@ The transistor ports are D, G, S and B. A ring cell replaces the bulk strip by i
 
 ## LNA
 
-The LNA is an inductorless noise-cancelling amplifier for a wideband receive input, with the ports IN, OUT, VDD and VSS. M1 with the rppd feedback resistor Rf and the PMOS load P1 forms the input stage at X. The auxiliary M2 runs from IN to OUT, and the follower M3 is fed from X through Cc, with Rb3 from VDD and P2 at OUT. A constant-gm core biases P1 and P2, and a start-up branch brings the core up from a supply ramp. Every device is one of the primitive cells.
+The LNA is an inductorless noise-cancelling amplifier for a wideband receive input, with the ports IN, OUT, VDD and VSS. M1 with the feedback resistor Rf, rppd units with a share of silicided poly (rsil) in series, and the PMOS load P1 forms the input stage at X. The auxiliary M2 runs from IN to OUT, and the follower M3 is fed from X through Cc, with Rb3 from VDD and P2 at OUT. A constant-gm core biases P1 and P2, and a start-up branch brings the core up from a supply ramp. Every device is one of the primitive cells.
 
-The design point is `design/lna.toml`, which `make sizing` (`python -m locwell.lna.sizing`) writes. The sizing is a bounded search of 128 candidates from a fixed seed, and each candidate is simulated at the four locked corners and the five crossings of the operating range at 1.2 V (1,152 evaluations) in a process pool sized from the machine's cores. A crossing that no configuration names, or a corner named twice, fails its start. A test reruns the search and checks that the file comes out unchanged.
+The design point is `design/lna.toml`, which `make sizing` (`python -m locwell.lna.sizing`) writes. The sizing is a bounded search of 128 candidates from a fixed seed, and each candidate is simulated at the four locked corners, five crossings of the operating range at 1.2 V, ss with typical passives at 85 C and, for its floors alone, ss with wcs passives at -40 C and 1.08 V (1,408 evaluations) in a process pool sized from the machine's cores. A crossing that no configuration names, or a corner named twice, fails its start. A test reruns the search and checks that the file comes out unchanged.
 
 The search is fed from the extraction. `design/parasitics.toml`, which `make parasitics` writes from an extracted netlist, holds the lumped capacitance, coupling and series resistance of IN, X, G3 and OUT and the sizes of the design point that was extracted, where the search starts. The evaluation gives each transistor the form that the extraction writes.
 
@@ -59,7 +60,7 @@ The figures are in the LNA design notes, which include the tables that the studi
 
 `make check` runs `signoff run` on two configurations side by side, `signoff/primitives.toml` and `signoff/lna.toml`. Each run prints its verdict on its last line, and section Tools says which verdict is signed off. `signoff help` describes the configuration keys, the checks and the verdicts.
 
-`signoff/primitives.toml` holds the twenty-four cells with RC extraction at tt, ss_hot and ff_cold, three benches on `rf_nmos_w5_nf50`, one on each decoupling array, two on each differential pair and the geometry check. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. The decoupling benches `benches/decap_2p.sp`, `decap_10p.sp` and `decap_lna.sp` share `benches/decap_analyses.inc`, and their post script `python3 -m locwell.decap_post` gives the capacitance and series resistance at 1 GHz from the impedance between VDD and VSS, the capacitance at 1.08 V over that at the supply, and the gate leakage, which a row reads at 1.32 V and 85 C. fT and the decoupling arrays' capacitance ratio at 1.08 V are rows of the specification, and fmax, Re(1/y11), the wiring, the area and the arrays' capacitance, series resistance and leakage are stretch goals.
+`signoff/primitives.toml` holds the twenty-seven cells with RC extraction at tt, ss_hot and ff_cold, three benches on `rf_nmos_w5_nf50`, one on each decoupling array, two on each differential pair and the geometry check. `benches/rfmos.sp` measures its fT at 4 mA with Vgs equal to Vds, as the LNA's input stage is biased. `benches/rfmos_twoport.sp` gives its Y parameters at the same point, from which the post script `python3 -m locwell.rfmos_post` takes fmax and Re(1/y11) at 1 GHz. The command bench `python3 -m locwell.wiring` sums the capacitance that the extraction adds on G, D and S. The decoupling benches `benches/decap_2p.sp`, `decap_10p.sp` and `decap_lna.sp` share `benches/decap_analyses.inc`, and their post script `python3 -m locwell.decap_post` gives the capacitance and series resistance at 1 GHz from the impedance between VDD and VSS, the capacitance at 1.08 V over that at the supply, and the gate leakage, which a row reads at 1.32 V and 85 C. fT and the decoupling arrays' capacitance ratio at 1.08 V are rows of the specification, and fmax, Re(1/y11), the wiring, the area and the arrays' capacitance, series resistance and leakage are stretch goals.
 
 Each pair bench (`benches/pair_abba.sp`, `pair_abbaabba.sp` and `pair_abba_baab.sp`, sharing `benches/pair_analyses.inc`) holds its pair in a resistor-loaded stage at 100 uA and finds the input offset with a loop that drives GB until the drains are equal, on 40 fixed-seed mismatch samples at tt. Its post script `python3 -m locwell.pair_post` gives the Pelgrom estimate of the offset's sigma from the kit's mismatch parameters and the drawn gate area, and the command `python3 -m locwell.pair_caps` the extracted capacitance on DA over DB and on GA over GB. These are the pairs' own stretch rows.
 
@@ -82,11 +83,11 @@ This configuration carries its own corners and rows, since the lock holds no lim
 | `decoupling_study` | `benches/decoupling_study.sp` | the probed tile with an ideal capacitor and series resistor across the supply, read by `make decoupling` alone |
 | `headroom` | `python3 -m locwell.lna.headroom` | Vds less Vdsat of each transistor of the signal path and the bias cell at the rf bench's operating point, read by `make crossings` alone |
 
-The rows read the rf, yield, startup, startup_stuck, supply_lead, twotone and compression benches. The rows of the probed tile (`lead_s21_1g`, `lead_bw`, `lead_s11`, `lead_nf`, `lead_stability` and `lead_flatness`) and the stuck-state start-up (`startup_stuck`) are the project's own, written in `signoff/lna.toml` against the specification's limits. The rf and startup rows and `startup_stuck` run on the extracted netlist at the eight corners, the rows of the probed tile at the four locked corners (tt, ss_hot, ff_cold and ff_hot), and the yield row and the stretch rows `iip3` and `p1db` at tt alone. The transient benches solve with KLU, about twice as fast on the extraction with its decoupling array, and the compression bench may take 45 minutes (LNA design notes, Bench timing). The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row holds at the seven corners other than `ss_typ_hot`, where S21 at 1 GHz misses (`signoff/pending`), and every row of the probed tile at the four (`signoff run signoff/lna.toml` on the layout of the second crossing round, in the LNA design notes, sections Figures after extraction and Supply lead).
+The rows read the rf, yield, startup, startup_stuck, supply_lead, twotone and compression benches. The rows of the probed tile (`lead_s21_1g`, `lead_bw`, `lead_s11`, `lead_nf`, `lead_stability` and `lead_flatness`) and the stuck-state start-up (`startup_stuck`) are the project's own, written in `signoff/lna.toml` against the specification's limits. The rf and startup rows and `startup_stuck` run on the extracted netlist at the eight corners, the rows of the probed tile at the four locked corners (tt, ss_hot, ff_cold and ff_hot), and the yield row and the stretch rows `iip3` and `p1db` at tt alone. The transient benches solve with KLU, about twice as fast on the extraction with its decoupling array, and the compression bench may take 45 minutes (LNA design notes, Bench timing). The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row holds at the eight corners and every row of the probed tile at the four (`signoff run signoff/lna.toml` on the layout with the silicided share in Rf, in the LNA design notes, sections Figures after extraction and Supply lead).
 
 Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuilds the LNA with `make lna`. The Rf length and M2 width patches each have an entry on their named row and one on a second row. The removed start-up device is entered on `startup_settle` and on `startup_stuck`, the opened feedback via on LVS and the cut spacing on DRC.
 
-`signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the two crossings at 1.2 V that still miss a binding row, which `make crossings` runs with the others. Only that target and the sizing search read it, and nothing gates on its two corners.
+`signoff/lna_crossings.toml` includes `signoff/lna.toml` and adds the two crossings at 1.2 V that still miss a binding row, which `make crossings` runs with the others, and ss with wcs passives at -40 C and 1.08 V, which the sizing search holds to its floors. Only that target and the sizing search read it, and nothing gates on its three corners.
 
 `signoff/pending` is the one list of what is not met or not built, each item with its figures. It holds the fault entry that is not caught, the stretch rows and goals that miss, the design's margins, the floorplan and the node capacitance that the layout misses, the crossings that miss their rows, the board-ground form of the supply lead, and everything that the specification names and that is not built yet. `make check` prints it at the end, whatever the runs say.
 
