@@ -283,8 +283,7 @@ def test_candidate_whose_run_breaks_is_never_passed(tmp_path, monkeypatch):
 
 def test_start_point_meets_the_gain_relation():
     sizes = sizing.start_point()
-    rf = (sizing.RppdArray(sizing.RF_WIDTH, sizes["rf"], sizing.RF_UNITS, "parallel").nominal_ohms()
-          + sizing.RsilArray(sizing.RSIL_WIDTH, sizes["rsil"], sizing.RSIL_UNITS).nominal_ohms())
+    rf = design.feedback_ohms(sizing.placements(sizes))
     gm3 = 1 / sizing.RS
     gm2 = sizing.PATH_RATIO_START * cancelling_gm2(gm3, rf)
     gain = output_gain(gm2, gm3, first_stage_gain(rf, 1e12, 1 / sizing.RS), 1 / sizing.RS)

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from locwell import tech
 from locwell.lna import evaluation
 from locwell.lna.design import DESIGN, ROLES, Placement, fields, primitive_name
 from locwell.lna.evaluation import LIMITS, corners, pool, worker_folder
@@ -204,18 +203,22 @@ def sizes_of(chosen):
     return sizes
 
 
-def rf_length(ohms):
-    """Unit length in nm that gives Rf from RF_UNITS parallel units, rounded to 100 nm."""
-    unit = ohms * RF_UNITS
-    length = (unit - 2 * tech.RPPD_HEAD / (RF_WIDTH / 1000)) * RF_WIDTH / tech.RPPD_SHEET
+def unit_length(kind, width, units, connection, ohms):
+    """Unit length in nm, rounded to 100 nm, that gives ohms from units of a resistor array kind and width joined by
+    connection, by the array's own sheet and head figures."""
+    unit = ohms * units if connection == "parallel" else ohms / units
+    length = (unit - 2 * kind.head / (width / 1000)) * width / kind.sheet
     return int(round(length / 100)) * 100
+
+
+def rf_length(ohms):
+    """Unit length in nm that gives ohms from Rf's RF_UNITS parallel rppd units."""
+    return unit_length(RppdArray, RF_WIDTH, RF_UNITS, "parallel", ohms)
 
 
 def rsil_length(ohms):
-    """Unit length in nm that gives ohms from RSIL_UNITS silicided units in series, rounded to 100 nm."""
-    unit = ohms / RSIL_UNITS
-    length = (unit - 2 * tech.RSIL_HEAD / (RSIL_WIDTH / 1000)) * RSIL_WIDTH / tech.RSIL_SHEET
-    return int(round(length / 100)) * 100
+    """Unit length in nm that gives ohms from the RSIL_UNITS silicided units in series."""
+    return unit_length(RsilArray, RSIL_WIDTH, RSIL_UNITS, "series", ohms)
 
 
 def start_point(s21_db=S21_MIN, ratio=PATH_RATIO_START):

@@ -128,9 +128,9 @@ class Decap:
     def gates(self):
         return [f"g{row + 1}" for row in range(self.rows)]
 
-    def nominal_ohms(self, sheet=tech.RPPD_SHEET, head=tech.RPPD_HEAD):
+    def nominal_ohms(self):
         """The rppd of every row in parallel, which is most of the series resistance."""
-        return self.resistor.nominal_ohms(sheet, head) / (self.rows * self.resistors)
+        return self.resistor.nominal_ohms() / (self.rows * self.resistors)
 
     def schematic_values(self):
         return dict(

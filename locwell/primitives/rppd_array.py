@@ -70,10 +70,8 @@ class RppdArray:
         names = ["PLUS"] + [f"n{i}" for i in range(1, self.units)] + ["MINUS"]
         return list(zip(names, names[1:]))
 
-    def nominal_ohms(self, sheet=None, head=None):
-        sheet = self.sheet if sheet is None else sheet
-        head = self.head if head is None else head
-        unit = sheet * self.length / self.width + 2 * head / (self.width / 1000)
+    def nominal_ohms(self):
+        unit = self.sheet * self.length / self.width + 2 * self.head / (self.width / 1000)
         return unit * self.units if self.connection == "series" else unit / self.units
 
     def schematic_values(self):
