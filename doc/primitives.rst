@@ -65,8 +65,9 @@ length must each be at least 0.5 um (Rsil.a and Rsil.f). The hand value of a uni
 The sheet rises by 3100 ppm/K against the rppd's 170 ppm/K, so from 27 C to 85 C a unit gains 18 %, which the LNA
 uses in its feedback resistor (LNA design notes, Silicided share of Rf). The schematic names the kit's ``rsil`` for
 every unit and dummy. In the extracted netlist Magic writes each body with ``postsim=1``, which leaves the model's
-head resistance out, and puts the heads in as wiring resistors of about 5 ohm each at a 1 um width, which carry no
-temperature coefficient and no corner.
+head resistance out, and puts the heads in as wiring resistors of about 5 ohm each at a 1 um width (5.03 ohm in the
+extracted ``rsil_w1_l10_s2`` of ``signoff run signoff/primitives.toml``), which carry no temperature coefficient and
+no corner.
 
 The three cells pass DRC, LVS and RC extraction in ``signoff run signoff/primitives.toml``, with areas of 13.4, 76.2
 and 343.6 um2. ``tests/test_rsil_array.py`` holds the simulated resistance of each within 5 % of the hand value, and
