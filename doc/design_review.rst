@@ -317,6 +317,12 @@ and stuck-state benches, the probed tile, the antenna deck and a whole ``signoff
      - low
      - Quote the extracted current of the point chosen.
      - The design notes quote ``signoff run signoff/lna.toml``: 11.82 mA at ff_hot.
+   * - 24
+     - Probed tile not judged at ss_typ_hot
+     - 11.985 dB there; the decoupling array's current crossed the rails.
+     - medium
+     - Landings both sides of the VSS port; a VDD feed to the array's spine.
+     - ``lead_*`` rows at ss_typ_hot.
 
 The reviewer found no fault in the share's temperature figures (the share moves by 38.7 % from -40 C to 85 C), its
 voltage coefficient, its noise (NF moves by 0.05 dB or less), its mismatch (about 0.01 dB of S21), the start-up and

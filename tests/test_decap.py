@@ -268,6 +268,16 @@ def test_vdd_islands_rise_to_the_spine():
     assert all(spine[0].x1 <= v.x1 and v.x2 <= spine[0].x2 for v in via2)
 
 
+def test_spine_named_by_the_array_is_its_drawn_metal3_and_metal4():
+    cell = small(resistors=3, resistor_length=500)
+    drawn = cell.draw()
+    spine = cell.spine()
+    for layer in ("m3", "m4"):
+        drawn_spine = [b for b in boxes(drawn, layer) if (b.x1, b.x2, b.y2) == (spine.x1, spine.x2, spine.y2)]
+        assert len(drawn_spine) == 1 and drawn_spine[0].y1 == spine.y1
+    assert spine.y2 == cell.extent()[1]
+
+
 def test_buses_keep_clear_of_the_rows():
     cell = small()
     drawn = cell.draw()

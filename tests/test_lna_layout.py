@@ -365,6 +365,44 @@ def test_supply_line_width_of_an_unknown_layer_fails():
         tech.line_width("poly", 1)
 
 
+# SUPPLY DECOUPLING
+
+def test_decoupling_return_lands_on_either_side_of_the_vss_port_clear_of_rs_return(built):
+    _, _, drawn, _ = built
+    port_x = layout.vss_port_x(drawn)
+    landings = [b for b in drawn.cell.boxes if b.layer == "via5" and b.y2 <= layout.RAIL]
+    assert len(landings) == 2
+    left, right = sorted(landings, key=lambda b: b.x1)
+    clear = layout.SIGNAL // 2 + layout.WIDE_SPACE
+    assert left.x2 < port_x - clear and right.x1 > port_x + clear
+    assert (port_x - clear) - left.x2 == right.x1 - (port_x + clear)
+
+
+def test_decoupling_feed_meets_the_top_rail_at_the_vdd_port_along_the_spine_and_at_cg2_alone(built):
+    _, _, drawn, placements = built
+    spine = drawn.parts["decap"].placed(placements["decap"].cell.spine())
+    port = {lab.text: lab for lab in drawn.cell.labels if lab.port}["VDD"]
+    plate = drawn.parts["cg2"].bbox
+    over_rail = [b for b in drawn.cell.boxes if b.layer in ("via4", "via5") and b.y1 < port.y2 and port.y1 < b.y2
+                 and b.x1 >= spine.x1]
+    assert {b.layer for b in over_rail} == {"via4", "via5"}
+    for via in over_rail:
+        assert (spine.x1 < via.x1 and via.x2 < spine.x2 or port.x1 < via.x1 and via.x2 < port.x2
+                or plate[0] < via.x1 and via.x2 < plate[2] and via.layer == "via4")
+    for layer in ("m5", "m6"):
+        feed = [b for b in drawn.cell.boxes if b.layer == layer and (b.y1, b.y2) == (port.y1, port.y2)]
+        assert any(b.x1 == spine.x1 and b.x2 == port.x2 for b in feed)
+
+
+def test_spine_placed_from_the_array_is_the_drawn_spine_of_the_turned_part(built):
+    _, _, drawn, placements = built
+    spine = drawn.parts["decap"].placed(placements["decap"].cell.spine())
+    assert drawn.parts["decap"].orientation == "MX"
+    assert [b for b in drawn.parts["decap"].boxes if b.layer == "m4" and (b.x1, b.y1, b.x2, b.y2) ==
+            (spine.x1, spine.y1, spine.x2, spine.y2)]
+    assert spine.y1 == drawn.parts["decap"].port("VDD").y1
+
+
 # PICTURE
 
 def test_picture_has_the_width_asked_for(built, tmp_path):

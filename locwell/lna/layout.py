@@ -61,15 +61,19 @@ VSS_PORT_IN = 740          # the VSS port's middle right of M2's left end, where
 
 # SUPPLY DECOUPLING
 # The array's VSS returns to the VSS port on TopMetal1, from a strip over its whole VSS bus, down the left edge and
-# over the VSS rail, and lands on the rail in one stack beside the port: stacks along the rail as well tied the
-# return to the rail's far end and cost S21. The block's right edge stays where the trunk sets it, because a longer
-# OUT line costs S21.
+# over the VSS rail, and lands on the rail in two stacks, one on each side of the port, so that little of the rail
+# under the sources of M1 and M2 carries the array's current: stacks along the rail as well tied the return to the
+# rail's far end and cost S21. Its VDD comes from the VDD port on a feed of Metal5 and TopMetal1 along the top rail,
+# which meets the rail at the port, along the array's VDD spine, and at cg2's bottom plate, whose stack reaches the
+# rail, and straps the spine up to the VSS strip. The block's right edge stays where the trunk sets it, because a
+# longer OUT line costs S21.
 DECAP_X = 1800
 RETURN_X = 400
 RETURN = 6000             # 1.7 um from the TopMetal1 of Cc and cg1 (TM1.b)
 LANDING = 6000
 VSS_RUN = (400, RAIL - 400)
 STACK_LOW = KELVIN_LOW + KELVIN + WIDE_SPACE      # above rs's return along the rail
+FEED_SPACE = 1700         # the feed's TopMetal1 below the VSS strip (TM1.b)
 
 # VIAS
 # Magic cuts a via area into 0.19 um squares 0.22 um apart inside a 5 nm border, and TopVia1 into 0.42 um squares
@@ -110,11 +114,19 @@ class Part:
     gds_boxes: list
     ports: dict
     bbox: tuple
+    orientation: str = "R0"
+    offset: tuple = (0, 0)
 
     def port(self, name):
         if name not in self.ports:
             raise LayoutError(f"{self.role}: {self.cell_name} has no port {name!r}")
         return self.ports[name]
+
+    def placed(self, box):
+        """A box of the cell, such as one that its primitive names, where the part put it."""
+        x1, y1, x2, y2 = oriented_box(box, self.orientation)
+        dx, dy = self.offset
+        return Box(box.layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
 
 
 def make_part(role, cell, orientation="R0", x=0, y=0):
@@ -134,7 +146,8 @@ def make_part(role, cell, orientation="R0", x=0, y=0):
         ports[lab.text] = Box(lab.layer, *moved(area))
     boxes = [Box(layer, *moved(area)) for layer, area in boxes]
     bbox = (min(b.x1 for b in boxes), min(b.y1 for b in boxes), max(b.x2 for b in boxes), max(b.y2 for b in boxes))
-    return Part(role, cell.name, boxes, [Box(layer, *moved(area)) for layer, area in gds], ports, bbox)
+    return Part(role, cell.name, boxes, [Box(layer, *moved(area)) for layer, area in gds], ports, bbox, orientation,
+                (dx, dy))
 
 
 def extent(parts):
@@ -472,6 +485,7 @@ class Plan:
     trunk_x: int = 0
     vdd_bus: tuple = None
     top: int = 0
+    spine: object = None                            # the decoupling array's VDD spine on the block
 
 
 def place_group(block, plan, cells, group, x, base):
@@ -921,19 +935,42 @@ def route_bias(block, plan):
 def decouple(block, plan):
     """The decoupling array's VSS bus along the top edge returns to the VSS rail on TopMetal1, down the left edge
     and over the rail to the VSS port. A TopMetal1 strip over the whole bus joins it through one long stack of Via4
-    and TopVia1 areas, and the landing beside the port stands on another, whose Metal5 keeps above rs's return."""
+    and TopVia1 areas, and the landings on either side of the port stand on two more, whose Metal5 keeps above rs's
+    return. The array's VDD spine takes its feed from the VDD port."""
     vss = block.parts["decap"].port("VSS")
+    port_x = vss_port_x(block)
     x1, x2 = RETURN_X, RETURN_X + RETURN
+    left = port_x - SIGNAL // 2 - WIDE_SPACE - LANDING
+    left -= left % tech.GRID
+    right = port_x + SIGNAL // 2 + WIDE_SPACE
+    right += -right % tech.GRID
     block.paint("m6", x1, VSS_RUN[0], x2, vss.y2 - 100)
-    run_right = vss_port_x(block) - SIGNAL // 2 - WIDE_SPACE
-    block.paint("m6", x1, VSS_RUN[0], run_right, VSS_RUN[1])
-    landing = run_right - LANDING
-    landing -= landing % tech.GRID
+    block.paint("m6", x1, VSS_RUN[0], right + LANDING, VSS_RUN[1])
     block.paint("m6", vss.x1, vss.y2 - 100 - RETURN, vss.x2, vss.y2 - 100)
-    stacks = [(vss.x1, vss.y1 + 100, vss.x2, vss.y2 - 100), (landing, STACK_LOW, landing + LANDING, VSS_RUN[1])]
+    stacks = [(vss.x1, vss.y1 + 100, vss.x2, vss.y2 - 100), (left, STACK_LOW, left + LANDING, VSS_RUN[1]),
+              (right, STACK_LOW, right + LANDING, VSS_RUN[1])]
     for box in stacks:
-        block.via(4, box[0] + 100, box[1] + 100, box[2] - 100, box[3] - 100)
-        block.via(5, box[0] + 400, box[1] + 400, box[2] - 400, box[3] - 400)
+        top_stack(block, box)
+    feed_decap(block, plan, vss.y2 - 100 - RETURN - FEED_SPACE)
+
+
+def feed_decap(block, plan, top):
+    """Metal5 and TopMetal1 from the VDD port along the top rail to the array's VDD spine, and over the spine up to
+    top, joined by Via4 and TopVia1 at the port and along the spine."""
+    spine, rail = plan.spine, plan.rail
+    port = (plan.trunk_x, rail - RAIL, plan.trunk_x + RAIL, rail)
+    over_spine = (spine.x1, rail - RAIL, spine.x2, top)
+    for layer in ("m5", "m6"):
+        block.paint(layer, spine.x1, rail - RAIL, port[2], rail)
+        block.paint(layer, *over_spine)
+    for box in (port, over_spine):
+        top_stack(block, box)
+
+
+def top_stack(block, box):
+    """Via4 and TopVia1 over a box, inside its edges."""
+    block.via(4, box[0] + 100, box[1] + 100, box[2] - 100, box[3] - 100)
+    block.via(5, box[0] + 400, box[1] + 400, box[2] - 400, box[3] - 400)
 
 
 # Rings that reach VSS through a neighbour's ring: each is joined to the first of its neighbours that faces it by a
@@ -1011,6 +1048,7 @@ def draw(placements):
     plan = Plan(count)
     place(block, cells, plan)
     frame(block, cells, plan)
+    plan.spine = block.parts["decap"].placed(placements["decap"].cell.spine())
     route_supply(block, plan)
     route_input(block, plan)
     route_x_g3(block, plan)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from locwell import tech
-from locwell.magic import Cell, LayoutError, check_count, check_nm
+from locwell.magic import Box, Cell, LayoutError, check_count, check_nm
 from locwell.primitives.rppd_array import RppdArray
 
 CONT = tech.rule("cont_size")
@@ -187,6 +187,13 @@ class Decap:
             y += height
         return bodies, pads
 
+    def spine(self):
+        """The VDD spine on Metal3 and Metal4, over the resistor column's EXTBlock from the first row's gate bar to the
+        top of the VDD bus, in the cell's coordinates. A block may strap it from above."""
+        body = self.body()
+        top = self.extent()[1]
+        return Box("m4", body[0] - EXT_ENC, self.row_base(0) + BAR_BOTTOM, body[1] + EXT_ENC, top)
+
     # DRAWING
 
     def draw(self):
@@ -227,14 +234,14 @@ class Decap:
         # The spine runs down the resistor column on Metal3 and Metal4, as wide as its EXTBlock, under the middle of
         # the VDD bus where Magic puts the port. It takes the VDD islands through their Via2.
         vdd = (top - self.bus, top)
-        spine_bottom = self.row_base(0) + BAR_BOTTOM
+        spine = self.spine()
         self._stack(cell, 0, 0, right, self.bus)
         self._stack(cell, 0, vdd[0], right, vdd[1])
         for layer in ("m3", "m4"):
-            cell.paint(layer, block[0], spine_bottom, block[1], vdd[1])
-        middle = (block[0] + block[1]) // 2
+            cell.paint(layer, spine.x1, spine.y1, spine.x2, spine.y2)
+        middle = (spine.x1 + spine.x2) // 2
         middle -= middle % tech.GRID
-        cell.paint("via3", middle - VIA_ROW // 2, spine_bottom + VIA_PAD, middle + VIA_ROW // 2, vdd[0])
+        cell.paint("via3", middle - VIA_ROW // 2, spine.y1 + VIA_PAD, middle + VIA_ROW // 2, vdd[0])
 
         cell.label("VDD", "m2", 0, vdd[0], right, vdd[1])
         cell.label("VSS", "m2", 0, 0, right, self.bus)

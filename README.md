@@ -83,7 +83,7 @@ This configuration carries its own corners and rows, since the lock holds no lim
 | `decoupling_study` | `benches/decoupling_study.sp` | the probed tile with an ideal capacitor and series resistor across the supply, read by `make decoupling` alone |
 | `headroom` | `python3 -m locwell.lna.headroom` | Vds less Vdsat of each transistor of the signal path and the bias cell at the rf bench's operating point, read by `make crossings` alone |
 
-The rows read the rf, yield, startup, startup_stuck, supply_lead, twotone and compression benches. The rows of the probed tile (`lead_s21_1g`, `lead_bw`, `lead_s11`, `lead_nf`, `lead_stability` and `lead_flatness`) and the stuck-state start-up (`startup_stuck`) are the project's own, written in `signoff/lna.toml` against the specification's limits. The rf and startup rows and `startup_stuck` run on the extracted netlist at the eight corners, the rows of the probed tile at the four locked corners (tt, ss_hot, ff_cold and ff_hot), and the yield row and the stretch rows `iip3` and `p1db` at tt alone. The transient benches solve with KLU, about twice as fast on the extraction with its decoupling array, and the compression bench may take 45 minutes (LNA design notes, Bench timing). The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row holds at the eight corners and every row of the probed tile at the four (`signoff run signoff/lna.toml` on the layout with the silicided share in Rf, in the LNA design notes, sections Figures after extraction and Supply lead).
+The rows read the rf, yield, startup, startup_stuck, supply_lead, twotone and compression benches. The rows of the probed tile (`lead_s21_1g`, `lead_bw`, `lead_s11`, `lead_nf`, `lead_stability` and `lead_flatness`) and the stuck-state start-up (`startup_stuck`) are the project's own, written in `signoff/lna.toml` against the specification's limits. The rf and startup rows and `startup_stuck` run on the extracted netlist at the eight corners, the rows of the probed tile at the four locked corners (tt, ss_hot, ff_cold and ff_hot) and at ss_typ_hot, and the yield row and the stretch rows `iip3` and `p1db` at tt alone. The transient benches solve with KLU, about twice as fast on the extraction with its decoupling array, and the compression bench may take 45 minutes (LNA design notes, Bench timing). The post scripts run with the `python3` on the path and need only Python's standard library: the wrdata reading and the command line are in `locwell/lna/post.py`, and the transform of the two large-signal benches is in `locwell/lna/spectrum.py`. After extraction every binding row holds at the eight corners and every row of the probed tile at its five (`signoff run signoff/lna.toml` on the layout with the decoupling array's VDD feed, in the LNA design notes, sections Figures after extraction and Supply lead).
 
 Eight `[[fault]]` entries plant the patches of `tests/faults/`, and each rebuilds the LNA with `make lna`. The Rf length and M2 width patches each have an entry on their named row and one on a second row. The removed start-up device is entered on `startup_settle` and on `startup_stuck`, the opened feedback via on LVS and the cut spacing on DRC.
 
