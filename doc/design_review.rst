@@ -319,7 +319,7 @@ and stuck-state benches, the probed tile, the antenna deck and a whole ``signoff
      - The design notes quote ``signoff run signoff/lna.toml``: 11.82 mA at ff_hot.
    * - 24
      - Probed tile not judged at ss_typ_hot
-     - 11.985 dB there; the decoupling array's current crossed the rails.
+     - 11.985 dB there (``signoff sim``); the decoupling array's current crossed the rails.
      - medium
      - Landings both sides of the VSS port; a VDD feed to the array's spine.
      - ``lead_*`` rows at ss_typ_hot.

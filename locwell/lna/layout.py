@@ -685,11 +685,16 @@ def route_supply(block, plan):
     # cost S21 (design notes, Floorplan).
     vss_x = vss_port_x(block)
     block.label("VSS", TOP_SUPPLY, (vss_x - RAIL // 2, 0, vss_x + RAIL // 2, RAIL))
-    block.label("VDD", TOP_SUPPLY, (plan.trunk_x, rail - RAIL, plan.trunk_x + RAIL, rail))
+    block.label("VDD", TOP_SUPPLY, vdd_port(plan))
 
 
 def vss_port_x(block):
     return block.parts["m2"].bbox[0] + VSS_PORT_IN
+
+
+def vdd_port(plan):
+    """The VDD port's box on the top rail, above the trunk."""
+    return plan.trunk_x, plan.rail - RAIL, plan.trunk_x + RAIL, plan.rail
 
 
 def route_input(block, plan):
@@ -957,8 +962,7 @@ def decouple(block, plan):
 def feed_decap(block, plan, top):
     """Metal5 and TopMetal1 from the VDD port along the top rail to the array's VDD spine, and over the spine up to
     top, joined by Via4 and TopVia1 at the port and along the spine."""
-    spine, rail = plan.spine, plan.rail
-    port = (plan.trunk_x, rail - RAIL, plan.trunk_x + RAIL, rail)
+    spine, rail, port = plan.spine, plan.rail, vdd_port(plan)
     over_spine = (spine.x1, rail - RAIL, spine.x2, top)
     for layer in ("m5", "m6"):
         block.paint(layer, spine.x1, rail - RAIL, port[2], rail)
