@@ -110,7 +110,8 @@ An A unit's fingers join on a poly bar below the row, contacted at the unit's mi
 upward on Metal2 to the DA bus. A B unit is the same drawing turned over: the gate bar above, the drain down to the DB
 bus. The gate contacts reach their buses (GA below DB, GB above DA) on Metal1 risers, so on each side of the row the
 drain bus is the near one and the gate bus the far one. All four buses run the full length of the row, so each net
-passes over every finger. The sources rise in the middle of each column through Via1 and Via2 to a Metal3 bus over
+passes over every finger. They are 0.4 um wide, and 0.24 um lies between the two on each side and between the far
+buses of two rows (M2.e). The sources rise in the middle of each column through Via1 and Via2 to a Metal3 bus over
 the row. A ptap ring (VSS) or an ntap ring in an n-well (VDD) surrounds the pair, 0.6 um outside it, and is its
 bulk.
 
@@ -134,17 +135,18 @@ bus, which gives DB a little more capacitance than DA.
    * - ``pair_nmos_w2_l0p5_abba``
      - ABBA
      - 4 of 2 um at L = 0.5 um
-     - 77.6
+     - 78.3
    * - ``pair_pmos_w2_l0p5_abbaabba``
      - ABBAABBA
      - 8 of 2 um at L = 0.5 um
-     - 176.4
+     - 177.6
    * - ``pair_nmos_w2_l0p5_abba_baab``
      - ABBA over BAAB
      - 8 of 2 um at L = 0.5 um
-     - 188.9
+     - 191.2
 
-The areas come from ``signoff run signoff/primitives.toml``, where each passed DRC and LVS. Section Figures gives
+The areas come from ``signoff run signoff/primitives.toml`` on the pairs with their buses 0.24 um apart, where each
+passed DRC and LVS. Section Figures gives
 their wiring capacitance.
 
 DRC and LVS cannot see where a finger lies. With the units of ``pair_nmos_w2_l0p5_abba`` drawn as BABA (the patch
@@ -160,7 +162,7 @@ contacts the RF transistor's fingers from the source side alone.
 The rows of the decoupling arrays come from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on the
 commit that adds their resistor column. Their wiring capacitance lies mostly between the gate buses and the VSS
 wiring around them, in parallel with the gates. The rows of the pairs come from ``signoff run
-signoff/primitives.toml`` on the commit that draws them.
+signoff/primitives.toml`` on the pairs with their buses 0.24 um apart.
 
 .. list-table::
    :header-rows: 1
@@ -232,14 +234,14 @@ signoff/primitives.toml`` on the commit that draws them.
      - 7940.9
      - 1774.5
    * - ``pair_nmos_w2_l0p5_abba``
-     - 77.6
-     - 11.7
+     - 78.3
+     - 11.1
    * - ``pair_pmos_w2_l0p5_abbaabba``
-     - 176.4
-     - 21.6
+     - 177.6
+     - 20.6
    * - ``pair_nmos_w2_l0p5_abba_baab``
-     - 188.9
-     - 30.5
+     - 191.2
+     - 28.9
 
 The values of the passive arrays are compared with the hand values in the tests. The simulated figures below come
 from the schematic of each cell in ngspice with the kit's typical models, using the decks of the tests (a DC current
@@ -759,8 +761,9 @@ The offset rows are stretch rows with 40 fixed-seed mismatch samples at tt. The 
 the Pelgrom estimate plus 30 %, rounded to two figures, and offset_ratio must lie within a factor of 1.3 of one
 either way, 0.77 to 1.3. An estimate on twice the simulated gate area would give 1.41 and one on half of it 0.71, so
 both would miss. Both capacitance ratios must lie within 0.95 to 1.05. The extracted figures below come from
-``signoff run signoff/primitives.toml``, where every pair row is met, and Id/gm, the estimate and the schematic
-figures from ``signoff sim signoff/primitives.toml BENCH --samples 40``, the latter with ``--schematic``.
+``signoff run signoff/primitives.toml`` on the pairs with their buses 0.24 um apart, where every pair row is met, and
+Id/gm, the estimate and the schematic figures from ``signoff sim signoff/primitives.toml BENCH --samples 40``, the
+latter with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -792,16 +795,18 @@ figures from ``signoff sim signoff/primitives.toml BENCH --samples 40``, the lat
    * - ``pair_nmos_w2_l0p5_abba_baab``
      - 67.0
      - 1.963
-     - 1.793
-     - 0.913
+     - 2.202
+     - 1.122
      - 1.498
      - 0.763
      - 2.6
 
 With 40 samples, the sigma is known to about 11 %. The three schematics take the same seeds, and their devices draw
 in the same order, so their ratios of 0.76 to 0.77 are one low draw and not three. The same commands with
-``--samples 400`` give ratios of 1.010, 1.018 and 1.042 on the extraction and 1.017, 1.041 and 1.020 on the
-schematics. Without mismatch, the extracted pairs have offsets of +0.181, -0.052 and -0.008 mV.
+``--samples 400`` give ratios of 1.010, 1.018 and 0.966 on the extraction, on the pairs with their buses 0.24 um
+apart, and 1.017, 1.041 and 1.020 on the schematics. Without mismatch, the extracted pairs have offsets of +0.181,
+-0.052 and -0.008 mV (the sign-off run's deck of the first sample in ngspice, with the kit's typical corners in
+place of the mismatch ones).
 
 .. list-table::
    :header-rows: 1
@@ -814,29 +819,29 @@ schematics. Without mismatch, the extracted pairs have offsets of +0.181, -0.052
      - da_db_ratio
      - ga_gb_ratio
    * - ``pair_nmos_w2_l0p5_abba``
-     - 3.484
-     - 3.480
-     - 4.375
-     - 4.294
-     - 1.0010
-     - 1.0189
+     - 3.191
+     - 3.188
+     - 4.087
+     - 4.006
+     - 1.0011
+     - 1.0204
    * - ``pair_pmos_w2_l0p5_abbaabba``
-     - 6.369
-     - 6.366
-     - 7.979
-     - 7.898
-     - 1.0005
-     - 1.0102
+     - 5.850
+     - 5.846
+     - 7.467
+     - 7.386
+     - 1.0006
+     - 1.0110
    * - ``pair_nmos_w2_l0p5_abba_baab``
-     - 9.360
-     - 9.360
-     - 12.454
-     - 12.454
+     - 8.710
+     - 8.710
+     - 11.503
+     - 11.503
      - 1.0000
      - 1.0000
 
 The capacitance figures come from the benches ``pair_abba_caps``, ``pair_abbaabba_caps`` and ``pair_abba_baab_caps``
-in ``signoff run signoff/primitives.toml``. The cell is extracted once, so they are the same at every corner. The
+in ``signoff run signoff/primitives.toml`` on the pairs with their buses 0.24 um apart. The cell is extracted once, so they are the same at every corner. The
 two-row pair is its own image under the half turn, and its two drains and two gates carry equal capacitance to the
 printed digits. The one-row pairs tie their dummies' gates below the row, beside the A gate bars and the DB bus, which
 puts GA 1 to 2 % over GB. Before the second row's dummies were tied above it, the two-row pair read 0.9913 for DA
@@ -929,21 +934,29 @@ parallel run longer than a given length:
      - 5
 
 The wide part of a metal is what remains after it is shrunk by half the width and grown back, so a line exactly at
-the width drops out. Each edge of every shape of the same metal that faces a wide part, notches included, is
-measured square to the edges where the common run is at least one database unit over the length. We look for
-neighbours up to three times the rule's space, and a metal with no such pair has no case for that rule. It is
-neither counted nor failed. TopMetal1 has no such rule in the kit. TM2.bR is a recommended rule. We check it all the
-same.
+the width drops out. We measure every spacing of the metal, notches of one shape included, square to the edges where
+the common run is at least one database unit over the length, and a spacing counts where one of its two edges runs
+along a side of a wide part for more than that length. We look for neighbours up to three times the rule's space,
+and a metal with no such pair has no case for that rule. It is neither counted nor failed. TopMetal1 has no such rule
+in the kit. TM2.bR is a recommended rule. We check it all the same.
 
 The tests in ``tests/test_rules.py`` draw each case a nanometre either side of its limit and expect the figure and
-its place to the nanometre. On the same cases the kit's deck (tables metal1, metaln, topmetal2 and latchup) flags
-exactly the spacing cases that we fail, and none of the latch-up cases that lie partly within 20 um.
+its place to the nanometre. Besides a wide line beside a narrow one, they hold two wide lines facing each other, a
+notch between two wide arms of one shape, and a narrow line whose wide stretch runs 1 or 1.01 um beside its
+neighbour. On the cases with a narrow neighbour the kit's deck (tables metal1, metaln, topmetal2 and latchup) flags
+exactly the spacing cases that we fail, and none of the latch-up cases that lie partly within 20 um. On the cases of
+two wide lines and of the notch, drawn into one layout and run once through the kit's ``run_drc.py`` with the tables
+metal1 and metaln, it flags none, not even two 0.4 um lines 0.21 um apart on each of Metal2 to Metal5, while it
+flags the 1.01 um wide stretch. The deck measures the metal against its own wide part, and the wide part's sides
+then shield the metal's edges that lie on them. The sign-off's drc runs that deck and so does not hold these cases,
+and ``make rules`` is the check of these rules that does (``signoff/pending``, ``locwell:tool:wide_spacing``).
 
 The table gives the worst figure of each cell that has a case, in um, with its margin in brackets, from ``make all``
-followed by ``make rules`` on the layout with the TopMetal2 jumper on G3. The other cells have no case of either group: the
-PMOS cells and the rppd and cap_cmim arrays have no N+ area outside an n-well, and no cell has a case of M1.f or
-TM2.bR, since nothing is drawn on TopMetal2 and no Metal1 line is wider than 10 um. The decoupling arrays and the LNA
-hold Metal2 at exactly the Mn.e and Mn.f space. They pass, with no margin.
+followed by ``make rules`` on the build with the pairs' buses 0.24 um apart. The other cells have no case of either
+group: the PMOS cells and the rppd and cap_cmim arrays have no N+ area outside an n-well, and no cell has a case of
+M1.f or TM2.bR, since nothing is drawn on TopMetal2 and no Metal1 line is wider than 10 um. The decoupling arrays,
+the pairs and the LNA hold Metal2 at exactly the Mn.e space, and the arrays and the LNA at the Mn.f space too. They
+pass, with no margin.
 
 .. list-table::
    :header-rows: 1
@@ -984,14 +997,19 @@ hold Metal2 at exactly the Mn.e and Mn.f space. They pass, with no margin.
      - no case
      - no case
    * - ``pair_nmos_w2_l0p5_abba``
-     - 3.210 (16.790)
+     - 3.240 (16.760)
+     - no case
+     - 0.240 (0.000)
+     - no case
+   * - ``pair_pmos_w2_l0p5_abbaabba``
      - no case
      - no case
+     - 0.240 (0.000)
      - no case
    * - ``pair_nmos_w2_l0p5_abba_baab``
-     - 4.210 (15.790)
+     - 4.240 (15.760)
      - no case
-     - no case
+     - 0.240 (0.000)
      - no case
    * - ``decap_w10_l1_nf16_r1_rppd_w8_l1p38_p2``
      - 10.400 (9.600)

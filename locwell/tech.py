@@ -66,6 +66,7 @@ RULES = {
     "rsil_length": Rule(500, "Rsil.f", "Rsil"),
     # 5.17 Metaln
     "m2_space": Rule(210, "M2.b", "5.17 Metaln"),
+    "m2_space_wide": Rule(240, "M2.e", "5.17 Metaln"),  # beside a line wider than 0.39 um over a run beyond 1 um
     # 5.22 TopMetal1
     "topmetal1_width": Rule(1640, "TM1.a", "5.22 TopMetal1"),
     "topmetal1_space": Rule(1640, "TM1.b", "5.22 TopMetal1"),

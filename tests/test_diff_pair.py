@@ -97,3 +97,13 @@ def test_drain_and_gate_buses_are_equally_long():
         labels = {lab.text: lab for lab in cell.labels}
         lengths = {net: labels[net].x2 - labels[net].x1 for net in ("DA", "DB", "GA", "GB")}
         assert len(set(lengths.values())) == 1
+
+
+@pytest.mark.parametrize("pair", [ONE_ROW, TWO_ROWS], ids=["one_row", "two_rows"])
+def test_buses_side_by_side_keep_the_wide_line_spacing(pair):
+    # Every bus is 0.4 um wide and runs the row's length, so M2.e holds between any two that face each other. A
+    # two-row pair draws a bus again where it runs on to its strap, so the buses are counted by their heights.
+    buses = sorted({(b.y1, b.y2) for b in pair.draw().boxes if b.layer == "m2" and b.x2 - b.x1 > 1000})
+    gaps = [upper[0] - lower[1] for lower, upper in zip(buses, buses[1:]) if upper[0] >= lower[1]]
+    assert len(buses) == 4 * len(pair.rows)
+    assert min(gaps) == tech.rule("m2_space_wide") == 240

@@ -231,6 +231,43 @@ def test_metaln_wide_line(tmp_path, metal, width, space, result):
         assert finding.where == gap(metal, width, space, 1010)
 
 
+@pytest.mark.parametrize("metal,rule,width,space,result", [
+    ("Metal1", "M1.e", 310, 219, "fail"), ("Metal1", "M1.e", 310, 221, "pass"),
+    *[(metal, "Mn.e", 400, space, result) for metal in rules.METALN
+      for space, result in ((210, "fail"), (239, "fail"), (241, "pass"))]],
+    ids=lambda value: f"{value / 1000:g}".replace(".", "p") if isinstance(value, int) else value)
+def test_two_wide_lines_facing_each_other(tmp_path, metal, rule, width, space, result):
+    finding = findings(tmp_path, lines(metal, width, space, 1010, neighbour=width))[rule]
+    assert finding.result == result
+    assert finding.figure == pytest.approx(space / 1000, abs=1e-9)
+    assert finding.where == gap(metal, width, space, 1010)
+
+
+@pytest.mark.parametrize("space,result", [(239, "fail"), (241, "pass")], ids=["0p239", "0p241"])
+def test_notch_between_two_wide_arms_of_one_line(tmp_path, space, result):
+    drawing = Drawing()
+    drawing.box("Metal2", 0, 0, 2000, 400)
+    drawing.box("Metal2", 0, 400 + space, 2000, 800 + space)
+    drawing.box("Metal2", 2000, 0, 2400, 800 + space)
+    finding = findings(tmp_path, drawing)["Mn.e"]
+    assert finding.result == result
+    assert finding.figure == pytest.approx(space / 1000, abs=1e-9)
+    assert finding.where == gap("Metal2", 400, space, 2000)
+
+
+@pytest.mark.parametrize("wide_run,result", [(1000, "no case"), (1010, "fail")], ids=["1um_wide", "1p01um_wide"])
+def test_neighbour_counts_only_along_the_wide_stretch(tmp_path, wide_run, result):
+    # A line 0.2 um wide with a stretch 0.4 um wide at its right end, under a narrow neighbour along all of it.
+    drawing = Drawing()
+    drawing.box("Metal2", 0, 0, 3000, 200)
+    drawing.box("Metal2", 3000 - wide_run, -200, 3000, 200)
+    drawing.box("Metal2", 0, 439, 3000, 639)
+    finding = findings(tmp_path, drawing)["Mn.e"]
+    assert finding.result == result
+    if result == "fail":
+        assert finding.figure == pytest.approx(0.239, abs=1e-9)
+
+
 @pytest.mark.parametrize("metal", ("Metal1",) + rules.METALN)
 @pytest.mark.parametrize("space,result", [(590, "fail"), (610, "pass")], ids=["0p59", "0p61"])
 def test_line_over_10um_wide_and_long(tmp_path, metal, space, result):

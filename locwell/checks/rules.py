@@ -226,8 +226,15 @@ def check_latchup(cell):
 
 # WIDE-LINE SPACING
 # The wide part of a metal is what is left after shrinking it by half the width and growing it back, so a line
-# exactly at the width drops out. Its facing edges to every shape of the same metal, the same polygon's notches
-# included, are measured square to the edges over a common run of at least one database unit more than run.
+# exactly at the width drops out. The metal's spacings, the same polygon's notches included, are measured square to
+# the edges over a common run of at least one database unit more than run, and a spacing counts where one of its two
+# edges runs along a side of a wide part for more than run. Measuring the metal against its own wide part instead
+# lets the wide part's sides shield the metal's edges that lie on them, which hides two wide lines facing each other.
+
+def _along(edge, sides):
+    """The longest stretch of edge that lies on sides."""
+    return max((piece.length() for piece in (db.Edges([edge]) & sides).each()), default=0)
+
 
 def least_spacing(metal, rule, cell, exclude=None):
     """The least spacing (database units) beside a wide part of metal, and where; None without a case."""
@@ -238,9 +245,11 @@ def least_spacing(metal, rule, cell, exclude=None):
     wide = wide.sized(-width // 2).sized(width // 2) & metal
     if wide.is_empty():
         return None
-    pairs = metal.separation_check(wide, cell.units(rule.space) * REACH, False, db.Metrics.Projection, None,
-                                   cell.units(rule.run) + 1, None)
-    least = min(pairs.each(), key=lambda pair: (pair.distance(), pair.bbox().left, pair.bbox().bottom), default=None)
+    run = cell.units(rule.run)
+    sides = wide.edges() & metal.edges()
+    pairs = metal.space_check(cell.units(rule.space) * REACH, False, db.Metrics.Projection, None, run + 1, None)
+    cases = [pair for pair in pairs.each() if max(_along(pair.first, sides), _along(pair.second, sides)) > run]
+    least = min(cases, key=lambda pair: (pair.distance(), pair.bbox().left, pair.bbox().bottom), default=None)
     if least is None:
         return None
     return least.distance(), least.bbox()
