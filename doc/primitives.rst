@@ -805,8 +805,8 @@ With 40 samples, the sigma is known to about 11 %. The three schematics take the
 in the same order, so their ratios of 0.76 to 0.77 are one low draw and not three. The same commands with
 ``--samples 400`` give ratios of 1.010, 1.018 and 0.966 on the extraction, on the pairs with their buses 0.24 um
 apart, and 1.017, 1.041 and 1.020 on the schematics. Without mismatch, the extracted pairs have offsets of +0.181,
--0.052 and -0.008 mV (the sign-off run's deck of the first sample in ngspice, with the kit's typical corners in
-place of the mismatch ones).
+-0.052 and -0.008 mV (the deck of the first sample of that ``signoff run``, rerun in ngspice with the kit's typical
+corners in place of the mismatch ones).
 
 .. list-table::
    :header-rows: 1
@@ -841,11 +841,11 @@ place of the mismatch ones).
      - 1.0000
 
 The capacitance figures come from the benches ``pair_abba_caps``, ``pair_abbaabba_caps`` and ``pair_abba_baab_caps``
-in ``signoff run signoff/primitives.toml`` on the pairs with their buses 0.24 um apart. The cell is extracted once, so they are the same at every corner. The
-two-row pair is its own image under the half turn, and its two drains and two gates carry equal capacitance to the
-printed digits. The one-row pairs tie their dummies' gates below the row, beside the A gate bars and the DB bus, which
-puts GA 1 to 2 % over GB. Before the second row's dummies were tied above it, the two-row pair read 0.9913 for DA
-over DB.
+in ``signoff run signoff/primitives.toml`` on the pairs with their buses 0.24 um apart. The cell is extracted once,
+so they are the same at every corner. The two-row pair is its own image under the half turn, and its two drains and
+two gates carry equal capacitance to the printed digits. The one-row pairs tie their dummies' gates below the row,
+beside the A gate bars and the DB bus, which puts GA 1 to 2 % over GB. Before the second row's dummies were tied
+above it, the two-row pair read 0.9913 for DA over DB.
 
 Geometry check
 --------------

@@ -21,7 +21,7 @@ BAR = 300             # poly gate bar, and its Metal1 that holds a row of Via1 w
 BAR_BOTTOM = -ENDCAP - BAR
 TAP_GAP = 400         # active area to its ptap strip
 TAP = 300             # ptap strip, under Metal1 of the same height
-WIDE_SPACE = 240      # Metal2 beside a line wider than 0.39 um (M2.e)
+WIDE_SPACE = tech.rule("m2_space_wide")
 GATE_BUS_TOP = TAP_GAP - WIDE_SPACE       # the Metal2 gate bus reaches this far past the active area
 EDGE = 300            # the rows to the left and right edges of the cell
 
